@@ -1,0 +1,277 @@
+# ============================================================================
+# route.py   track-grid router with spacing by net
+# ============================================================================
+
+import math
+
+import klayout.db as db
+
+from .tech import ROUTING_LAYERS, VIA_BELOW, RuleError, tech
+
+
+class RouteError(Exception):
+    pass
+
+
+def _distance(a, b):
+    dx = max(0, b.left - a.right, a.left - b.right)
+    dy = max(0, b.bottom - a.top, a.bottom - b.top)
+    if dx and dy:
+        return math.hypot(dx, dy)
+    return max(dx, dy)
+
+
+class Router:
+    """Draws Manhattan wires and vias on Metal1 to Metal4 into one cell.
+
+    Every shape is checked against the shapes already known, by net, before it is
+    drawn; a route that cannot be made legally raises RouteError naming its net.
+    """
+
+    def __init__(self, cell, width=None):
+        self.cell = cell
+        self.tech = tech()
+        self.layout = cell.layout()
+        self.shapes = {}      # layer name -> list of (box, net)
+        self.width = {}
+        for name in ROUTING_LAYERS:
+            rules = self.tech.metal[name]
+            default = 0.26 if name != "Metal1" else rules.width
+            self.width[name] = self.tech.dbu_of((width or {}).get(name, default))
+
+    # ------------------------------------------------------------------------
+    # Layers and tracks
+    # ------------------------------------------------------------------------
+
+    def _metal(self, layer):
+        if layer not in ROUTING_LAYERS:
+            raise RouteError(f"layer '{layer}' is not a routing layer; the router uses {', '.join(ROUTING_LAYERS)}")
+        return self.tech.metal[layer]
+
+    def pitch(self, layer):
+        rules = self._metal(layer)
+        return self.width[layer] + self.tech.dbu_of(rules.space)
+
+    def track(self, layer, index, origin=0):
+        """Centre of track index on a layer, counted from origin, dbu."""
+        return origin + index * self.pitch(layer)
+
+    # ------------------------------------------------------------------------
+    # Known shapes
+    # ------------------------------------------------------------------------
+
+    def add(self, layer, box, net):
+        """Record a shape drawn elsewhere (a device stripe or a ring) as belonging to net."""
+        if not net:
+            raise RouteError(f"a {layer} shape at {box} was given no net")
+        self._check_grid(net, box)
+        self.shapes.setdefault(layer, []).append((db.Box(box), net))
+
+    def import_from(self, other, trans):
+        for layer, entries in other.shapes.items():
+            for box, net in entries:
+                self.add(layer, box.transformed(trans), net)
+
+    def owner(self, layer, box):
+        nets = {net for other, net in self.shapes.get(layer, []) if other.overlaps(box) or other.touches(box)}
+        return nets
+
+    # ------------------------------------------------------------------------
+    # Checks
+    # ------------------------------------------------------------------------
+
+    def _check_grid(self, net, box):
+        grid = self.tech.dbu_of(self.tech.grid)
+        for value in (box.left, box.bottom, box.right, box.top):
+            if value % grid:
+                raise RouteError(f"net {net}: the shape {box} is off the {self.tech.grid} um grid")
+
+    def _check_metal(self, net, layer, box):
+        rules = self._metal(layer)
+        self._check_grid(net, box)
+        if min(box.width(), box.height()) < self.tech.dbu_of(rules.width):
+            raise RouteError(f"net {net}: {layer} shape {box} is narrower than {rules.width} um")
+        wide = self.tech.dbu_of(rules.wide_width)
+        for other, other_net in self.shapes.get(layer, []):
+            either_wide = min(box.width(), box.height()) > wide or min(other.width(), other.height()) > wide
+            space = self.tech.dbu_of(rules.wide_space if either_wide else rules.space)
+            gap = _distance(box, other)
+            if other_net != net and gap < space:
+                what = "would short" if gap == 0 else f"would come within {gap / 1000:.3f} um of"
+                raise RouteError(f"net {net}: {layer} shape {box} {what} net {other_net} "
+                                 f"(space {space / 1000:.3f} um)")
+            if other_net == net and 0 < gap < space:
+                raise RouteError(f"net {net}: {layer} shape {box} leaves a notch of {gap / 1000:.3f} um "
+                                 f"to its own net (space {space / 1000:.3f} um)")
+
+    def _check_cut(self, net, layer, box):
+        rules = self.tech.via[layer]
+        self._check_grid(net, box)
+        space = self.tech.dbu_of(rules.space)
+        for other, other_net in self.shapes.get(layer, []):
+            gap = _distance(box, other)
+            if other == box and other_net == net:
+                continue
+            if gap < space:
+                raise RouteError(f"net {net}: {layer} cut {box} would come within {gap / 1000:.3f} um "
+                                 f"of a cut of net {other_net} (space {space / 1000:.3f} um)")
+
+    # ------------------------------------------------------------------------
+    # Drawing
+    # ------------------------------------------------------------------------
+
+    def _insert(self, layer, box, net):
+        self.cell.shapes(self.layout.layer(*self.tech.layer(layer))).insert(box)
+        self.add(layer, box, net)
+
+    def draw(self, net, layer, box):
+        """Draw one metal rectangle after checking it against every known shape."""
+        try:
+            self.tech.layer(layer)
+        except RuleError as error:
+            raise RouteError(f"net {net}: {error}") from None
+        self._check_metal(net, layer, box)
+        self._insert(layer, box, net)
+        return box
+
+    def draw_all(self, net, shapes):
+        """Check a group of shapes first and draw them only if all are legal."""
+        for layer, box in shapes:
+            if layer in self.tech.via:
+                self._check_cut(net, layer, box)
+            else:
+                self._metal(layer)
+                self._check_metal(net, layer, box)
+        for layer, box in shapes:
+            if not (layer in self.tech.via and (box, net) in self.shapes.get(layer, [])):
+                self._insert(layer, box, net)
+
+    def wire(self, net, layer, start, end, width=None):
+        """A straight wire, or an L with its corner at (end x, start y); points in dbu."""
+        self._metal(layer)
+        width = width or self.width[layer]
+        half = width // 2
+        (x0, y0), (x1, y1) = start, end
+        shapes = []
+        if y0 == y1 or x0 == x1:
+            shapes.append(db.Box(min(x0, x1) - half, min(y0, y1) - half,
+                                 max(x0, x1) - half + width, max(y0, y1) - half + width))
+        else:
+            shapes.append(db.Box(min(x0, x1) - half, y0 - half, max(x0, x1) - half + width, y0 - half + width))
+            shapes.append(db.Box(x1 - half, min(y0, y1) - half, x1 - half + width, max(y0, y1) - half + width))
+        self.draw_all(net, [(layer, box) for box in shapes])
+        return shapes
+
+    def via_shapes(self, lower, upper, x, y, lower_pad=None, upper_pad=None):
+        """Cut and pads of one via between two adjacent metals, centred on (x, y)."""
+        self._metal(lower)
+        self._metal(upper)
+        if VIA_BELOW.get(upper) is None or ROUTING_LAYERS.index(upper) != ROUTING_LAYERS.index(lower) + 1:
+            raise RouteError(f"no via joins {lower} and {upper}")
+        cut_layer = VIA_BELOW[upper]
+        rules = self.tech.via[cut_layer]
+        cut = self.tech.dbu_of(rules.size)
+        ends = {
+            lower: (self.tech.dbu_of(rules.lower), self.tech.dbu_of(rules.lower_end)),
+            upper: (self.tech.dbu_of(rules.upper), self.tech.dbu_of(rules.upper_end)),
+        }
+        half = cut // 2
+        cut_box = db.Box(x - half, y - half, x - half + cut, y - half + cut)
+        shapes = [(cut_layer, cut_box)]
+        for metal, pad in ((lower, lower_pad), (upper, upper_pad)):
+            side, end = ends[metal]
+            least = max(self.tech.dbu_of(self.tech.metal[metal].width), cut + 2 * side)
+            # long in x by default, so a pad on a vertical stripe keeps its space to the next one
+            orient = pad or "x"
+            long_size = cut + 2 * end
+            short_size = least
+            if orient == "x":
+                w, h = long_size, short_size
+            else:
+                w, h = short_size, long_size
+            w += w % 10
+            h += h % 10
+            shapes.append((metal, db.Box(x - w // 2, y - h // 2, x - w // 2 + w, y - h // 2 + h)))
+        return shapes
+
+    def via(self, net, x, y, lower, upper, lower_pad=None, upper_pad=None):
+        """A stack of vias from lower to upper metal at (x, y), dbu."""
+        self._metal(lower)
+        self._metal(upper)
+        start = ROUTING_LAYERS.index(lower)
+        stop = ROUTING_LAYERS.index(upper)
+        if stop <= start:
+            raise RouteError(f"net {net}: a via runs upwards, not from {lower} to {upper}")
+        shapes = []
+        for index in range(start, stop):
+            pads = self.via_shapes(ROUTING_LAYERS[index], ROUTING_LAYERS[index + 1], x, y,
+                                   lower_pad if index == start else None,
+                                   upper_pad if index == stop - 1 else None)
+            shapes.extend(pads)
+        self.draw_all(net, shapes)
+        return shapes
+
+    # ------------------------------------------------------------------------
+    # Array wiring
+    # ------------------------------------------------------------------------
+
+    def trunk(self, net, layer, y, x0, x1, taps=(), tap_layer="Metal1", width=None):
+        """A horizontal trunk from x0 to x1 at y with a via stack down to tap_layer at each tap.
+
+        A tap is an x, or (x, "x" or "y") to choose the long side of its lowest pad.
+        """
+        width = width or self.width[layer]
+        shapes = []
+        half = width // 2
+        trunk = db.Box(min(x0, x1), y - half, max(x0, x1), y - half + width)
+        shapes.append((layer, trunk))
+        lower = ROUTING_LAYERS.index(tap_layer)
+        upper = ROUTING_LAYERS.index(layer)
+        for tap in taps:
+            x, pad = tap if isinstance(tap, tuple) else (tap, "y")
+            if not trunk.left <= x <= trunk.right:
+                raise RouteError(f"net {net}: tap at x = {x / 1000} um lies off the trunk")
+            for index in range(lower, upper):
+                shapes.extend(self.via_shapes(ROUTING_LAYERS[index], ROUTING_LAYERS[index + 1], x, y,
+                                              pad if index == lower else None))
+        shapes = [(l, b) for l, b in shapes if not (l == layer and b != trunk and trunk.contains(b.p1) and trunk.contains(b.p2))]
+        self.draw_all(net, shapes)
+        return trunk
+
+    def strap(self, net, layer, x, y0, y1, taps=(), tap_layer="Metal2", width=None):
+        """A vertical strap at x from y0 to y1 with via stacks down to tap_layer at each tap y."""
+        width = width or self.width[layer]
+        half = width // 2
+        strap = db.Box(x - half, min(y0, y1), x - half + width, max(y0, y1))
+        shapes = [(layer, strap)]
+        lower = ROUTING_LAYERS.index(tap_layer)
+        upper = ROUTING_LAYERS.index(layer)
+        for y in taps:
+            if not strap.bottom <= y <= strap.top:
+                raise RouteError(f"net {net}: tap at y = {y / 1000} um lies off the strap")
+            for index in range(lower, upper):
+                shapes.extend(self.via_shapes(ROUTING_LAYERS[index], ROUTING_LAYERS[index + 1], x, y,
+                                              None, "y" if index == upper - 1 else None))
+        shapes = [(l, b) for l, b in shapes if not (l == layer and b != strap and strap.contains(b.p1) and strap.contains(b.p2))]
+        self.draw_all(net, shapes)
+        return strap
+
+    # ------------------------------------------------------------------------
+    # Final check
+    # ------------------------------------------------------------------------
+
+    def check_areas(self):
+        """Every merged metal piece that the router drew on meets the layer's least area."""
+        for layer in ROUTING_LAYERS:
+            entries = self.shapes.get(layer, [])
+            if not entries:
+                continue
+            least = self.tech.metal[layer].min_area / (self.tech.dbu ** 2)
+            by_net = {}
+            for box, net in entries:
+                by_net.setdefault(net, db.Region()).insert(box)
+            for net, region in by_net.items():
+                for polygon in region.merged().each():
+                    if polygon.area() < least:
+                        raise RouteError(f"net {net}: a {layer} piece at {polygon.bbox()} is under "
+                                         f"the least area of {self.tech.metal[layer].min_area} um2")
