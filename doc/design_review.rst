@@ -1,0 +1,43 @@
+=====================
+im2buf design review
+=====================
+
+1 Findings
+==========
+
+The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries five review findings, R1 to R5. Each is listed below with the case that fails without its fix, and with the test or run that covers it in this project. A finding whose part is not built yet names the step of the plan's order of work that adds its cover.
+
+.. list-table:: Review findings and their cover
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The IM2 phasor referred to the 21 MHz tone alone lies 90 degrees off its axis when the sources are sines or the record starts at half a period, so the trim search follows noise and can miss the im2 row by up to 4 dB.
+     - high
+     - The sign is taken as s = Re{X1·X21·conj(X22)} / (|X21|²·|X22|), and the bench fails a run where the quadrature part is not below a third of the real part at the codes that start the search.
+     - Not built yet. Step 3 (two-tone bench) adds unit tests on synthetic records with sine and cosine sources, two record starts and both signs of the second-order term, and the quadrature check in the twotone bench.
+   * - R2
+     - With the 1:1 mirror fault, codes 0 and 31 give IM2 of the same sign, and a search that has no branch for this crashes, which signoff does not count as a catch.
+     - high
+     - With no sign change the search reports the better end code with its figures, prints crossing = 0 and exits normally.
+     - Not built yet. Step 5 (im2buf and the trim search) adds a unit test of the no-crossing branch with the end values in both orders, and the mirror_ratio_1to1 fault run.
+   * - R3
+     - Five corners and ten samples of twotone at ten transients of 2.5 µs each exceed the 60 minute CI budget, and the sample count is locked.
+     - high
+     - At most seven transients of 0.3 µs settling and a 1 µs record, used only after a 2 µs record agrees within 0.5 dB.
+     - Not built yet. Step 3 times one transient of the first extracted buffer and redoes the CI budget from it.
+   * - R4
+     - At code 31 with 220 µA per input device, M3 keeps 65 µA at DC and is cut off at each two-tone envelope peak from about code 28, and earlier for a sample whose pair current is low.
+     - medium
+     - I_M1 − 2·I_FS ≥ 1.25 × 2·gm1·25 mV + 20 µA at every corner and at −3σ of the pair current, a replica of at least two M1 fingers fed from 5·IBIAS, and larger M1 to M4 or a higher pair current.
+     - Not built yet. Step 2 (full buffer cell) sizes the cell to the rule and writes its working point, and step 3 adds the d1_max_v rows at code 31 and the best code. buffer_core is drawn from the plan's starting sizes, and its sizes are set in its layout script and schematic only.
+   * - R5
+     - A locked folder without a pending list counts as an empty list, so the first landing could not list its unbuilt rows and every run would end SIGNOFF FAIL.
+     - high
+     - signoff/pending is locked with every binding row and the open rows of the project.
+     - ``signoff lock`` passes, and ``signoff run signoff/im2buf.toml`` in CI ends SIGNOFF OPEN with lock, drc, lvs and pex passing for buffer_core and only pending rows open.

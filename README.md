@@ -1,0 +1,47 @@
+# sg13layout and im2buf
+
+sg13layout is a Python layout library for the IHP SG13G2 1.2 V CMOS devices (sg13_lv_nmos, sg13_lv_pmos). It is built on klayout.db and places the kit's own SG13_dev PCells from plain Python, so no KLayout application is needed. It provides interdigitated, common-centroid and dummy-flanked placement patterns, a track-grid router, differential pairs, load mirrors and guard rings.
+
+The library is proved on im2buf, the floating-current IM2-cancelling differential-to-single-ended buffer of a 21 MHz body-channel transmitter, and on dac5, the 5-bit current-steering DAC that sets its floating current. The cells drawn so far are listed below.
+
+| Cell        | Contents                                                        | Configuration          |
+|-------------|-----------------------------------------------------------------|------------------------|
+| buffer_core | input pair M1, M2 and load mirror M3, M4 with dummies and rings | signoff/im2buf.toml    |
+| pair_small  | NMOS pair, 3 um / 0.13 um per device, interdigitated            | signoff/library.toml   |
+| pair_large  | NMOS pair, 16 um / 0.5 um per device, two-row common centroid   | signoff/library.toml   |
+
+## 1 Set-up
+
+The machine needs Python 3.10 or newer, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and these tools on PATH:
+
+| Tool     | Used for                                                 |
+|----------|----------------------------------------------------------|
+| KLayout  | the `klayout` module from PyPI, for drawing and DRC      |
+| ngspice  | benches                                                  |
+| Magic    | extraction                                               |
+| Netgen   | LVS                                                      |
+| signoff  | sign-off of every configuration                          |
+
+Install the package with its test extra, `python3 -m pip install -e ".[test]"`. Then two commands do all the work on a fresh machine:
+
+    make          # builds every layout, netlist and view under build/
+    make test     # unit tests, then `signoff run` on every configuration
+
+`.ci/run` does the same from a clean clone, installing what is missing first, and prints the pending list at the end.
+
+## 2 Sign-off
+
+The project is signed off by the `signoff` command, which the project needs but does not contain. A configuration is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending, which names what is not built or not met yet. The specification's limits are locked in signoff/im2buf.limits.toml.
+
+## 3 Layout
+
+Each cell has a schematic written directly as SPICE (blocks/NAME/NAME.spice, or gallery/NAME.spice for the gallery) and a layout script that calls only the library (blocks/NAME/layout.py, gallery/layout.py), so LVS compares two independent sources. Every port is labelled on metal in the top cell.
+
+| Module     | Contents                                                                          |
+|------------|-----------------------------------------------------------------------------------|
+| tech       | layer numbers and rule values, read from the kit's KLayout files                  |
+| devices    | SG13_dev PCell placement with named terminals and gate contacts                   |
+| arrays     | placement patterns as lists of unit slots                                         |
+| route      | Metal1 to Metal4 wires, vias, trunks and straps, checked by net before drawing    |
+| primitives | matched arrays, differential pair, load mirror, guard ring and assembly           |
+| views      | port labels                                                                       |
