@@ -231,22 +231,34 @@ def _gate_contact(cell, device):
     device.gate_bar = bar
 
 
+@dataclass
+class Tap:
+    kind: str
+    instance: object
+    terminals: dict
+
+
+# an ntap1 under 1 um draws an nBuLay narrower than NBL.a
+TAP_LEAST_WIDTH = {"ptap1": 0.78, "ntap1": 1.0}
+
+
 def place_tap(cell, kind, x, y, w=None, l=None):
-    """Place a ptap1 or ntap1 PCell; returns the instance and its Metal1 box."""
+    """Place a ptap1 or ntap1 PCell with its lower left at (x, y), um; its terminal B is its Metal1."""
     if kind not in TAP_CELLS:
         raise RuleError(f"unknown device '{kind}'; taps are {', '.join(TAP_CELLS)}")
     kit = tech()
-    params = {}
-    if w is not None:
-        params["w"] = f"{w}u"
-    if l is not None:
-        params["l"] = f"{l}u"
+    w = TAP_LEAST_WIDTH[kind] if w is None else w
+    l = TAP_LEAST_WIDTH[kind] if l is None else l
+    for what, value in (("width", w), ("length", l)):
+        if value < TAP_LEAST_WIDTH[kind] - 1e-9:
+            raise RuleError(f"{kind}: {what} {value} um is under {TAP_LEAST_WIDTH[kind]} um")
+        kit.check_grid(f"{kind} {what}", value)
     layout = cell.layout()
-    variant = _pcell_variant(layout, kind, params)
+    variant = _pcell_variant(layout, kind, {"w": f"{w}u", "l": f"{l}u"})
     trans = db.Trans(kit.dbu_of(x), kit.dbu_of(y))
     instance = cell.insert(db.CellInstArray(variant.cell_index(), trans))
     metal = _shapes(layout, variant, "Metal1")
     box = metal[0]
     for other in metal[1:]:
         box = box + other
-    return instance, box.transformed(trans)
+    return Tap(kind, instance, {"B": Terminal("B", "Metal1", [box.transformed(trans)])})

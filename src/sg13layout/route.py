@@ -72,10 +72,6 @@ class Router:
             for box, net in entries:
                 self.add(layer, box.transformed(trans), net)
 
-    def owner(self, layer, box):
-        nets = {net for other, net in self.shapes.get(layer, []) if other.overlaps(box) or other.touches(box)}
-        return nets
-
     # ------------------------------------------------------------------------
     # Checks
     # ------------------------------------------------------------------------
