@@ -75,7 +75,7 @@ def _check_units(units):
 # ----------------------------------------------------------------------------
 
 def interdigitated(units, reverse=False):
-    """One row with each device's units spread evenly along it (A B A B, or A B B A B B for 1:2)."""
+    """One row with each device's units spread evenly along it (A B A B, or B A B B A B for 1:2)."""
     _check_units(units)
     keyed = []
     for order, (name, count) in enumerate(units.items()):

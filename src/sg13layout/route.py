@@ -43,9 +43,11 @@ class Router:
     # Layers and tracks
     # ------------------------------------------------------------------------
 
-    def _metal(self, layer):
+    def _metal(self, layer, net=None):
         if layer not in ROUTING_LAYERS:
-            raise RouteError(f"layer '{layer}' is not a routing layer; the router uses {', '.join(ROUTING_LAYERS)}")
+            owner = f"net {net}: " if net else ""
+            raise RouteError(f"{owner}layer '{layer}' is not a routing layer; "
+                             f"the router uses {', '.join(ROUTING_LAYERS)}")
         return self.tech.metal[layer]
 
     def pitch(self, layer):
@@ -82,32 +84,47 @@ class Router:
             if value % grid:
                 raise RouteError(f"net {net}: the shape {box} is off the {self.tech.grid} um grid")
 
-    def _check_metal(self, net, layer, box):
-        rules = self._metal(layer)
+    def _wide(self, layer, net, box, known):
+        """True where the merged piece of net that holds box is wider than the wide-line width."""
+        half = self.tech.dbu_of(self.tech.metal[layer].wide_width) // 2
+        region = db.Region([other for other, other_net in known if other_net == net] + [box]).merged()
+        piece = region.interacting(db.Region(box))
+        return not piece.sized(-half).is_empty()
+
+    def _check_metal(self, net, layer, box, pending=()):
+        rules = self._metal(layer, net)
         self._check_grid(net, box)
         if min(box.width(), box.height()) < self.tech.dbu_of(rules.width):
             raise RouteError(f"net {net}: {layer} shape {box} is narrower than {rules.width} um")
-        wide = self.tech.dbu_of(rules.wide_width)
-        for other, other_net in self.shapes.get(layer, []):
-            either_wide = min(box.width(), box.height()) > wide or min(other.width(), other.height()) > wide
-            space = self.tech.dbu_of(rules.wide_space if either_wide else rules.space)
+        known = self.shapes.get(layer, []) + [(b, n) for l, b, n in pending if l == layer]
+        reach = self.tech.dbu_of(rules.wide_space)
+        near = [(other, other_net) for other, other_net in known if _distance(box, other) < reach]
+        if not near:
+            return
+        box_wide = self._wide(layer, net, box, known)
+        for other, other_net in near:
             gap = _distance(box, other)
+            if other_net == net and gap == 0:
+                continue
+            either_wide = box_wide or self._wide(layer, other_net, other, known)
+            space = self.tech.dbu_of(rules.wide_space if either_wide else rules.space)
             if other_net != net and gap < space:
                 what = "would short" if gap == 0 else f"would come within {gap / 1000:.3f} um of"
                 raise RouteError(f"net {net}: {layer} shape {box} {what} net {other_net} "
                                  f"(space {space / 1000:.3f} um)")
-            if other_net == net and 0 < gap < space:
+            if other_net == net and gap < space:
                 raise RouteError(f"net {net}: {layer} shape {box} leaves a notch of {gap / 1000:.3f} um "
                                  f"to its own net (space {space / 1000:.3f} um)")
 
-    def _check_cut(self, net, layer, box):
+    def _check_cut(self, net, layer, box, pending=()):
         rules = self.tech.via[layer]
         self._check_grid(net, box)
         space = self.tech.dbu_of(rules.space)
-        for other, other_net in self.shapes.get(layer, []):
-            gap = _distance(box, other)
+        known = self.shapes.get(layer, []) + [(b, n) for l, b, n in pending if l == layer]
+        for other, other_net in known:
             if other == box and other_net == net:
                 continue
+            gap = _distance(box, other)
             if gap < space:
                 raise RouteError(f"net {net}: {layer} cut {box} would come within {gap / 1000:.3f} um "
                                  f"of a cut of net {other_net} (space {space / 1000:.3f} um)")
@@ -132,19 +149,21 @@ class Router:
 
     def draw_all(self, net, shapes):
         """Check a group of shapes first and draw them only if all are legal."""
+        pending = []
         for layer, box in shapes:
             if layer in self.tech.via:
-                self._check_cut(net, layer, box)
+                if (box, net) in self.shapes.get(layer, []) or (layer, box, net) in pending:
+                    continue
+                self._check_cut(net, layer, box, pending)
             else:
-                self._metal(layer)
-                self._check_metal(net, layer, box)
-        for layer, box in shapes:
-            if not (layer in self.tech.via and (box, net) in self.shapes.get(layer, [])):
-                self._insert(layer, box, net)
+                self._check_metal(net, layer, box, pending)
+            pending.append((layer, box, net))
+        for layer, box, _ in pending:
+            self._insert(layer, box, net)
 
     def wire(self, net, layer, start, end, width=None):
         """A straight wire, or an L with its corner at (end x, start y); points in dbu."""
-        self._metal(layer)
+        self._metal(layer, net)
         width = width or self.width[layer]
         half = width // 2
         (x0, y0), (x1, y1) = start, end
@@ -192,8 +211,8 @@ class Router:
 
     def via(self, net, x, y, lower, upper, lower_pad=None, upper_pad=None):
         """A stack of vias from lower to upper metal at (x, y), dbu."""
-        self._metal(lower)
-        self._metal(upper)
+        self._metal(lower, net)
+        self._metal(upper, net)
         start = ROUTING_LAYERS.index(lower)
         stop = ROUTING_LAYERS.index(upper)
         if stop <= start:
