@@ -34,7 +34,7 @@ $(GALLERY:%=$(GDS)/%.gds) &: gallery/layout.py $(LIBRARY)
 test: unit signoff
 
 unit: layouts
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 
 signoff: layouts
 	signoff run signoff/library.toml
