@@ -178,15 +178,11 @@ def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), l
 
     gap = kit.dbu_of(UNIT_GAP)
     units = []
-    unit_width = None
+    unit_pitch = 0
     for r, row in enumerate(pattern.rows):
         for c, device in enumerate(row):
-            x = c * ((unit_width or 0) + gap)
-            mos = place_mos(cell, kind, w, l, nf, x / 1000, r * row_pitch / 1000)
-            if unit_width is None:
-                unit_width = mos.active.width()
-                if c:
-                    raise RuleError("internal: first unit not at column 0")
+            mos = place_mos(cell, kind, w, l, nf, c * unit_pitch / 1000, r * row_pitch / 1000)
+            unit_pitch = unit_pitch or mos.active.width() + gap
             units.append((r, c, device, mos))
             for box, role in zip(mos.stripes, mos.roles()):
                 router.add("Metal1", box, nets[device][role])
@@ -230,9 +226,8 @@ def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), l
     array_box = db.Box()
     for r, c, device, mos in units:
         array_box += mos.bbox()
-    for layer in ("Metal1",):
-        for box, _ in router.shapes.get(layer, []):
-            array_box += box
+    for box, _ in router.shapes.get("Metal1", []):
+        array_box += box
     array_box += db.Box(array_box.left, array_box.bottom,
                         array_box.right, (len(pattern.rows) - 1) * row_pitch + height + gate_region)
     if ring:
@@ -295,8 +290,7 @@ def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), l
                 x0, x1 = min(xs), max(xs)
             if net in column_x:
                 x0, x1 = min(x0, column_x[net]), max(x1, column_x[net])
-            half_pad = pad_half
-            router.trunk(net, "Metal2", y, x0 - half_pad, x1 + half_pad, taps=taps)
+            router.trunk(net, "Metal2", y, x0 - pad_half, x1 + pad_half, taps=taps)
 
     top = edge.top
     bottom = edge.bottom
