@@ -10,30 +10,34 @@ The library is proved on im2buf, the floating-current IM2-cancelling differentia
 | pair_small  | NMOS pair, 3 um / 0.13 um per device, interdigitated            | signoff/library.toml   |
 | pair_large  | NMOS pair, 16 um / 0.5 um per device, two-row common centroid   | signoff/library.toml   |
 
-## 1 Set-up
+## 1 Installation
 
-The machine needs Python 3.10 or newer, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and these tools on PATH:
+The machine needs Python 3.10 or newer, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the tools below on PATH.
 
 | Tool     | Used for                                                 |
 |----------|----------------------------------------------------------|
-| KLayout  | the `klayout` module from PyPI, for drawing and DRC      |
+| KLayout  | the `klayout` module from PyPI, for drawing              |
 | ngspice  | benches                                                  |
 | Magic    | extraction                                               |
 | Netgen   | LVS                                                      |
 | signoff  | sign-off of every configuration                          |
 
-Install the package with its test extra, `python3 -m pip install -e ".[test]"`. Then two commands do all the work on a fresh machine:
+The package is installed with its test extra by `python3 -m pip install -e ".[test]"`.
+
+## 2 Set-up commands
+
+Two commands do all the work on a fresh machine:
 
     make          # builds every layout, netlist and view under build/
     make test     # unit tests, then `signoff run` on every configuration
 
-`.ci/run` does the same from a clean clone, installing what is missing first, and prints the pending list at the end.
+`.ci/run` does the same from a clean clone, installing what is missing first, and prints the pending list at the end. Unit tests that fail are kept as listed misses (pytest xfail with the reason), which pytest prints and which do not fail CI.
 
-## 2 Sign-off
+## 3 Sign-off
 
 The project is signed off by the `signoff` command, which the project needs but does not contain. A configuration is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending, which names what is not built or not met yet. The specification's limits are locked in signoff/im2buf.limits.toml.
 
-## 3 Layout
+## 4 Layout
 
 Each cell has a schematic written directly as SPICE (blocks/NAME/NAME.spice, or gallery/NAME.spice for the gallery) and a layout script that calls only the library (blocks/NAME/layout.py, gallery/layout.py), so LVS compares two independent sources. Every port is labelled on metal in the top cell.
 
