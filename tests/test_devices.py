@@ -154,3 +154,26 @@ def test_every_shape_on_grid(placed):
 
     assert top.bbox().width() > 0
     assert off_grid == []
+
+
+# ----------------------------------------------------------------------------
+# Taps
+# ----------------------------------------------------------------------------
+
+def test_tap_terminal(cell):
+    tap = devices.place_tap(cell, "ptap1", 1.0, 2.0)
+
+    metal = tap.terminals["B"].boxes[0]
+    assert tap.terminals["B"].layer == "Metal1"
+    assert metal.left >= 1000 and metal.bottom >= 2000
+
+
+@pytest.mark.parametrize("kind, width, message", [
+    ("ntap1", 0.99, "under 1.0 um"),
+    ("ptap1", 0.775, "under 0.78 um"),
+    ("ptap1", 0.783, "off the 0.005 um grid"),
+    ("ntap2", 1.0, "unknown device 'ntap2'"),
+])
+def test_bad_tap_refused(cell, kind, width, message):
+    with pytest.raises(RuleError, match=message):
+        devices.place_tap(cell, kind, 0, 0, w=width)

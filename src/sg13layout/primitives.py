@@ -122,10 +122,7 @@ def guard_ring(cell, router, inner, kind, net):
         db.Box(outer.left, outer.bottom, inner.left, outer.top),
         db.Box(inner.right, outer.bottom, outer.right, outer.top),
     ]
-    for side in sides:
-        router._check_metal(net, "Metal1", side)
-    for side in sides:
-        router.add("Metal1", side, net)
+    router.reserve(net, "Metal1", sides)
     return Ring(kind, net, inner, outer, sides)
 
 

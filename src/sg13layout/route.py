@@ -6,7 +6,7 @@ import math
 
 import klayout.db as db
 
-from .tech import ROUTING_LAYERS, VIA_BELOW, RuleError, tech
+from .tech import ROUTING_LAYERS, VIA_BELOW, tech
 
 
 class RouteError(Exception):
@@ -122,8 +122,6 @@ class Router:
         space = self.tech.dbu_of(rules.space)
         known = self.shapes.get(layer, []) + [(b, n) for l, b, n in pending if l == layer]
         for other, other_net in known:
-            if other == box and other_net == net:
-                continue
             gap = _distance(box, other)
             if gap < space:
                 raise RouteError(f"net {net}: {layer} cut {box} would come within {gap / 1000:.3f} um "
@@ -139,13 +137,17 @@ class Router:
 
     def draw(self, net, layer, box):
         """Draw one metal rectangle after checking it against every known shape."""
-        try:
-            self.tech.layer(layer)
-        except RuleError as error:
-            raise RouteError(f"net {net}: {error}") from None
-        self._check_metal(net, layer, box)
-        self._insert(layer, box, net)
+        self.draw_all(net, [(layer, box)])
         return box
+
+    def reserve(self, net, layer, boxes):
+        """Check metal drawn elsewhere (a guard ring) like a route, then record it as net's."""
+        pending = []
+        for box in boxes:
+            self._check_metal(net, layer, box, pending)
+            pending.append((layer, box, net))
+        for box in boxes:
+            self.add(layer, box, net)
 
     def draw_all(self, net, shapes):
         """Check a group of shapes first and draw them only if all are legal."""
