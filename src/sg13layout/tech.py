@@ -58,6 +58,27 @@ def _read_rules(json_path):
     return {key: value for key, value in params.items() if isinstance(value, (int, float))}
 
 
+def _read_params(json_path):
+    with open(json_path) as handle:
+        return json.load(handle)["techParams"]
+
+
+SI_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def si_value(text):
+    """A kit value such as '0.02u', '1.5m' or '35e-6' in SI units."""
+    number = str(text).strip()
+    scale = 1.0
+    if number and number[-1] in SI_PREFIX:
+        scale = SI_PREFIX[number[-1]]
+        number = number[:-1]
+    try:
+        return float(number) * scale
+    except ValueError:
+        raise KitError(f"kit value '{text}' is not a number") from None
+
+
 # ----------------------------------------------------------------------------
 # Tech
 # ----------------------------------------------------------------------------
@@ -73,6 +94,17 @@ class MetalRules:
     wide_space: float   # space beside a wide line
     wide_width: float   # width above which wide_space applies
     min_area: float     # um2
+
+
+@dataclass(frozen=True)
+class MimRules:
+    width: float             # MIM.a
+    space: float             # MIM.b
+    metal5_enclosure: float  # MIM.c
+    via_enclosure: float     # MIM.d, MIM enclosure of Vmim
+    topmetal_space: float    # MIM.e, TopMetal1 to an unrelated MIM
+    min_area: float          # MIM.f, um2
+    max_area: float          # MIM.g, um2
 
 
 @dataclass(frozen=True)
@@ -116,10 +148,33 @@ class Tech:
             self.via[name] = ViaRules(self.rule("Vn_a"), self.rule("Vn_b"), self.rule("Vn_c"), self.rule("Vn_c1"),
                                       *upper)
 
+        # stack above the router, for MIM plates only
+        # The kit has no area or wide-line rule for TopMetal1, so its wide values repeat TM1.a and TM1.b.
+        self.params = _read_params(rules)
+        self.upper_metal = {
+            "Metal5": MetalRules(self.rule("Mn_a"), self.rule("Mn_b"), self.rule("Mn_e"),
+                                 self.rule("Mn_e_w"), self.rule("Mn_d")),
+            "TopMetal1": MetalRules(self.rule("TM1_a"), self.rule("TM1_b"), self.rule("TM1_b"),
+                                    self.rule("TM1_a"), 0.0),
+        }
+        self.upper_via = {
+            "Via4": ViaRules(self.rule("Vn_a"), self.rule("Vn_b"), self.rule("Vn_c"), self.rule("Vn_c1"), *upper),
+            "TopVia1": ViaRules(self.rule("TV1_a"), self.rule("TV1_b"), self.rule("TV1_c"), self.rule("TV1_c"),
+                                self.rule("TV1_d"), self.rule("TV1_d")),
+        }
+        self.mim = MimRules(self.rule("Mim_a"), self.rule("Mim_b"), self.rule("Mim_c"), self.rule("Mim_d"),
+                            self.rule("Mim_e"), self.rule("Mim_f"), self.rule("Mim_g"))
+
     def rule(self, name):
         if name not in self.rules:
             raise KitError(f"rule {name} is not in the kit's rule table")
         return self.rules[name]
+
+    def value(self, name):
+        """A device parameter of the kit's table, such as rppdG2_rspec, in SI units."""
+        if name not in self.params:
+            raise KitError(f"parameter {name} is not in the kit's rule table")
+        return si_value(self.params[name])
 
     def layer(self, name, purpose="drawing"):
         key = f"{name}.{purpose}"
