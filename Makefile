@@ -7,9 +7,9 @@ GDS    := build/gds
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 LIBRARY := $(wildcard src/sg13layout/*.py)
-GALLERY := pair_small pair_large
+GALLERY := pair_small pair_large mirror_1to1 mirror_2to1
 
-.PHONY: all layouts test unit signoff clean
+.PHONY: all layouts test unit rings signoff clean
 
 all: layouts
 
@@ -17,11 +17,15 @@ all: layouts
 # Layouts
 # ----------------------------------------------------------------------------
 
-layouts: $(GDS)/buffer_core.gds $(GALLERY:%=$(GDS)/%.gds)
+layouts: $(GDS)/buffer_core.gds $(GDS)/buffer.gds $(GALLERY:%=$(GDS)/%.gds)
 
 $(GDS)/buffer_core.gds: blocks/buffer_core/layout.py $(LIBRARY)
 	@mkdir -p $(GDS)
 	$(PYTHON) blocks/buffer_core/layout.py $@
+
+$(GDS)/buffer.gds: blocks/buffer/layout.py $(LIBRARY)
+	@mkdir -p $(GDS)
+	$(PYTHON) blocks/buffer/layout.py $@
 
 $(GALLERY:%=$(GDS)/%.gds) &: gallery/layout.py $(LIBRARY)
 	@mkdir -p $(GDS)
@@ -31,10 +35,14 @@ $(GALLERY:%=$(GDS)/%.gds) &: gallery/layout.py $(LIBRARY)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: unit signoff
+test: unit rings signoff
 
 unit: layouts
 	$(PYTHON) -m pytest -q -rxX tests
+
+rings: $(GDS)/buffer_core.gds $(GDS)/buffer.gds
+	$(PYTHON) -m sg13layout.checks rings $(GDS)/buffer.gds --top buffer --ring buffer_pair:p:VSS --ring buffer_load:n:VDD
+	$(PYTHON) -m sg13layout.checks rings $(GDS)/buffer_core.gds --top buffer_core --ring buffer_core_pair:p:VSS --ring buffer_core_load:n:VDD
 
 signoff: layouts
 	signoff run signoff/library.toml

@@ -5,7 +5,7 @@ im2buf design review
 1 Findings
 ==========
 
-The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries five review findings, R1 to R5. Each is listed below with the case that fails without its fix, and with the test or run that covers it in this project. A finding whose part is not built yet names the step of the plan's order of work that adds its cover.
+The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries eight review findings, R1 to R8 (R6 to R8 come from the second review of the fixed plan). Each is listed below with the case that fails without its fix, and with the test or run that covers it in this project. A finding whose part is not built yet names the step of the plan's order of work that adds its cover.
 
 .. list-table:: Review findings and their cover
    :header-rows: 1
@@ -35,9 +35,24 @@ The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries five revie
      - At code 31 with 220 µA per input device, M3 keeps 65 µA at DC and is cut off at each two-tone envelope peak from about code 28, and earlier for a sample whose pair current is low.
      - medium
      - I_M1 − 2·I_FS ≥ 1.25 × 2·gm1·25 mV + 20 µA at every corner and at −3σ of the pair current, a replica of at least two M1 fingers fed from 5·IBIAS, and larger M1 to M4 or a higher pair current.
-     - Not built yet. Step 2 (full buffer cell) sizes the cell to the rule and writes its working point, and step 3 adds the d1_max_v rows at code 31 and the best code. buffer_core is drawn from the plan's starting sizes, and its sizes are set in its layout script and schematic only.
+     - The cell buffer is sized to the rule at five corners, at I_DAC up to 90 µA and with the pair current 3σ low, and its working point and margins are in the buffer datasheet, sections 3 and 4. Its replica is one unit of two M1 fingers, fed from 5·IBIAS. Not built yet: the d1_max_v rows at code 31 and the best code (step 3, two-tone bench). buffer_core keeps the plan's starting sizes.
    * - R5
      - A locked folder without a pending list counts as an empty list, so the first landing could not list its unbuilt rows and every run would end SIGNOFF FAIL.
      - high
      - signoff/pending is locked with every binding row and the open rows of the project.
      - ``signoff lock`` passes, and ``signoff run signoff/im2buf.toml`` in CI ends SIGNOFF OPEN with lock, drc, lvs and pex passing for buffer_core and only pending rows open.
+   * - R6
+     - The first remedy of the M3 rule kept 220 µA per input device with a 55 µA full scale, which fails the rule nominally (110 µA against about 123 µA).
+     - medium
+     - The remedy is dropped and the pair current is raised at the same gm with a longer L.
+     - The cell buffer carries about 390 µA per input device at 16 µm / 1.2 µm, and the sizing run of the buffer datasheet (section 4) holds the rule at every corner with the pair current 3σ low. The d1_max_v rows come with the two-tone bench (step 3).
+   * - R7
+     - The 1:1 fault had been shown to fail the im2 row only at sizes the plan rejects.
+     - high
+     - The 1:1 ratio and code 0 are simulated at the chosen sizes, over corners and mismatch, before the sizes are fixed.
+     - Not built yet. Step 3 (null study) runs the 1:1 ratio and code 0 on the cell buffer, and step 5 runs the mirror_ratio_1to1 fault.
+   * - R8
+     - A DNL bench that holds IOUT at one voltage passes while the top codes of the DAC lose saturation inside the block.
+     - medium
+     - The DNL bench loads IOUT with a copy of the floating-current reference branch, and a fifth headroom condition holds the DAC in saturation there.
+     - Not built yet. Step 4 (dac5) adds the dnl bench with iout_min_v. The reference branch of the cell buffer, whose IREF voltage that bench must reproduce, is listed in the buffer datasheet.

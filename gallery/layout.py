@@ -7,15 +7,26 @@ from pathlib import Path
 
 import klayout.db as db
 
-from sg13layout.primitives import diff_pair
+from sg13layout.primitives import Assembly, cascoded_mirror, diff_pair
 from sg13layout.views import label_ports
 
 PORTS = ["D1", "D2", "G1", "G2", "VSS"]
+MIRROR_PORTS = ["REF", "OUT", "VDD", "VSS"]
 
 # name: finger width, length, fingers per unit, units per device, pattern
 PAIRS = {
     "pair_small": dict(w=1.5, l=0.13, nf=1, units=2, style="interdigitated"),
     "pair_large": dict(w=2.0, l=0.5,  nf=2, units=4, style="common_centroid_2d"),
+}
+
+# The mirrors carry 10 to 90 uA per unit of ratio. Units of 2 fingers of 4 um at
+# 0.5 um make the reference 16 um / 0.5 um, which keeps it near moderate inversion
+# over that range, so the wide-swing bias leaves the output cascode saturated at
+# 0.6 V in every corner. The 0.5 um length gives the cascodes a gm ro of about 85.
+# name: finger width, length, fingers per unit, output ratios
+MIRRORS = {
+    "mirror_1to1": dict(w=4.0, l=0.5, nf=2, outputs={"OUT": 1}),
+    "mirror_2to1": dict(w=4.0, l=0.5, nf=2, outputs={"OUT": 2}),
 }
 
 
@@ -30,6 +41,15 @@ def build(folder):
         label_ports(block.cell, PORTS, lambda net, b=block: b.terminals.get(net, []))
         layout.write(str(folder / f"{name}.gds"))
         blocks[name] = block
+    for name, size in MIRRORS.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        mirror = cascoded_mirror(layout, name, **size)
+        top = Assembly(layout, name)
+        mirror.place(top)
+        label_ports(top.cell, MIRROR_PORTS, top.terminals)
+        layout.write(str(folder / f"{name}.gds"))
+        blocks[name] = top
     return blocks
 
 

@@ -140,3 +140,369 @@ def test_net_without_column(layout, left, ring, missing):
 def test_fingers_too_narrow_for_trunks(layout):
     with pytest.raises(RouteError, match=r"finger width of 1.0 um leaves no room for 3 source and drain trunks"):
         diff_pair(layout, "pair", 1.0, L, NF, UNITS)
+
+
+# ----------------------------------------------------------------------------
+# Cascoded mirror
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+from sg13layout.primitives import Assembly, cascoded_mirror
+from sg13layout.tech import RuleError
+
+ROOT = Path(__file__).resolve().parents[1]
+MIRROR = dict(w=4.0, l=0.5, nf=2)
+
+
+@pytest.fixture(scope="module")
+def mirror_2to1():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return cascoded_mirror(layout, "mirror", **MIRROR, outputs={"OUT": 2})
+
+
+def test_mirror_unit_counts(mirror_2to1):
+    pattern = mirror_2to1.array.pattern
+    counts = {device: pattern.count(device) for device in pattern.devices()}
+
+    assert counts == {"MOUT": 4, "MR": 2, "MT": 2, "COUT": 4, "CR": 2, "CT": 2}
+    assert [row.count(arrays.DUMMY) for row in pattern.rows] == [2, 2]
+    assert pattern.rows[0][0] == pattern.rows[0][-1] == arrays.DUMMY
+
+
+def test_mirror_rows_share_the_centre(mirror_2to1):
+    pattern = mirror_2to1.array.pattern
+    centre = pattern.centre()
+
+    for device in pattern.devices():
+        column, row = pattern.centroid(device)
+        assert column == centre[0], device
+        assert row == (0 if device.startswith("M") else 1), device
+    for below, above in zip(*pattern.rows):
+        assert above == (below if below == arrays.DUMMY else "C" + below[1:])
+
+
+def test_mirror_device_params(mirror_2to1):
+    devices = mirror_2to1.devices
+
+    assert devices["MR"].spice("MR") == "XMR NR REF VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4"
+    assert devices["MOUT"].spice("MOUT") == "XMOUT NOUT REF VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8"
+    assert devices["CR"].nets == {"D": "REF", "G": "VC", "S": "NR", "B": "VDD"}
+    assert devices["CT"].nets == {"D": "NB", "G": "VC", "S": "NT", "B": "VDD"}
+    assert devices["MB"].spice("MB") == "XMB VC VC VDD VDD sg13_lv_pmos w=3.2u l=0.5u ng=2"
+    assert devices["Na"].nets == {"D": "NB", "G": "NB", "S": "VSS", "B": "VSS"}
+    assert devices["Nb"].nets == {"D": "VC", "G": "NB", "S": "VSS", "B": "VSS"}
+
+
+@pytest.mark.parametrize("ratio", [0, -1, 1.5, 2.0, True])
+def test_mirror_refuses_bad_ratio(layout, ratio):
+    with pytest.raises(RuleError, match=r"^output OUT: ratio"):
+        cascoded_mirror(layout, "mirror", **MIRROR, outputs={"OUT": ratio})
+
+
+def test_mirror_refuses_bad_ratio_of_second_output(layout):
+    with pytest.raises(RuleError, match=r"^output OUT2: ratio 0 "):
+        cascoded_mirror(layout, "mirror", **MIRROR, outputs={"OUT1": 1, "OUT2": 0})
+
+
+def test_mirror_refuses_no_outputs(layout):
+    with pytest.raises(RuleError, match="at least one output"):
+        cascoded_mirror(layout, "mirror", **MIRROR, outputs={})
+
+
+def test_mirror_refuses_odd_reference(layout):
+    with pytest.raises(RuleError, match="odd"):
+        cascoded_mirror(layout, "mirror", **MIRROR, outputs={"OUT": 1}, units=1)
+
+
+def test_mirror_small_copy_sits_in_the_middle(layout):
+    mirror = cascoded_mirror(layout, "mirror", **MIRROR, outputs={"OUT": 1}, units=4, copy_units=1,
+                             bias_ratio=2.5, bias_nf=1)
+    row = mirror.array.pattern.rows[0]
+    assert row.count("MT") == 1 and row.count("MR") == 4 and row.count("MOUT") == 4
+    assert row[len(row) // 2] == "MT"
+    assert mirror.devices["MT"].ng == mirror.devices["MR"].ng // 4
+
+
+@pytest.mark.parametrize("copy_units", [0, -1, 1.0, True])
+def test_mirror_refuses_bad_copy_count(layout, copy_units):
+    with pytest.raises(RuleError, match="copy unit count"):
+        cascoded_mirror(layout, "mirror", **MIRROR, outputs={"OUT": 1}, units=4, copy_units=copy_units)
+
+
+# ----------------------------------------------------------------------------
+# Metal4 connection of columns
+# ----------------------------------------------------------------------------
+
+def two_pairs(layout, rise):
+    """Two pairs side by side, the second raised by rise (dbu)."""
+    top = Assembly(layout, "TOP")
+    first = diff_pair(layout, "first", W, L, NF, UNITS)
+    second = diff_pair(layout, "second", W, L, NF, UNITS)
+    top.place(first, 0, 0)
+    top.place(second, first.bbox().right + 2000 - second.bbox().left, rise)
+    return top
+
+
+def metal4_of(top, net):
+    return [box for box, owner in top.router.shapes.get("Metal4", []) if owner == net]
+
+
+def test_connect_draws_one_trunk(layout):
+    top = two_pairs(layout, 0)
+
+    trunk = top.connect("D1")
+
+    columns = [box for layer, box in top.terminals("D1") if layer == "Metal3"]
+    assert metal4_of(top, "D1") == [trunk]
+    cuts = [box for box, owner in top.router.shapes["Via3"] if owner == "D1"]
+    assert sorted(cut.center().x for cut in cuts) == sorted(column.center().x for column in columns)
+    assert all(trunk.bottom <= cut.bottom and cut.top <= trunk.top for cut in cuts)
+
+
+def test_connect_refuses_columns_without_common_height(layout):
+    top = two_pairs(layout, 40000)
+
+    with pytest.raises(RouteError, match=r"^net D1: its Metal3 columns share no height"):
+        top.connect("D1")
+    assert metal4_of(top, "D1") == []
+
+
+def test_connect_refuses_a_blocked_route(layout):
+    top = two_pairs(layout, 0)
+    box = top.cell.bbox()
+    top.router.draw("BLOCK", "Metal4", db.Box(box.left, box.bottom, box.right, box.top))
+
+    with pytest.raises(RouteError, match=r"^net D1: no legal Metal4 trunk .* would short net BLOCK"):
+        top.connect("D1")
+    assert metal4_of(top, "D1") == []
+    assert "Via3" not in top.router.shapes
+
+
+def test_connect_refuses_a_height_off_the_columns(layout):
+    top = two_pairs(layout, 0)
+
+    with pytest.raises(RouteError, match=r"^net D1: y = .* lies outside"):
+        top.connect("D1", y=top.cell.bbox().top + 1000)
+
+
+def test_connect_keeps_trunks_of_two_nets_apart(layout):
+    top = two_pairs(layout, 0)
+
+    first = top.connect("D1")
+    second = top.connect("D2")
+
+    assert second.bottom - first.top >= tech().dbu_of(tech().metal["Metal4"].space)
+
+
+def test_connect_in_chosen_blocks_and_link_across_rows(layout):
+    top = two_pairs(layout, 40000)
+    first, second = (block for block, _ in top.placed)
+
+    low = top.connect("D1", blocks=[first])
+    high = top.connect("D1", blocks=[second])
+    least = tech().metal["Metal4"].min_area / tech().dbu ** 2
+    assert low.area() >= least and high.area() >= least
+
+    span = first.bbox()
+    x = top.link("D1", [low, high], range(span.left + 1000, span.right, 100))
+    straps = [box for box, owner in top.router.shapes["Metal3"]
+              if owner == "D1" and box.left < x < box.right and box.bottom <= low.center().y
+              and box.top >= high.center().y]
+    assert straps
+    cuts = [box for box, owner in top.router.shapes["Via3"] if owner == "D1" and box.left < x < box.right]
+    assert len(cuts) == 2
+
+
+def test_connect_refuses_blocks_without_the_net(layout):
+    top = two_pairs(layout, 0)
+    first, _ = (block for block, _ in top.placed)
+
+    with pytest.raises(RouteError, match=r"^net NOPE: no Metal3 column in the blocks given"):
+        top.connect("NOPE", blocks=[first])
+
+
+def test_link_refuses_one_trunk_and_a_blocked_strap(layout):
+    top = two_pairs(layout, 40000)
+    first, second = (block for block, _ in top.placed)
+    low = top.connect("D1", blocks=[first])
+    high = top.connect("D1", blocks=[second])
+
+    with pytest.raises(RouteError, match="at least two trunks"):
+        top.link("D1", [low], [low.center().x])
+
+    box = top.cell.bbox()
+    gap = first.bbox().top + 1000
+    top.router.draw("BLOCK", "Metal3", db.Box(box.left, gap, box.right, gap + 500))
+    with pytest.raises(RouteError, match=r"^net D1: no legal Metal3 link between its trunks"):
+        top.link("D1", [low, high], range(box.left, box.right, 500))
+    assert not [b for b, owner in top.router.shapes["Metal3"] if owner == "D1" and b.height() > 30000]
+
+
+# ----------------------------------------------------------------------------
+# Gallery mirrors
+# ----------------------------------------------------------------------------
+
+def test_gallery_mirrors_build(tmp_path):
+    spec = importlib.util.spec_from_file_location("gallery_layout", ROOT / "gallery" / "layout.py")
+    gallery = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(gallery)
+
+    built = gallery.build(tmp_path)
+
+    for name in ("mirror_1to1", "mirror_2to1"):
+        layout = db.Layout()
+        layout.read(str(tmp_path / f"{name}.gds"))
+        top = layout.top_cell()
+        labels = set()
+        for metal in ("Metal1", "Metal3"):
+            index = layout.layer(*tech().label_layer(metal))
+            labels |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+        assert top.name == name
+        assert labels == {"REF", "OUT", "VDD", "VSS"}
+        assert {owner for _, owner in built[name].router.shapes["Metal4"]} == {"VDD", "VC", "NB"}
+
+
+# ----------------------------------------------------------------------------
+# Mirror ratio bench, on ideal stand-ins for the cells
+# ----------------------------------------------------------------------------
+
+def stand_in(name, ratio, error_low, error_high):
+    """A cell whose output is ratio x the reference, off by error_low % at 10 uA and
+    error_high % at 90 uA, and in proportion between."""
+    slope = (error_high - error_low) / 80e-6
+    return (f".subckt {name} REF OUT VDD VSS\n"
+            f"vfeed VDD REF 0.6\n"
+            f"bout VDD OUT i = {ratio}*i(vfeed)*(1 + ({error_low} + {slope}*(i(vfeed) - 10e-6))/100)\n"
+            f".ends {name}\n")
+
+
+def run_bench(tmp_path, cells):
+    deck = (ROOT / "benches" / "mirror_ratio.sp").read_text()
+    deck = deck[:deck.rindex(".end")] + "".join(cells) + ".end\n"
+    path = tmp_path / "bench.sp"
+    path.write_text(deck)
+    run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path,
+                         timeout=120)
+    figures = {}
+    for line in run.stdout.splitlines():
+        match = re.fullmatch(r"(\w+_pct) = (\S+)", line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    return run, figures
+
+
+def at_40u(error_low, error_high):
+    return error_low + (error_high - error_low) * 30 / 80
+
+
+def limit(row):
+    config = tomllib.loads((ROOT / "signoff" / "library.toml").read_text())
+    return next(spec["max"] for spec in config["spec"] if spec["name"] == row)
+
+
+@pytest.mark.parametrize("first, second", [(0.4, -0.5), (-0.5, 0.4)])
+def test_bench_reads_ratio_errors(tmp_path, first, second):
+    _, figures = run_bench(tmp_path, [stand_in("mirror_1to1", 1, first, first),
+                                      stand_in("mirror_2to1", 2, second, second)])
+
+    assert figures["err_1to1_pct"] == pytest.approx(first, abs=1e-4)
+    assert figures["err_2to1_pct"] == pytest.approx(second, abs=1e-4)
+    assert figures["ratio_error_pct"] == pytest.approx(0.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ((0.8, -0.3, 0.1, 0.2), 0.8),     # 1to1 at 10 uA
+    ((-0.3, 0.8, 0.1, 0.2), 0.8),     # 1to1 at 90 uA
+    ((0.1, 0.2, -0.9, 0.3), 0.9),     # 2to1 at 10 uA
+    ((0.1, 0.2, 0.3, -0.9), 0.9),     # 2to1 at 90 uA
+])
+def test_bench_tracking_takes_the_worst(tmp_path, errors, worst):
+    _, figures = run_bench(tmp_path, [stand_in("mirror_1to1", 1, *errors[:2]),
+                                      stand_in("mirror_2to1", 2, *errors[2:])])
+
+    assert figures["tracking_pct"] == pytest.approx(worst, abs=1e-4)
+    expected = max(abs(at_40u(*errors[:2])), abs(at_40u(*errors[2:])))
+    assert figures["ratio_error_pct"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_bench_just_past_the_ratio_limit(tmp_path):
+    past = limit("mirror_ratio_error") + 0.01
+    _, figures = run_bench(tmp_path, [stand_in("mirror_1to1", 1, 0, 0),
+                                      stand_in("mirror_2to1", 2, -past, -past)])
+
+    assert figures["ratio_error_pct"] > limit("mirror_ratio_error")
+
+
+def test_bench_just_past_the_tracking_limit(tmp_path):
+    past = limit("mirror_tracking") + 0.01
+    _, figures = run_bench(tmp_path, [stand_in("mirror_1to1", 1, 0, past),
+                                      stand_in("mirror_2to1", 2, 0, 0)])
+
+    assert figures["tracking_pct"] > limit("mirror_tracking")
+
+
+@pytest.mark.parametrize("ratio_1to1, ratio_2to1, error", [(0.5, 2, 50), (1, 4, 100)])
+def test_bench_catches_halved_and_doubled_outputs(tmp_path, ratio_1to1, ratio_2to1, error):
+    _, figures = run_bench(tmp_path, [stand_in("mirror_1to1", ratio_1to1, 0, 0),
+                                      stand_in("mirror_2to1", ratio_2to1, 0, 0)])
+
+    assert figures["ratio_error_pct"] == pytest.approx(error, abs=1e-3)
+    assert figures["tracking_pct"] == pytest.approx(error, abs=1e-3)
+
+
+def test_bench_without_a_cell_prints_no_figure(tmp_path):
+    run, figures = run_bench(tmp_path, [stand_in("mirror_1to1", 1, 0, 0)])
+
+    assert run.returncode != 0
+    assert "ratio_error_pct" not in figures and "tracking_pct" not in figures
+
+
+# ----------------------------------------------------------------------------
+# Passive blocks
+# ----------------------------------------------------------------------------
+
+def test_passive_block_brings_each_end_to_a_column(layout):
+    from sg13layout.primitives import passive_block
+    block = passive_block(layout, "divider", [
+        dict(kind="rppd", w=1.0, l=7.5, x=0, y=0, nets={"PLUS": "VDD", "MINUS": "OUT"}),
+        dict(kind="rppd", w=1.0, l=7.5, x=5.0, y=0, nets={"PLUS": "OUT", "MINUS": "VSS"}),
+    ])
+    columns = {net: [box for layer, box in boxes if layer == "Metal3"] for net, boxes in block.terminals.items()}
+    assert sorted(columns) == ["OUT", "VDD", "VSS"]
+    assert len(columns["OUT"]) == 2 and len(columns["VDD"]) == 1
+    extent = block.cell.bbox()
+    for boxes in columns.values():
+        for box in boxes:
+            assert box.height() >= tech().dbu_of(7.5)
+            assert extent.bottom <= box.bottom and box.top <= extent.top
+
+
+def test_passive_block_capacitor_columns_run_through_its_pads(layout):
+    from sg13layout.primitives import passive_block
+    block = passive_block(layout, "caps", [
+        dict(kind="cmim", w=10.0, l=10.0, x=0, y=0, nets={"PLUS": "G", "MINUS": "IN"}),
+    ])
+    (_, plus), = block.terminals["G"]
+    (_, minus), = block.terminals["IN"]
+    assert minus.right < plus.left
+    assert plus.height() >= tech().dbu_of(10.0)
+
+
+@pytest.mark.parametrize("nets", [{"PLUS": "A"}, {"PLUS": "A", "MINUS": ""}, {}])
+def test_passive_block_refuses_a_missing_net(layout, nets):
+    from sg13layout.primitives import passive_block
+    with pytest.raises(RuleError, match="needs nets for PLUS and MINUS"):
+        passive_block(layout, "bad", [dict(kind="rhigh", w=0.5, l=15.4, x=0, y=0, nets=nets)])
+
+
+def test_passive_block_refuses_an_unknown_kind(layout):
+    from sg13layout.primitives import passive_block
+    with pytest.raises(RuleError, match="unknown resistor 'nokit'"):
+        passive_block(layout, "bad", [dict(kind="nokit", w=1.0, l=5.0, x=0, y=0,
+                                           nets={"PLUS": "A", "MINUS": "B"})])

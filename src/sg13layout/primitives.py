@@ -8,7 +8,7 @@ import klayout.db as db
 
 from . import arrays
 from .arrays import DUMMY
-from .devices import MOS_MODELS, gate_contact_rows, place_mos
+from .devices import MOS_MODELS, gate_contact_rows, place_cmim, place_mos, place_resistor
 from .route import RouteError, Router
 from .tech import RuleError, tech
 
@@ -241,9 +241,13 @@ def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), l
     space3 = kit.dbu_of(0.5)
     column_x = {}
     for index, net in enumerate(right):
+        if net is None:
+            continue
         x = edge.right + space3 + router.width["Metal3"] // 2 + index * pitch3
         column_x[net] = x - x % 5
     for index, net in enumerate(left):
+        if net is None:
+            continue
         x = edge.left - space3 - router.width["Metal3"] // 2 - index * pitch3
         column_x[net] = x - x % 5
     wired = set(column_x) | ({bulk} if ring else set())
@@ -352,11 +356,83 @@ def load_mirror(layout, name, w, l, nf, units, kind="pmos", style="common_centro
 
 
 # ----------------------------------------------------------------------------
+# Passive devices with Metal3 columns
+# ----------------------------------------------------------------------------
+
+COLUMN_CLEARANCE = 0.6  # um from a resistor body or MIM pad to its column
+
+
+def passive_block(layout, name, parts):
+    """Resistors and MIM capacitors placed in one cell, each terminal brought to a Metal3 column
+    that runs the full height of the block, so that Assembly.connect can reach it.
+
+    parts lists dicts with kind ('rppd', 'rhigh' or 'cmim'), w, l, x, y (um, the body's lower
+    left corner) and nets {'PLUS': net, 'MINUS': net}. A resistor's PLUS column lies left of its
+    body and MINUS right of it; a capacitor's columns run through its two Metal4 pads.
+    """
+    kit = tech()
+    cell = layout.create_cell(name)
+    router = Router(cell)
+    block = Block(name, cell, router)
+
+    placed = []
+    for index, part in enumerate(parts):
+        kind = part["kind"]
+        nets = part.get("nets", {})
+        if any(not nets.get(pin) for pin in ("PLUS", "MINUS")):
+            raise RuleError(f"{name}: part {index} ({kind}) needs nets for PLUS and MINUS")
+        if kind == "cmim":
+            device = place_cmim(cell, part["w"], part["l"], part["x"], part["y"])
+        else:
+            device = place_resistor(cell, kind, part["w"], part["l"], part["x"], part["y"])
+        for pin, terminal in device.terminals.items():
+            for box in terminal.boxes:
+                router.add(terminal.layer, box, nets[pin])
+        placed.append((kind, device, nets))
+
+    extent = db.Box()
+    for _, device, _ in placed:
+        extent += device.bbox()
+    half3 = router.width["Metal3"] // 2
+    clearance = kit.dbu_of(COLUMN_CLEARANCE)
+
+    for kind, device, nets in placed:
+        for pin in ("PLUS", "MINUS"):
+            net = nets[pin]
+            terminal = device.terminals[pin]
+            pad = terminal.boxes[0]
+            if kind == "cmim":
+                x = pad.center().x
+                x -= x % 5
+                y = pad.center().y
+                y -= y % 5
+                router.via(net, x, y, "Metal3", "Metal4")
+                strap = router.strap(net, "Metal3", x, extent.bottom, extent.top)
+            else:
+                if pin == "PLUS":
+                    x = device.body.left - clearance - half3
+                else:
+                    x = device.body.right + clearance + half3
+                x -= x % 5
+                y = pad.center().y
+                y -= y % 5
+                start = pad.center().x
+                start -= start % 5
+                router.via(net, start, y, "Metal1", "Metal2")
+                router.wire(net, "Metal2", (start, y), (x, y))
+                strap = router.strap(net, "Metal3", x, extent.bottom, extent.top, taps=[y])
+            block.terminals.setdefault(net, []).append(("Metal3", strap))
+            block.devices[f"{kind}{len(block.devices)}"] = (device, dict(nets))
+    router.check_areas()
+    return block
+
+
+# ----------------------------------------------------------------------------
 # Assembly of blocks in a top cell
 # ----------------------------------------------------------------------------
 
 class Assembly:
-    """A top cell that holds blocks as instances and joins their columns on Metal3."""
+    """A top cell that holds blocks as instances and joins their columns on Metal3 or Metal4."""
 
     def __init__(self, layout, name):
         self.layout = layout
@@ -390,3 +466,213 @@ class Assembly:
                                  f"{upper.center().x / 1000} um are not aligned")
             if upper.bottom > lower.top:
                 self.router.draw(net, "Metal3", db.Box(lower.left, lower.top, lower.right, upper.bottom))
+
+    def connect(self, net, y=None, blocks=None):
+        """Join net's Metal3 columns, in any blocks or in the blocks listed, by one Metal4 trunk
+        with a Via3 at each column.
+
+        Without y, the lowest legal height that every column reaches is taken. A trunk that the
+        router refuses at every height raises RouteError, and nothing is drawn. With blocks, a
+        single column is enough, and gets a short trunk for link() to reach.
+        """
+        kit = tech()
+        if blocks is None:
+            columns = [box for layer, box in self.terminals(net) if layer == "Metal3"]
+            if len(columns) < 2:
+                raise RouteError(f"net {net}: fewer than two Metal3 columns to connect")
+        else:
+            chosen = [id(block) for block in blocks]
+            columns = [box.transformed(trans) for block, trans in self.placed if id(block) in chosen
+                       for layer, box in block.terminals.get(net, []) if layer == "Metal3"]
+            if not columns:
+                raise RouteError(f"net {net}: no Metal3 column in the blocks given")
+        rules = kit.via["Via3"]
+        reach = (kit.dbu_of(rules.size) + 2 * kit.dbu_of(rules.lower_end)) // 2
+        reach += reach % 5
+        low = max(box.bottom for box in columns) + reach
+        high = min(box.top for box in columns) - reach
+        low += (-low) % 5
+        high -= high % 5
+        if low > high:
+            raise RouteError(f"net {net}: its Metal3 columns share no height for a Metal4 trunk")
+        if y is not None and not low <= y <= high:
+            raise RouteError(f"net {net}: y = {y / 1000} um lies outside {low / 1000} to {high / 1000} um, "
+                             f"the height that every column reaches")
+
+        xs = sorted({box.center().x for box in columns})
+        taps = [(x, "y") for x in xs]
+        left, right = xs[0] - reach, xs[-1] + reach
+        least = -(-round(kit.metal["Metal4"].min_area / kit.dbu ** 2) // self.router.width["Metal4"])
+        if right - left < least:
+            grow = (least - (right - left) + 1) // 2
+            grow += (-grow) % 5
+            left, right = left - grow, right + grow
+        candidates = [y] if y is not None else range(low, high + 1, 50)
+        refusal = None
+        for height in candidates:
+            try:
+                return self.router.trunk(net, "Metal4", height, left, right,
+                                         taps=taps, tap_layer="Metal3")
+            except RouteError as error:
+                refusal = error
+        raise RouteError(f"net {net}: no legal Metal4 trunk joins its columns between y = {low / 1000} "
+                         f"and {high / 1000} um; last refusal: {refusal}")
+
+    def link(self, net, trunks, xs):
+        """Join Metal4 trunks of net by one Metal3 strap at the first x of xs (dbu) that the router
+        accepts, each trunk lengthened to that x if needed. Nothing is drawn if no x works."""
+        if len(trunks) < 2:
+            raise RouteError(f"net {net}: a link needs at least two trunks")
+        half = self.router.width["Metal3"] // 2
+        refusal = None
+        for x in xs:
+            x -= x % 5
+            shapes = []
+            ys = []
+            for trunk in trunks:
+                if x < trunk.left or x > trunk.right:
+                    shapes.append(("Metal4", db.Box(min(x, trunk.left), trunk.bottom,
+                                                    max(x, trunk.right), trunk.top)))
+                y = trunk.center().y
+                y -= y % 5
+                shapes.extend(self.router.via_shapes("Metal3", "Metal4", x, y, "y"))
+                ys.append(y)
+            shapes.append(("Metal3", db.Box(x - half, min(ys), x - half + 2 * half, max(ys))))
+            try:
+                self.router.draw_all(net, shapes)
+                return x
+            except RouteError as error:
+                refusal = error
+        raise RouteError(f"net {net}: no legal Metal3 link between its trunks; last refusal: {refusal}")
+
+
+# ----------------------------------------------------------------------------
+# Cascoded mirror with wide-swing cascode bias
+# ----------------------------------------------------------------------------
+
+BLOCK_GAP = 1.5   # um between neighbouring blocks
+
+
+@dataclass
+class CascodedMirror:
+    """The three blocks of a cascoded PMOS mirror, ready to be placed in an Assembly."""
+
+    name: str
+    array: Block
+    bias: Block
+    sink: Block
+    nets: dict                                    # role -> net
+    ratios: dict                                  # output net -> ratio
+    devices: dict = field(default_factory=dict)   # name -> DeviceParams
+
+    def blocks(self):
+        return [self.array, self.bias, self.sink]
+
+    def place(self, assembly, x=0, y=0, gap=BLOCK_GAP):
+        """Array with its lower left at (x, y), dbu; bias and sink blocks to its right, rings
+        bottom-aligned; the cascode bias, the copy branch and the supply joined on Metal4."""
+        spacing = tech().dbu_of(gap)
+        floor = y + self.array.ring.outer.bottom - self.array.bbox().bottom
+        right = x
+        for block in self.blocks():
+            box = block.bbox()
+            trans = assembly.place(block, right - box.left, floor - block.ring.outer.bottom)
+            right = box.transformed(trans).right + spacing
+        for net in (self.nets["supply"], self.nets["cascode"], self.nets["bias"]):
+            assembly.connect(net)
+        assembly.router.check_areas()
+
+
+def _check_ratios(outputs):
+    if not isinstance(outputs, dict) or not outputs:
+        raise RuleError("a cascoded mirror needs at least one output, given as {net: ratio}")
+    for net, ratio in outputs.items():
+        if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
+            raise RuleError(f"output {net}: ratio {ratio!r} must be a whole number of at least 1")
+
+
+def cascoded_mirror(layout, name, w, l, nf, outputs, reference="REF", units=2, copy_units=None,
+                    bias_ratio=5, bias_l=None, bias_nf=None, sink_w=None, sink_l=None, sink_nf=None,
+                    sink_units=2, supply="VDD", ground="VSS", cascode="VC", bias="NB", dummies=1):
+    """A ratioed PMOS mirror under a row of cascodes, with a bias branch that tracks the reference.
+
+    The reference has units of nf fingers of width w, each output ratio times as many, and a copy
+    T of copy_units (as many as the reference unless given). The copy current sets the cascode
+    gate VC through the NMOS mirror Na, Nb and the diode MB, whose W/L is the copy's divided by
+    bias_ratio.
+    """
+    kit = tech()
+    _check_ratios(outputs)
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise RuleError(f"reference unit count {units!r} must be a whole number of at least 1")
+    copy_units = units if copy_units is None else copy_units
+    if isinstance(copy_units, bool) or not isinstance(copy_units, int) or copy_units < 1:
+        raise RuleError(f"copy unit count {copy_units!r} must be a whole number of at least 1")
+    if units % 2 and copy_units % 2:
+        raise RuleError(f"reference and copy unit counts {units} and {copy_units} are both odd, so MR "
+                        f"and MT would both need the middle of the common-centroid row")
+    if isinstance(bias_ratio, bool) or not isinstance(bias_ratio, (int, float)) or bias_ratio <= 1:
+        raise RuleError(f"bias ratio {bias_ratio!r} must be a number above 1")
+
+    # nets and device names
+    inner = {net: f"N{net}" for net in outputs}
+    mirror_names = {"MR": "NR", "MT": "NT", **{f"M{net}": inner[net] for net in outputs}}
+    cascode_names = {"CR": reference, "CT": bias, **{f"C{net}": net for net in outputs}}
+    all_nets = [reference, supply, ground, cascode, bias, "NR", "NT", *outputs, *inner.values()]
+    if len(set(all_nets)) != len(all_nets):
+        raise RuleError(f"nets of the mirror {name} collide: {', '.join(all_nets)}")
+    device_names = list(mirror_names) + list(cascode_names) + ["MB", "Na", "Nb"]
+    if len(set(device_names)) != len(device_names):
+        raise RuleError(f"device names of the mirror {name} collide: {', '.join(device_names)}")
+
+    # pattern: mirror row 0, cascode row 1 in the same order
+    counts = {"MR": units, "MT": copy_units, **{f"M{net}": units * ratio for net, ratio in outputs.items()}}
+    try:
+        row = arrays.common_centroid(counts).rows[0]
+    except arrays.PatternError as error:
+        raise RuleError(f"mirror {name}: {error}") from error
+    above = {f"M{net}": f"C{net}" for net in outputs} | {"MR": "CR", "MT": "CT"}
+    pattern = arrays.dummy_flanked(arrays.Pattern((row, tuple(above[d] for d in row))), columns=dummies)
+
+    nets = {}
+    for device, drain in mirror_names.items():
+        nets[device] = {"D": drain, "G": reference, "S": supply}
+    for device, drain in cascode_names.items():
+        nets[device] = {"D": drain, "G": cascode, "S": mirror_names["M" + device[1:]]}
+    left = [reference, "NR", *inner.values()]
+    right = [*outputs, "NT", bias, cascode, supply]
+    array = matched_array(layout, f"{name}_array", "pmos", w, l, nf, pattern, nets, supply,
+                          right=right, left=left)
+
+    # bias diode MB
+    # MB carries the whole copy current, so its W/L is divided from the copy's and not from one
+    # unit's. That sets its current density to bias_ratio times the copy's.
+    bias_l = l if bias_l is None else bias_l
+    bias_nf = nf if bias_nf is None else bias_nf
+    grid = kit.grid
+    bias_w = round(w * nf * copy_units / l / bias_ratio * bias_l / bias_nf / grid) * grid
+    bias_w = round(bias_w, 6)
+    diode = arrays.dummy_flanked(arrays.Pattern((("MB",),)), columns=dummies)
+    bias_block = matched_array(layout, f"{name}_bias", "pmos", bias_w, bias_l, bias_nf, diode,
+                               {"MB": {"D": cascode, "G": cascode, "S": supply}}, supply,
+                               right=[cascode, supply])
+
+    # NMOS sink Na, Nb
+    sink_w = round(round(w / 2 / grid) * grid, 6) if sink_w is None else sink_w
+    sink_l = l if sink_l is None else sink_l
+    sink_nf = nf if sink_nf is None else sink_nf
+    try:
+        sink_row = arrays.common_centroid({"Na": sink_units, "Nb": sink_units})
+    except arrays.PatternError as error:
+        raise RuleError(f"mirror {name}: sink units {sink_units!r}: {error}") from error
+    sink_block = matched_array(layout, f"{name}_sink", "nmos", sink_w, sink_l, sink_nf,
+                               arrays.dummy_flanked(sink_row, columns=dummies),
+                               {"Na": {"D": bias, "G": bias, "S": ground},
+                                "Nb": {"D": cascode, "G": bias, "S": ground}}, ground,
+                               right=[bias, cascode, ground])
+
+    roles = {"reference": reference, "supply": supply, "ground": ground, "cascode": cascode, "bias": bias}
+    mirror = CascodedMirror(name, array, bias_block, sink_block, roles, dict(outputs))
+    for block in mirror.blocks():
+        mirror.devices.update(block.devices)
+    return mirror

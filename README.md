@@ -1,14 +1,17 @@
 # sg13layout and im2buf
 
-sg13layout is a Python layout library for the IHP SG13G2 1.2 V CMOS devices (sg13_lv_nmos, sg13_lv_pmos). It is built on klayout.db and places the kit's own SG13_dev PCells from plain Python, so no KLayout application is needed. It provides interdigitated, common-centroid and dummy-flanked placement patterns, a track-grid router, differential pairs, load mirrors and guard rings.
+sg13layout is a Python layout library for the IHP SG13G2 1.2 V CMOS devices (sg13_lv_nmos, sg13_lv_pmos). It is built on klayout.db and places the kit's own SG13_dev PCells from plain Python, so no KLayout application is needed. It provides interdigitated, common-centroid and dummy-flanked placement patterns, a track-grid router, differential pairs, load mirrors, ratioed cascoded mirrors, resistors and MIM capacitors, guard rings and a check of those rings.
 
 The library is proved on im2buf, the floating-current IM2-cancelling differential-to-single-ended buffer of a 21 MHz body-channel transmitter, and on dac5, the 5-bit current-steering DAC that sets its floating current. The cells drawn so far are listed below.
 
 | Cell        | Contents                                                        | Configuration          |
 |-------------|-----------------------------------------------------------------|------------------------|
 | buffer_core | input pair M1, M2 and load mirror M3, M4 with dummies and rings | signoff/im2buf.toml    |
+| buffer      | buffer_core with replica bias, 2:1 floating-current sources, output divider, coupling capacitors and gate bias resistors, IREF as an input | signoff/im2buf.toml    |
 | pair_small  | NMOS pair, 3 um / 0.13 um per device, interdigitated            | signoff/library.toml   |
 | pair_large  | NMOS pair, 16 um / 0.5 um per device, two-row common centroid   | signoff/library.toml   |
+| mirror_1to1 | cascoded PMOS mirror at 1:1 with its wide-swing cascode bias    | signoff/library.toml   |
+| mirror_2to1 | cascoded PMOS mirror at 2:1 with its wide-swing cascode bias    | signoff/library.toml   |
 
 ## 1 Installation
 
@@ -31,6 +34,8 @@ Two commands do all the work on a fresh machine:
     make          # builds every layout, netlist and view under build/
     make test     # unit tests, then `signoff run` on every configuration
 
+`make rings` checks on the GDS of buffer and buffer_core that the input pair and the load mirror each lie inside a closed, contacted guard ring tied to its supply (VSS and VDD), and `make test` runs it before sign-off.
+
 `.ci/run` does the same from a clean clone, installing what is missing first, and prints the pending list at the end. Unit tests that fail are kept as listed misses (pytest xfail with the reason), which pytest prints and which do not fail CI.
 
 ## 3 Sign-off
@@ -44,8 +49,9 @@ Each cell has a schematic written directly as SPICE (blocks/NAME/NAME.spice, or 
 | Module     | Contents                                                                          |
 |------------|-----------------------------------------------------------------------------------|
 | tech       | layer numbers and rule values, read from the kit's KLayout files                  |
-| devices    | SG13_dev PCell placement with named terminals and gate contacts                   |
+| devices    | SG13_dev PCell placement (MOS, taps, rppd, rhigh, cmim) with named terminals     |
 | arrays     | placement patterns as lists of unit slots                                         |
 | route      | Metal1 to Metal4 wires, vias, trunks and straps, checked by net before drawing    |
-| primitives | matched arrays, differential pair, load mirror, guard ring and assembly           |
+| primitives | matched arrays, differential pair, load mirror, cascoded mirror, passive blocks, guard ring and assembly |
 | views      | port labels                                                                       |
+| checks     | the guard-ring check, run as `python3 -m sg13layout.checks rings`                 |
