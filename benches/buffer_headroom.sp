@@ -123,6 +123,7 @@ foreach level 0 3 5 20 45 70 90
     let ratio_s2 = @n.xdut.xs2.nsg13_lv_pmos[ids]/dac_current
     echo "s1_ratio_idac$level = $&ratio_s1"
     echo "s2_ratio_idac$level = $&ratio_s2"
+    echo "iref_v_idac$level = $&v(iref)"
   end
 
   * working point at the DAC ends and at 5 uA

@@ -9,7 +9,7 @@ The cell buffer is the differential-to-single-ended core of im2buf with its bias
 
 The inputs are AC-coupled through the MIM capacitors XC1 and XC2 and biased through the rhigh resistors XRB1 and XRB2 from the replica diode XMR. XMR has two fingers of the same size as the eight fingers of XM1, and it is fed with five times IBIAS through XN0, XN1, XP0 and XP1, so the pair current is a fixed multiple of IBIAS.
 
-The DAC draws I_DAC out of IREF through the reference diode XR and its cascode XRC. XS1 with its cascode XS1C sources 2·I_DAC into D1, and XS2 with XS2C sources I_DAC into OUT. The cascode gate VC comes from a wide-swing branch. XT and XTC carry a quarter of I_DAC, which XNA and XNB mirror into the diode XMB.
+The DAC draws I_DAC out of IREF through the reference diode XR and its cascode XRC. XS1 with its cascode XS1C sources 2·I_DAC into D1, and XS2 with XS2C sources I_DAC into OUT. The cascode gate VC comes from a wide-swing branch. XT and XTC carry a quarter of I_DAC, which XNA and XNB mirror into the diode XMB. XNC copies IBIAS from XN0 and pulls a small fixed current from VC through XMB (2.35 µA at tt). It is there because at the lowest codes the quarter copy alone leaves VC so high that XR drops out of saturation (section 4.1).
 
 The ports are listed below.
 
@@ -54,7 +54,8 @@ The transistors of the schematic are listed below. W is the total width over all
    XTC     sg13_lv_pmos  16      0.5     2        NB      VC     NT
    XNA     sg13_lv_nmos  4       2       2        NB      NB     VSS
    XNB     sg13_lv_nmos  4       2       2        VC      NB     VSS
-   XMB     sg13_lv_pmos  6       2       1        VC      VC     VDD
+   XMB     sg13_lv_pmos  6.5     2       1        VC      VC     VDD
+   XNC     sg13_lv_nmos  1       5       1        VC      IBIAS  VSS
    ======  ============  ======  ======  =======  ======  =====  ======
 
 The passive devices are listed below. The body terminal of every resistor is VSS.
@@ -75,9 +76,9 @@ The passive devices are listed below. The body terminal of every resistor is VSS
 3 Working point
 ===============
 
-Every simulated figure in this document comes from ``signoff sim`` on the schematic, with ngspice 45 and the PDK models that signoff supplies. The configuration of these runs, signoff/scratch.toml, is not part of the repository. It lists the cell buffer with its schematic and no layout, the five corners of the specification table, and the benches buffer_op, buffer_ac and buffer_headroom. Every bench feeds IBIAS from VDD, holds both inputs at VDD/2 and loads OUT with 1 pF.
+The simulated figures of sections 3 to 5 come from ``signoff sim`` on the schematic, with ngspice 45 and the PDK models that signoff supplies. The extracted figures of section 5.1 and the area of section 6 come from the sign-off run instead. The configuration of the schematic runs is analysis/buffer_headroom.toml. It lists the cell buffer with its schematic and no layout, the five corners of the specification table, and the benches buffer_op, buffer_ac and buffer_headroom. Every bench feeds IBIAS from VDD, holds both inputs at VDD/2 and loads OUT with 1 pF.
 
-The working point at tt with I_DAC at 0 is given below. It was printed by ``signoff sim signoff/scratch.toml buffer_headroom --corner tt --schematic``. PMOS values are magnitudes. VDSS is the saturation voltage of the PSP model.
+The working point at tt with I_DAC at 0 is given below. It was printed by ``signoff sim analysis/buffer_headroom.toml buffer_headroom --corner tt --schematic``. PMOS values are magnitudes. VDSS is the saturation voltage of the PSP model.
 
 .. table:: Working point at tt, I_DAC = 0
 
@@ -93,17 +94,18 @@ The working point at tt with I_DAC at 0 is given below. It was printed by ``sign
    XP0        19.90       750       750        333       349    0.095
    XN0        20.00       472       472        229       229    0.155
    XN1        19.90       472       450        229       229    0.155
-   XR        < 0.01         2         2        105       362  < 0.001
-   XRC       < 0.01       164         0        105       363  < 0.001
-   XS1       < 0.01         2       135        105       362  < 0.001
-   XS1C      < 0.01        31       509        105       384  < 0.001
-   XS2       < 0.01         2       135        105       362  < 0.001
-   XS2C      < 0.01        31       469        105       384  < 0.001
-   XT        < 0.01         2       136        105       362  < 0.001
-   XTC       < 0.01        31      1061        105       383  < 0.001
-   XNA       < 0.01         3         3        107       229  < 0.001
-   XNB       < 0.01         3      1034        107       229  < 0.001
-   XMB       < 0.01       166       166        102       346  < 0.001
+   XR        < 0.01        11        11        105       362  < 0.001
+   XRC       < 0.01       453         0        144       366  < 0.001
+   XS1       < 0.01        11       377        105       362  < 0.001
+   XS1C      < 0.01        87       267        105       421  < 0.001
+   XS2       < 0.01        11       377        105       362  < 0.001
+   XS2C      < 0.01        87       227        105       421  < 0.001
+   XT        < 0.01        11       378        105       362  < 0.001
+   XTC       < 0.01        86       818        105       420  < 0.001
+   XNA       < 0.01         4         4        107       229  < 0.001
+   XNB       < 0.01         4       736        107       229  < 0.001
+   XMB         2.35       464       464        155       348    0.030
+   XNC         2.35       472       736        240       211    0.017
    ======  ========  ========  ========  =========  ========  =======
 
 The working point at tt with I_DAC at 90 µA is given below, from the same run.
@@ -113,8 +115,8 @@ The working point at tt with I_DAC at 90 µA is given below, from the same run.
    ======  ========  ========  ========  =========  ========  =======
    Device  I_D (µA)  VGS (mV)  VDS (mV)  VDSS (mV)  VTH (mV)  gm (mS)
    ======  ========  ========  ========  =========  ========  =======
-   XM1       392.56       664       634        346       245    1.824
-   XM2       384.92       664       520        346       245    1.794
+   XM1       392.55       664       634        346       245    1.824
+   XM2       384.91       664       520        346       245    1.794
    XM3       212.44       566       566        206       364    1.858
    XM4       215.13       566       680        206       364    1.879
    XMR        98.61       664       664        346       245    0.458
@@ -122,17 +124,18 @@ The working point at tt with I_DAC at 90 µA is given below, from the same run.
    XP0        19.90       750       750        333       349    0.095
    XN0        20.00       472       472        229       229    0.155
    XN1        19.90       472       450        229       229    0.155
-   XR         90.00       486       244        161       365    1.114
-   XRC        90.00       529       242        163       404    1.102
-   XS1       180.11       486       246        161       365    2.229
-   XS1C      180.11       528       321        162       404    2.234
-   XS2        90.11       486       247        161       365    1.115
-   XS2C       90.11       526       432        161       404    1.128
-   XT         22.53       486       248        161       365    0.279
-   XTC        22.53       526       465        161       404    0.283
+   XR         90.00       486       248        161       365    1.115
+   XRC        90.00       530       238        163       404    1.101
+   XS1       180.11       486       249        161       365    2.231
+   XS1C      180.11       528       317        162       404    2.233
+   XS2        90.11       486       251        161       365    1.116
+   XS2C       90.11       527       429        161       405    1.128
+   XT         22.53       486       251        161       365    0.279
+   XTC        22.53       526       462        161       405    0.283
    XNA        22.53       487       487        239       229    0.166
-   XNB        22.22       487       427        239       229    0.164
-   XMB        22.22       773       773        350       349    0.100
+   XNB        22.20       487       422        239       229    0.164
+   XMB        24.45       778       778        353       349    0.109
+   XNC         2.25       472       422        240       211    0.017
    ======  ========  ========  ========  =========  ========  =======
 
 The divider currents and the supply current of the same run are given below. The supply current includes the 20 µA of IBIAS.
@@ -142,23 +145,25 @@ The divider currents and the supply current of the same run are given below. The
    ===========  ==========  ===========  =============  =========
    I_DAC (µA)   XRU (µA)    XRD (µA)     V(OUT) (mV)    VDD (µA)
    ===========  ==========  ===========  =============  =========
-   0                302.61       298.32            596    1214.44
-   90               340.30       260.63            520    1311.36
+   0                302.61       298.32            596    1216.79
+   90               340.30       260.63            520    1313.59
    ===========  ==========  ===========  =============  =========
 
-V(OUT) is from ``signoff sim signoff/scratch.toml buffer_op --corner tt --schematic``. Each rppd resistor is 1.997 kΩ at this point (596 mV over 298.32 µA).
+V(OUT) is from ``signoff sim analysis/buffer_headroom.toml buffer_op --corner tt --schematic``. Each rppd resistor is 1.997 kΩ at this point (596 mV over 298.32 µA).
 
 3.1 Hand checks
 ---------------
 
-XM1 has four times the fingers of XMR at the same finger width and length (8 against 2). The replica current of 98.61 µA therefore predicts 4 × 98.61 = 394.45 µA in XM1. The simulated I_M1 is 392.56 µA at I_DAC 90 µA (0.5 % lower) and 387.46 µA at I_DAC 0 (1.8 % lower). XM1 has the lower VDS in both cases (634 and 556 mV against 664 mV), which is the expected sign of the difference.
+XM1 has four times the fingers of XMR at the same finger width and length (8 against 2). The replica current of 98.61 µA therefore predicts 4 × 98.61 = 394.45 µA in XM1. The simulated I_M1 is 392.55 µA at I_DAC 90 µA (0.5 % lower) and 387.46 µA at I_DAC 0 (1.8 % lower). XM1 has the lower VDS in both cases (634 and 556 mV against 664 mV), which is the expected sign of the difference.
 
-The VDD current is the sum of the branches that start at VDD. At I_DAC 90 µA these are XM3 (212.44), XM4 (215.13), XRU (340.30), XS1 (180.11), XS2 (90.11), XR (90.00), XT (22.53), XMB (22.22), XP1 (98.61), XP0 (19.90) and IBIAS (20.00), all in µA. They add up to 1311.36 µA, which equals the simulated 1311.36 µA. At I_DAC 0 the floating-current branches carry less than 0.01 µA, and XM3, XM4, XRU, XP1, XP0 and IBIAS add up to 1214.44 µA against 1214.44 µA simulated. KCL at D1 also holds at 90 µA, because XM3 and XS1 carry 212.44 + 180.11 = 392.55 µA against 392.56 µA in XM1.
+XNC has a tenth of the W/L of XN0 (0.2 against 2) at the same VGS, which predicts 2.0 µA. It carries 2.35 µA at I_DAC 0 and 2.25 µA at 90 µA, more than predicted because its VTH is 18 mV lower (211 against 229 mV) and its VDS is higher (736 and 422 mV against 472 mV). The gate of XNC draws no current, so XN0 still carries the whole 20.00 µA of IBIAS. XMB carries the sum of XNB and XNC, 22.20 + 2.25 = 24.45 µA at 90 µA and 2.35 µA at I_DAC 0, where XNB is below 0.01 µA.
+
+The VDD current is the sum of the branches that start at VDD. At I_DAC 90 µA these are XM3 (212.44), XM4 (215.13), XRU (340.30), XS1 (180.11), XS2 (90.11), XR (90.00), XT (22.53), XMB (24.45), XP1 (98.61), XP0 (19.90) and IBIAS (20.00), all in µA. They add up to 1313.58 µA against the simulated 1313.59 µA, the difference being rounding. At I_DAC 0 the floating-current branches carry less than 0.01 µA, and XM3, XM4, XRU, XP1, XP0, XMB and IBIAS add up to 1216.78 µA against 1216.79 µA simulated. XNC enters the sum only through XMB, because its current flows from VC to VSS and VC is fed from VDD by XMB alone. KCL at D1 also holds at 90 µA, because XM3 and XS1 carry 212.44 + 180.11 = 392.55 µA against 392.55 µA in XM1.
 
 4 Headroom
 ==========
 
-Four headroom conditions must hold at every corner for I_DAC of 5 to 90 µA. They are listed below. A margin is positive when its condition is met.
+Four headroom conditions must hold at every corner for I_DAC of 3 to 90 µA, where 3 µA is about one LSB. They are listed below. A margin is positive when its condition is met.
 
 .. table:: Headroom conditions
 
@@ -173,7 +178,7 @@ Four headroom conditions must hold at every corner for I_DAC of 5 to 90 µA. The
 
 The factor 0.895 in condition c is a pair current three standard deviations low at the sigma bound of 3.5 % of the plan "IM2-Cancelling Buffer and Layout Library on SG13G2" (section 1.6). Condition c is also given with the measured sigma of 1.48 % (section 4.2), where the factor is 0.956.
 
-The bench buffer_headroom runs the operating point at I_DAC of 0, 5, 20, 45, 70 and 90 µA. Its device probes name the schematic's instances, so it runs with ``--schematic`` only. The least margins at each corner are given below, with the device and I_DAC where each is least. They were printed by ``signoff sim signoff/scratch.toml buffer_headroom --corner CORNER --schematic`` for each of the five corners.
+The bench buffer_headroom runs the operating point at I_DAC of 0, 3, 5, 20, 45, 70 and 90 µA. Its device probes name the schematic's instances, so it runs with ``--schematic`` only. The least margins at each corner are given below, with the device and I_DAC where each is least. They were printed by ``signoff sim analysis/buffer_headroom.toml buffer_headroom --corner CORNER --schematic`` for each of the five corners. Every margin is positive.
 
 .. table:: Least headroom margins
 
@@ -181,69 +186,72 @@ The bench buffer_headroom runs the operating point at I_DAC of 0, 5, 20, 45, 70 
    Corner   a (mV)  a at        b (mV)  c (µA)     c (µA)     d (mV)  d at
                                         σ 3.5 %    σ 1.48 %
    =======  ======  ==========  ======  =========  =========  ======  ===========
-   tt        −17.3  XR, 5 µA      69.6       37.4       61.2   174.3  XM2, 90 µA
-   ss_hot    −20.8  XR, 5 µA      62.0       44.4       67.1    89.0  XP1
-   ff_cold   −13.7  XR, 5 µA      76.8       22.5       47.5   246.1  XM2, 90 µA
-   sf        −18.3  XR, 5 µA      48.6       38.5       62.3   174.9  XM2, 90 µA
-   fs        −16.3  XR, 5 µA      89.9       36.3       60.1   174.1  XM2, 90 µA
+   tt         37.8  XR, 5 µA      69.5       37.4       61.2   174.3  XM2, 90 µA
+   ss_hot     10.5  XRC, 3 µA     61.9       44.4       67.1    89.0  XP1
+   ff_cold    34.6  XR, 5 µA      76.8       22.5       47.5   246.1  XM2, 90 µA
+   sf         32.8  XRC, 3 µA     48.5       38.5       62.3   174.9  XM2, 90 µA
+   fs         38.9  XR, 5 µA      89.9       36.3       60.1   174.1  XM2, 90 µA
    =======  ======  ==========  ======  =========  =========  ======  ===========
 
-Conditions b and c are least at 90 µA at every corner. The margin of XP1 does not depend on I_DAC (88.99 mV at every level at ss_hot), so the bench names the first level where rounding put the least.
+Conditions b and c are least at 90 µA at every corner. The margin of XP1 does not depend on I_DAC (88.99 mV at 0, 5 and 90 µA at ss_hot, the levels whose working point the bench prints), so the level that the bench names for it (20 µA) is a matter of rounding.
 
 4.1 Floating-current reference at low current
 ---------------------------------------------
 
-Condition a fails at 5 µA at every corner and holds from 20 µA up. Its least margin at each I_DAC is given below, from the same five runs.
+Condition a holds at every corner and every I_DAC from 3 µA up. Its least margin at each I_DAC is given below, from the same five runs.
 
 .. table:: Margin a by I_DAC (mV)
 
-   =======  ======  ======  ======  ======  ======
-   Corner   5 µA    20 µA   45 µA   70 µA   90 µA
-   =======  ======  ======  ======  ======  ======
-   tt        −17.3    14.2    45.2    68.1    78.9
-   ss_hot    −20.8    12.8    46.7    65.7    49.5
-   ff_cold   −13.7    15.6    43.7    64.4    78.6
-   sf        −18.3    12.7    43.6    66.5    55.9
-   fs        −16.3    15.5    46.5    69.2    84.5
-   =======  ======  ======  ======  ======  ======
+   =======  ======  ======  ======  ======  ======  ======
+   Corner   3 µA    5 µA    20 µA   45 µA   70 µA   90 µA
+   =======  ======  ======  ======  ======  ======  ======
+   tt         42.7    37.8    41.1    58.8    75.1    75.3
+   ss_hot     10.5    34.5    42.4    61.5    57.9    45.7
+   ff_cold    38.1    34.6    39.7    56.1    71.1    82.0
+   sf         32.8    36.6    39.6    57.3    64.5    52.2
+   fs         43.8    38.9    42.4    60.1    76.3    87.9
+   =======  ======  ======  ======  ======  ======  ======
 
-At 5 µA the reference is in weak inversion. The floating-current devices at tt and 5 µA are given below, from the tt run of section 3.
+At 5 µA the reference still runs in weak inversion, with VGS below VTH and gm/I_D near 26.5 1/V, where VDSS is about 110 mV. The floating-current devices and the VC branch at tt and 5 µA are given below, from the tt run of section 3.
 
 .. table:: Floating-current devices at tt, I_DAC = 5 µA
 
-   ======  ========  ========  ========  =========  ==========
+   ======  ========  ========  ========  =========  ============
    Device  I_D (µA)  VGS (mV)  VDS (mV)  VDSS (mV)  gm/I_D (1/V)
-   ======  ========  ========  ========  =========  ==========
-   XR          5.00       336      92.7      110.0        26.1
-   XRC         5.00       350     242.8      109.8        26.9
-   XS1        10.02       336      93.9      110.0        26.1
-   XS1C       10.02       349     546.4      109.6        27.4
-   XS2         5.01       336      93.8      110.0        26.1
-   XS2C        5.01       349     514.6      109.6        27.4
-   XT          1.25       336      94.6      110.0        26.1
-   XMB         1.64       443     443.0      145.1        14.3
-   ======  ========  ========  ========  =========  ==========
+   ======  ========  ========  ========  =========  ============
+   XR          5.00       334     147.6      109.8          26.5
+   XRC         5.00       360     186.5      109.9          26.8
+   XS1        10.01       334     149.0      109.8          26.5
+   XS1C       10.01       359     491.3      109.7          27.4
+   XS2         5.00       334     148.9      109.8          26.5
+   XS2C        5.00       359     459.5      109.7          27.4
+   XT          1.25       334     149.8      109.8          26.5
+   XNB         1.59       259     692.0      122.6          19.5
+   XNC         2.34       472     692.0      240.3           7.3
+   XMB         3.93       508     508.0      178.7          10.5
+   ======  ========  ========  ========  =========  ============
 
-XR, XS1 and XS2 sit within 1.2 mV of the same VDS because their cascodes share VC, so the shortfall hardly moves the copied currents. The mirror ratios I(XS1)/(2·I_DAC) and I(XS2)/I_DAC are given below, at tt and as the range over the five corners, from the same runs.
+XNC supplies 2.34 of the 3.93 µA in XMB, which sets VSG of XMB to 508 mV and leaves XR 147.6 mV of VDS. The VDS of XR and the VDS of XRC add up to VSG of XR, so a lower VC widens the first at the expense of the second. At ss_hot and sf the least margin at 3 µA lies on XRC. XR, XS1 and XS2 sit within 1.4 mV of the same VDS because their cascodes share VC, so the copied currents follow the reference closely. The mirror ratios I(XS1)/(2·I_DAC) and I(XS2)/I_DAC are given below, at tt and as the range over the five corners, from the same runs.
 
 .. table:: Mirror ratios
 
    ==========  ===========  =================  ===========  =================
    I_DAC (µA)  XS1 at tt    XS1 over corners   XS2 at tt    XS2 over corners
    ==========  ===========  =================  ===========  =================
-   5           1.0016       1.0015 to 1.0019   1.0015       1.0013 to 1.0019
-   20          1.0013       1.0012 to 1.0016   1.0013       1.0011 to 1.0017
-   45          1.0011       1.0009 to 1.0013   1.0012       1.0010 to 1.0017
-   70          1.0008       1.0007 to 1.0010   1.0012       1.0010 to 1.0017
-   90          1.0006       1.0006 to 1.0008   1.0012       1.0010 to 1.0017
+   3           1.0004       1.0004 to 1.0005   1.0004       1.0003 to 1.0005
+   5           1.0006       1.0005 to 1.0007   1.0005       1.0005 to 1.0007
+   20          1.0010       1.0009 to 1.0013   1.0010       1.0008 to 1.0014
+   45          1.0010       1.0009 to 1.0012   1.0011       1.0009 to 1.0016
+   70          1.0008       1.0007 to 1.0010   1.0012       1.0010 to 1.0016
+   90          1.0006       1.0006 to 1.0008   1.0012       1.0010 to 1.0016
    ==========  ===========  =================  ===========  =================
 
-Over the 30 mismatch samples of section 4.2 the ratios at 5 µA have a sigma of 0.0118 (XS1) and 0.0145 (XS2), against 0.0073 and 0.0077 at 90 µA, and margin a at 5 µA lies between −21.5 and −12.1 mV.
+Over the 30 mismatch samples of section 4.2 the ratios have a sigma of 0.0130 (XS1) and 0.0160 (XS2) at 3 µA and 0.0123 and 0.0151 at 5 µA, against 0.0073 and 0.0077 at 90 µA. In the same samples margin a lies between 40.9 and 46.0 mV at 3 µA and between 35.7 and 41.4 mV at 5 µA, where it is least in every sample (sigma 1.54 mV).
 
 4.2 Pair current sigma
 ----------------------
 
-The pair current sigma was measured by ``signoff sim signoff/scratch.toml buffer_headroom --corner tt --samples 30 --schematic``, which runs the kit's mismatch models with signoff's fixed seeds. The figure is i_m1_ua, the current of XM1 at I_DAC 90 µA. The result is given below.
+The pair current sigma was measured by ``signoff sim analysis/buffer_headroom.toml buffer_headroom --corner tt --samples 30 --schematic``, which runs the kit's mismatch models with signoff's fixed seeds. The figure is i_m1_ua, the current of XM1 at I_DAC 90 µA. The result is given below.
 
 .. table:: I_M1 over 30 mismatch samples at tt
 
@@ -253,46 +261,73 @@ The pair current sigma was measured by ``signoff sim signoff/scratch.toml buffer
    394.70      5.83        1.48          380.25        405.98
    ==========  ==========  ============  ============  =========
 
-The sigma is the sample standard deviation (n − 1). Over the same samples condition c keeps at least 28.0 µA with the factor 0.895.
+The sigma is the sample standard deviation (n − 1). Over the same samples condition c keeps at least 28.0 µA with the factor 0.895 and 51.1 µA with the factor 0.956.
+
+4.3 IREF voltage
+----------------
+
+The DAC sinks its current from IREF, so its unit sinks, cascodes and switches must stay in saturation at the voltage that IREF takes. IREF sits at VDD minus the VSG of XR and is lowest at full scale. Its voltage at I_DAC 3 and 90 µA is given below, printed as iref_v_idac3 and iref_v_idac90 by ``signoff sim analysis/buffer_headroom.toml buffer_headroom --corner CORNER --schematic`` for each corner.
+
+.. table:: V(IREF) in mV
+
+   =======  ======  =======
+   Corner   3 µA    90 µA
+   =======  ======  =======
+   tt        884.7    714.3
+   ss_hot    890.1    694.6
+   ff_cold   881.9    739.8
+   sf        909.0    739.0
+   fs        861.3    690.7
+   =======  ======  =======
+
+The least, 690.7 mV at fs, is the voltage that the DAC must work down to.
 
 5 Supply current and bandwidth
 ==============================
 
-The supply current is the VDD current with IBIAS fed from VDD, and idd_ma is the larger of its values at I_DAC 0 and 90 µA. The bandwidth is the frequency above 21 MHz where the differential gain has fallen 3 dB below its value at 21 MHz, and bw_mhz is the lesser of its values at I_DAC 0 and 90 µA. The specification limits are 1.5 mA and 60 MHz. The schematic figures below were printed by ``signoff sim signoff/scratch.toml buffer_op --corner CORNER --schematic`` and the same command with buffer_ac, for each corner.
+The supply current is the VDD current with IBIAS fed from VDD, and idd_ma is the larger of its values at I_DAC 0 and 90 µA. The bandwidth is the frequency above 21 MHz where the differential gain has fallen 3 dB below its value at 21 MHz, and bw_mhz is the lesser of its values at I_DAC 0 and 90 µA. The specification limits are 1.5 mA and 60 MHz. The schematic figures below were printed by ``signoff sim analysis/buffer_headroom.toml buffer_op --corner CORNER --schematic`` and the same command with buffer_ac, for each corner.
 
 .. table:: Supply current, gain and bandwidth on the schematic
 
-   =======  ========  ========  ========  ========  ========  ========  ========
-   Corner   IDD (mA)  IDD (mA)  idd_ma    gain_db   BW (MHz)  BW (MHz)  bw_mhz
-            I_DAC 0   90 µA                         I_DAC 0   90 µA
-   =======  ========  ========  ========  ========  ========  ========  ========
-   tt       1.214     1.311     1.311     2.46      161.4     155.4     155.4
-   ss_hot   1.148     1.245     1.245     1.56      146.1     141.2     141.2
-   ff_cold  1.293     1.390     1.390     3.48      181.6     175.0     175.0
-   sf       1.215     1.311     1.311     2.41      161.3     155.1     155.1
-   fs       1.214     1.312     1.312     2.51      161.6     155.7     155.7
-   =======  ========  ========  ========  ========  ========  ========  ========
+   =======  ========  ========  ========  =========  =========  ========  ========  ========
+   Corner   IDD (mA)  IDD (mA)  idd_ma    Gain (dB)  Gain (dB)  BW (MHz)  BW (MHz)  bw_mhz
+            I_DAC 0   90 µA               I_DAC 0    90 µA      I_DAC 0   90 µA
+   =======  ========  ========  ========  =========  =========  ========  ========  ========
+   tt       1.217     1.314     1.314     2.461      2.565      161.2     155.4     155.4
+   ss_hot   1.150     1.247     1.247     1.555      1.598      145.9     141.2     141.2
+   ff_cold  1.296     1.392     1.392     3.483      3.602      181.3     175.0     175.0
+   sf       1.217     1.314     1.314     2.407      2.512      161.0     155.1     155.1
+   fs       1.216     1.314     1.314     2.505      2.608      161.3     155.7     155.7
+   =======  ========  ========  ========  =========  =========  ========  ========  ========
 
-gain_db is the lesser gain at 21 MHz of the two DAC settings, which is the one at I_DAC 0 at every corner. Over the corners V(OUT) is 592 to 600 mV at I_DAC 0 and 510 to 532 mV at 90 µA, from the buffer_op runs.
+The gain is taken at 21 MHz. gain_db is the lesser of the two DAC settings, which is the one at I_DAC 0 at every corner. Over the corners V(OUT) is 592 to 600 mV at I_DAC 0 and 510 to 532 mV at 90 µA, from the buffer_op runs.
 
 5.1 Extracted netlist
 ---------------------
 
-**Open.** The table below is filled from the sign-off run on the extracted netlist of buffer once its layout exists. No figure has been measured on a layout yet.
+The figures below come from ``signoff run signoff/im2buf.toml``, the sign-off run on the layout of section 6, which signoff extracts with capacitances only. The benches are the same buffer_op and buffer_ac.
 
-.. table:: Supply current and bandwidth on the extracted netlist
+.. table:: Supply current, gain and bandwidth on the extracted netlist
 
-   =======  ========  ========
-   Corner   idd_ma    bw_mhz
-   =======  ========  ========
-   tt       open      open
-   ss_hot   open      open
-   ff_cold  open      open
-   sf       open      open
-   fs       open      open
-   =======  ========  ========
+   =======  ========  ========  ========  =========  =========  ========  ========  ========
+   Corner   IDD (mA)  IDD (mA)  idd_ma    Gain (dB)  Gain (dB)  BW (MHz)  BW (MHz)  bw_mhz
+            I_DAC 0   90 µA               I_DAC 0    90 µA      I_DAC 0   90 µA
+   =======  ========  ========  ========  =========  =========  ========  ========  ========
+   tt       1.217     1.314     1.314     2.102      2.208      147.9     143.1     143.1
+   ss_hot   1.150     1.247     1.247     1.215      1.261      133.8     129.9     129.9
+   ff_cold  1.296     1.392     1.392     3.104      3.225      166.3     161.1     161.1
+   sf       1.217     1.314     1.314     2.047      2.154      147.8     142.9     142.9
+   fs       1.216     1.314     1.314     2.148      2.253      148.0     143.3     143.3
+   =======  ========  ========  ========  =========  =========  ========  ========  ========
 
-6 Testbenches
+At tt the extraction lowers bw_mhz from 155.4 to 143.1 MHz (7.9 %) and the gain at 21 MHz by 0.36 dB at both DAC settings, while the supply current agrees with the schematic within 0.01 µA. Because the extraction holds no wiring resistance, these losses come from capacitance alone. Both limits are still met with a wide margin at every corner, the least being 129.9 MHz and the most 1.392 mA.
+
+6 Layout
+========
+
+The layout of buffer is built by blocks/buffer/layout.py. Its bounding box is 10,175 µm² (buffer.area_um2 of ``signoff run signoff/im2buf.toml``). The two cmim capacitors are stacked at the left over the full height of the cell. The lower row to their right holds the rhigh gate resistors, the input pair with its replica in a p+ ring, the load mirror in an n+ ring, the rppd divider and the PMOS bias block. The upper row holds the cascoded floating-current mirror array with its bias diode and sink, the VC pull-down XNC and the NMOS bias block. The nets shared by the two rows (D1, OUT, PB, VDD and VSS) have a Metal4 trunk in each row, and the two trunks are joined by a Metal3 link. ``make rings`` checks that the pair ring and the load ring are closed.
+
+7 Testbenches
 =============
 
 The benches and their figures are listed below. buffer_op and buffer_ac use only the ports of the cell, so they run unchanged on the extracted netlist.
@@ -306,7 +341,8 @@ The benches and their figures are listed below. buffer_op and buffer_ac use only
    buffer_ac        gain_db, gain_idac0_db, gain_idac90_db, bw_mhz, bw_idac0_mhz,        any
                     bw_idac90_mhz
    buffer_headroom  margin_a_mv to margin_d_mv with their I_DAC, margin_c_measured_ua,   schematic
-                    margin_a_idacN_mv, s1_ratio_idacN, s2_ratio_idacN, i_m1_ua
+                    margin_a_idacN_mv, s1_ratio_idacN, s2_ratio_idacN, iref_v_idacN,
+                    i_m1_ua
    ===============  ===================================================================  ===========
 
-A failed measure in buffer_ac leaves its figure empty and raises an ngspice error, which voids the run. The unit tests run buffer_op and buffer_ac in plain ngspice on copies of the decks, each with a stand-in subcircuit named buffer appended, so the measurement lines under test are those of the decks themselves. A one-pole stand-in checks the bandwidth against 1/(2πRC), and stand-ins whose current or bandwidth rises or falls with I_DAC check that the larger or lesser value is picked in both orders. A stand-in with a flat response must fail.
+A failed measure in buffer_ac leaves its figure empty and raises an ngspice error, which voids the run. The unit tests run buffer_op and buffer_ac in plain ngspice on copies of the decks, each with a stand-in subcircuit named buffer appended, so the measurement lines under test are those of the decks themselves. A one-pole stand-in checks the bandwidth against 1/(2πRC), and stand-ins whose current or bandwidth rises or falls with I_DAC check that the larger or lesser value is picked in both orders. A stand-in with a flat response must fail. A further unit test runs buffer_headroom at tt and recomputes margins a, b and c and both mirror ratios at I_DAC 90 µA from the working point that the same run prints.

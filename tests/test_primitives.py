@@ -476,6 +476,7 @@ def test_passive_block_brings_each_end_to_a_column(layout):
     columns = {net: [box for layer, box in boxes if layer == "Metal3"] for net, boxes in block.terminals.items()}
     assert sorted(columns) == ["OUT", "VDD", "VSS"]
     assert len(columns["OUT"]) == 2 and len(columns["VDD"]) == 1
+    assert len(block.devices) == 2
     extent = block.cell.bbox()
     for boxes in columns.values():
         for box in boxes:

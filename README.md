@@ -36,6 +36,8 @@ Two commands do all the work on a fresh machine:
 
 `make rings` checks on the GDS of buffer and buffer_core that the input pair and the load mirror each lie inside a closed, contacted guard ring tied to its supply (VSS and VDD), and `make test` runs it before sign-off.
 
+The working point and headroom margins of buffer come from a schematic study configuration, analysis/buffer_headroom.toml, which is run with `signoff sim ... --schematic` and is not a sign-off configuration.
+
 `.ci/run` does the same from a clean clone, installing what is missing first, and prints the pending list at the end. Unit tests that fail are kept as listed misses (pytest xfail with the reason), which pytest prints and which do not fail CI.
 
 ## 3 Sign-off
