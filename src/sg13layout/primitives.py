@@ -422,7 +422,7 @@ def passive_block(layout, name, parts):
                 router.wire(net, "Metal2", (start, y), (x, y))
                 strap = router.strap(net, "Metal3", x, extent.bottom, extent.top, taps=[y])
             block.terminals.setdefault(net, []).append(("Metal3", strap))
-        block.devices[f"{kind}{len(block.devices)}"] = (device, dict(nets))
+        block.devices[f"{kind}{len(block.devices)}"] = (device, dict(nets))   # placed part and its nets
     router.check_areas()
     return block
 
