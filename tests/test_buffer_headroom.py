@@ -15,12 +15,12 @@ FULL_SCALE = 90.0   # uA, the largest I_DAC that the bench runs
 
 
 def parse_figures(text):
-    """Figures of the line 'buffer_headroom tt: name=value, ...' that signoff sim prints."""
-    for line in text.splitlines():
-        if line.startswith("buffer_headroom tt:"):
-            pairs = line.split(":", 1)[1].split(",")
-            return {name.strip(): float(value) for name, value in (pair.split("=") for pair in pairs)}
-    raise AssertionError("signoff sim printed no figures of buffer_headroom at tt")
+    """The 'name = number' lines that the bench printed into its run log."""
+    figures = {match.group(1): float(match.group(2))
+               for match in re.finditer(r"^(\w+) = (\S+)\s*$", text, re.M)}
+    if not figures:
+        raise AssertionError("the run log holds no figures of buffer_headroom")
+    return figures
 
 
 def parse_working_point(text, level):
@@ -39,9 +39,8 @@ def headroom():
     result = subprocess.run(["signoff", "sim", CONFIG, "buffer_headroom", "--corner", "tt", "--schematic"],
                             cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures = parse_figures(result.stdout)
-    point = parse_working_point(LOG.read_text(), int(FULL_SCALE))
-    return figures, point
+    log = LOG.read_text()
+    return parse_figures(log), parse_working_point(log, int(FULL_SCALE))
 
 
 def overdrive(values):
@@ -93,7 +92,7 @@ def test_every_margin_is_printed(headroom):
 
 def test_a_run_without_figures_fails():
     with pytest.raises(AssertionError, match="no figures"):
-        parse_figures("Not a sign-off.\n")
+        parse_figures("working point: 90 uA xm1 1 2 3 4 5 6\n")
 
 
 def test_a_log_without_the_level_fails():
