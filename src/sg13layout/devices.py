@@ -105,17 +105,22 @@ class Mos:
 # Placement
 # ----------------------------------------------------------------------------
 
-def check_mos(kind, w, l, nf):
-    w_min, l_min = kit_limits(kind)
+def _check_size(kind, width_name, w, w_min, l, l_min):
+    """Width and length at least the kit's least values and on the grid."""
     kit = tech()
-    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
-        raise RuleError(f"{kind}: finger count {nf!r} must be a whole number of at least 1")
     if w < w_min - 1e-9:
-        raise RuleError(f"{kind}: finger width {w} um is under the kit minimum of {w_min} um")
+        raise RuleError(f"{kind}: {width_name} {w} um is under the kit minimum of {w_min} um")
     if l < l_min - 1e-9:
         raise RuleError(f"{kind}: length {l} um is under the kit minimum of {l_min} um")
-    kit.check_grid(f"{kind} finger width", w)
+    kit.check_grid(f"{kind} {width_name}", w)
     kit.check_grid(f"{kind} length", l)
+
+
+def check_mos(kind, w, l, nf):
+    w_min, l_min = kit_limits(kind)
+    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
+        raise RuleError(f"{kind}: finger count {nf!r} must be a whole number of at least 1")
+    _check_size(kind, "finger width", w, w_min, l, l_min)
     # the PCell draws no source or drain contacts on such fingers
     if w < 0.3 and abs(w * 100 - round(w * 100)) > 1e-6:
         raise RuleError(f"{kind}: finger width {w} um under 0.3 um must be a multiple of 10 nm")
@@ -367,15 +372,9 @@ def cmim_side(c):
 def check_resistor(kind, w, l):
     if kind not in RESISTOR_KINDS:
         raise RuleError(f"unknown resistor '{kind}'; resistors are {', '.join(RESISTOR_KINDS)}")
-    kit = tech()
     w_min = _microns(_declared(kind, "Wmin"))
     l_min = _microns(_declared(kind, "Lmin"))
-    if w < w_min - 1e-9:
-        raise RuleError(f"{kind}: width {w} um is under the kit minimum of {w_min} um")
-    if l < l_min - 1e-9:
-        raise RuleError(f"{kind}: length {l} um is under the kit minimum of {l_min} um")
-    kit.check_grid(f"{kind} width", w)
-    kit.check_grid(f"{kind} length", l)
+    _check_size(kind, "width", w, w_min, l, l_min)
 
 
 def cmim_least_side():
