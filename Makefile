@@ -7,11 +7,25 @@ GDS    := build/gds
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 LIBRARY := $(wildcard src/sg13layout/*.py)
-GALLERY := pair_small pair_large mirror_1to1 mirror_2to1
+GALLERY := pair_small pair_large pair_w05 pair_w10 load_w05 load_w10 mirror_1to1 mirror_2to1
 
 .PHONY: all layouts test unit rings signoff clean
 
 all: layouts
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+# The stamp is named after the interpreter's prefix, so that another PYTHON
+# gets its own install even when the stamp of python3 exists.
+PYTHON_KEY := $(shell $(PYTHON) -c 'import hashlib, sys; print(hashlib.sha1(sys.prefix.encode()).hexdigest()[:10])')
+INSTALLED  := build/installed-$(PYTHON_KEY)
+
+$(INSTALLED): pyproject.toml
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	@touch $@
 
 # ----------------------------------------------------------------------------
 # Layouts
@@ -19,15 +33,15 @@ all: layouts
 
 layouts: $(GDS)/buffer_core.gds $(GDS)/buffer.gds $(GALLERY:%=$(GDS)/%.gds)
 
-$(GDS)/buffer_core.gds: blocks/buffer_core/layout.py $(LIBRARY)
+$(GDS)/buffer_core.gds: blocks/buffer_core/layout.py $(LIBRARY) | $(INSTALLED)
 	@mkdir -p $(GDS)
 	$(PYTHON) blocks/buffer_core/layout.py $@
 
-$(GDS)/buffer.gds: blocks/buffer/layout.py $(LIBRARY)
+$(GDS)/buffer.gds: blocks/buffer/layout.py $(LIBRARY) | $(INSTALLED)
 	@mkdir -p $(GDS)
 	$(PYTHON) blocks/buffer/layout.py $@
 
-$(GALLERY:%=$(GDS)/%.gds) &: gallery/layout.py $(LIBRARY)
+$(GALLERY:%=$(GDS)/%.gds) &: gallery/layout.py $(LIBRARY) | $(INSTALLED)
 	@mkdir -p $(GDS)
 	$(PYTHON) gallery/layout.py $(GDS)
 
@@ -37,10 +51,10 @@ $(GALLERY:%=$(GDS)/%.gds) &: gallery/layout.py $(LIBRARY)
 
 test: unit rings signoff
 
-unit: layouts
+unit: layouts $(INSTALLED)
 	$(PYTHON) -m pytest -q -rxX tests
 
-rings: $(GDS)/buffer_core.gds $(GDS)/buffer.gds
+rings: $(GDS)/buffer_core.gds $(GDS)/buffer.gds $(INSTALLED)
 	$(PYTHON) -m sg13layout.checks rings $(GDS)/buffer.gds --top buffer --ring buffer_pair:p:VSS --ring buffer_load:n:VDD
 	$(PYTHON) -m sg13layout.checks rings $(GDS)/buffer_core.gds --top buffer_core --ring buffer_core_pair:p:VSS --ring buffer_core_load:n:VDD
 

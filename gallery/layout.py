@@ -7,16 +7,26 @@ from pathlib import Path
 
 import klayout.db as db
 
-from sg13layout.primitives import Assembly, cascoded_mirror, diff_pair
+from sg13layout.primitives import Assembly, cascoded_mirror, diff_pair, load_mirror
 from sg13layout.views import label_ports
 
 PORTS = ["D1", "D2", "G1", "G2", "VSS"]
 MIRROR_PORTS = ["REF", "OUT", "VDD", "VSS"]
+LOAD_PORTS = ["D1", "OUT", "VDD"]
 
 # name: finger width, length, fingers per unit, units per device, pattern
 PAIRS = {
     "pair_small": dict(w=1.5, l=0.13, nf=1, units=2, style="interdigitated"),
     "pair_large": dict(w=2.0, l=0.5,  nf=2, units=4, style="common_centroid_2d"),
+    "pair_w05":   dict(w=0.5, l=2.0,  nf=1, units=4, style="common_centroid_2d"),
+    "pair_w10":   dict(w=1.0, l=0.5,  nf=2, units=4, style="common_centroid"),
+}
+
+# Narrow fingers, whose source and drain trunks run below the active
+# name: finger width, length, fingers per unit, units per device, pattern
+LOADS = {
+    "load_w05": dict(w=0.5, l=1.0, nf=2, units=2, style="common_centroid"),
+    "load_w10": dict(w=1.0, l=0.5, nf=3, units=2, style="interdigitated"),
 }
 
 # The mirrors carry 10 to 90 uA per unit of ratio. Units of 2 fingers of 4 um at
@@ -39,6 +49,13 @@ def build(folder):
         layout.dbu = 0.001
         block = diff_pair(layout, name, **size)
         label_ports(block.cell, PORTS, lambda net, b=block: b.terminals.get(net, []))
+        layout.write(str(folder / f"{name}.gds"))
+        blocks[name] = block
+    for name, size in LOADS.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        block = load_mirror(layout, name, **size)
+        label_ports(block.cell, LOAD_PORTS, lambda net, b=block: b.terminals.get(net, []))
         layout.write(str(folder / f"{name}.gds"))
         blocks[name] = block
     for name, size in MIRRORS.items():

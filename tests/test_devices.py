@@ -2,6 +2,11 @@
 # test_devices.py   kit lookup, MOS checks and placed geometry
 # ============================================================================
 
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -177,3 +182,20 @@ def test_tap_terminal(cell):
 def test_bad_tap_refused(cell, kind, width, message):
     with pytest.raises(RuleError, match=message):
         devices.place_tap(cell, kind, 0, 0, w=width)
+
+
+# ----------------------------------------------------------------------------
+# Kit loading
+# ----------------------------------------------------------------------------
+
+def test_kit_loads_beside_another_build(tmp_path):
+    # A folder under the name that the kit gives one of its preprocessed modules
+    # stands for a second build that holds that name at the same moment.
+    (tmp_path / "via_stack_code_pre.py").mkdir()
+    source = Path(__file__).resolve().parents[1] / "src"
+    run = subprocess.run([sys.executable, "-c", "from sg13layout.devices import pcell_library; pcell_library()"],
+                         capture_output=True, text=True, timeout=120,
+                         env={**os.environ, "TMPDIR": str(tmp_path), "PYTHONPATH": str(source)})
+
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["via_stack_code_pre.py"]

@@ -137,9 +137,68 @@ def test_net_without_column(layout, left, ring, missing):
                       right=["D1", "D2"], left=left, ring=ring)
 
 
-def test_fingers_too_narrow_for_trunks(layout):
-    with pytest.raises(RouteError, match=r"finger width of 1.0 um leaves no room for 3 source and drain trunks"):
-        diff_pair(layout, "pair", 1.0, L, NF, UNITS)
+def test_fingers_too_narrow_for_a_contact(layout):
+    with pytest.raises(RouteError, match=r"finger width of 0.29 um is under the 0.3 um that holds a contact"):
+        diff_pair(layout, "pair", 0.29, L, NF, UNITS)
+    assert layout.cell("pair") is None
+
+
+def sd_trunks(block):
+    """Metal2 trunks of the source and drain nets, as (net, box)."""
+    nets = {"D1", "D2", "VSS"}
+    return [(net, box) for box, net in block.router.shapes["Metal2"]
+            if net in nets and box.width() > 2000]
+
+
+def active_rows(block):
+    return sorted({(box.bottom, box.top) for box in layer_boxes_deep(block.cell, "Activ")
+                   if box.height() < 5000})
+
+
+def layer_boxes_deep(cell, name):
+    layout = cell.layout()
+    shapes = cell.begin_shapes_rec(layout.layer(*tech().layer(name)))
+    boxes = []
+    while not shapes.at_end():
+        boxes.append(shapes.shape().bbox().transformed(shapes.trans()))
+        shapes.next()
+    return boxes
+
+
+@pytest.mark.parametrize("w, style", [
+    (0.3, "interdigitated"),
+    (0.5, "common_centroid_2d"),
+    (1.0, "common_centroid"),
+    (1.2, "common_centroid_2d"),
+])
+def test_narrow_fingers_take_their_trunks_below_the_active(layout, w, style):
+    block = diff_pair(layout, "pair", w, 2.0, 1, UNITS, style=style)
+    rows = [(bottom, top) for bottom, top in active_rows(block) if top - bottom == round(w * 1000)]
+
+    trunks = sd_trunks(block)
+    assert {net for net, _ in trunks} == {"D1", "D2", "VSS"}
+    for net, box in trunks:
+        assert any(box.top <= bottom for bottom, _ in rows), f"{net} trunk at {box} is not below a row"
+        assert not any(box.top > bottom and box.bottom < top for bottom, top in rows)
+
+
+@pytest.mark.parametrize("w", [0.3, 0.75, 1.3])
+@pytest.mark.parametrize("l", [0.13, 10.0])
+@pytest.mark.parametrize("nf", [1, 4])
+def test_narrow_pairs_and_mirrors_draw(layout, w, l, nf):
+    pair = diff_pair(layout, "pair", w, l, nf, UNITS, style="common_centroid_2d")
+    mirror = load_mirror(layout, "mirror", w, l, nf, UNITS)
+
+    assert pair.devices["A"].ng == nf * UNITS and mirror.devices["B"].ng == nf * UNITS
+
+
+@pytest.mark.parametrize("w", [1.3, 1.4])
+def test_wide_fingers_keep_their_trunks_over_the_active(layout, w):
+    block = diff_pair(layout, "pair", w, L, NF, UNITS)
+    rows = [(bottom, top) for bottom, top in active_rows(block) if top - bottom == round(w * 1000)]
+
+    for net, box in sd_trunks(block):
+        assert any(box.bottom >= bottom and box.top <= top for bottom, top in rows)
 
 
 # ----------------------------------------------------------------------------
@@ -368,6 +427,31 @@ def test_gallery_mirrors_build(tmp_path):
         assert {owner for _, owner in built[name].router.shapes["Metal4"]} == {"VDD", "VC", "NB"}
 
 
+@pytest.mark.parametrize("name, ports", [
+    ("pair_w05", {"D1", "D2", "G1", "G2", "VSS"}),
+    ("pair_w10", {"D1", "D2", "G1", "G2", "VSS"}),
+    ("load_w05", {"D1", "OUT", "VDD"}),
+    ("load_w10", {"D1", "OUT", "VDD"}),
+])
+def test_gallery_narrow_cells_match_their_schematics(tmp_path, name, ports):
+    spec = importlib.util.spec_from_file_location("gallery_layout", ROOT / "gallery" / "layout.py")
+    gallery = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(gallery)
+
+    built = gallery.build(tmp_path)
+
+    layout = db.Layout()
+    layout.read(str(tmp_path / f"{name}.gds"))
+    index = layout.layer(*tech().label_layer("Metal3"))
+    labels = {shape.text.string for shape in layout.top_cell().shapes(index).each() if shape.is_text()}
+    index = layout.layer(*tech().label_layer("Metal1"))
+    labels |= {shape.text.string for shape in layout.top_cell().shapes(index).each() if shape.is_text()}
+    assert labels == ports
+    schematic = " ".join((ROOT / "gallery" / f"{name}.spice").read_text().split())
+    for device, params in built[name].devices.items():
+        assert params.spice(device) in schematic
+
+
 # ----------------------------------------------------------------------------
 # Mirror ratio bench, on ideal stand-ins for the cells
 # ----------------------------------------------------------------------------
@@ -382,8 +466,8 @@ def stand_in(name, ratio, error_low, error_high):
             f".ends {name}\n")
 
 
-def run_bench(tmp_path, cells):
-    deck = (ROOT / "benches" / "mirror_ratio.sp").read_text()
+def run_bench(tmp_path, cells, bench="mirror_ratio"):
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     deck = deck[:deck.rindex(".end")] + "".join(cells) + ".end\n"
     path = tmp_path / "bench.sp"
     path.write_text(deck)
@@ -391,7 +475,7 @@ def run_bench(tmp_path, cells):
                          timeout=120)
     figures = {}
     for line in run.stdout.splitlines():
-        match = re.fullmatch(r"(\w+_pct) = (\S+)", line.strip())
+        match = re.fullmatch(r"(\w+_(?:pct|mv)) = (\S+)", line.strip())
         if match:
             figures[match[1]] = float(match[2])
     return run, figures
@@ -461,6 +545,78 @@ def test_bench_without_a_cell_prints_no_figure(tmp_path):
 
     assert run.returncode != 0
     assert "ratio_error_pct" not in figures and "tracking_pct" not in figures
+
+
+# ----------------------------------------------------------------------------
+# Narrow-finger benches, on ideal stand-ins for the cells
+# ----------------------------------------------------------------------------
+
+def pair_stand_in(name, offset_mv):
+    """Two linear 1 mS devices, of which A needs offset_mv more gate drive."""
+    return (f".subckt {name} D1 D2 G1 G2 VSS\n"
+            f"ba D1 VSS i = 1m*(v(G1) - 0.5 - {offset_mv}m)\n"
+            f"bb D2 VSS i = 1m*(v(G2) - 0.5)\n"
+            f".ends {name}\n")
+
+
+def load_stand_in(name, ratio):
+    """A mirror whose output is ratio x its reference, with the reference 0.6 V below VDD."""
+    return (f".subckt {name} D1 OUT VDD\n"
+            f"vfeed VDD D1 0.6\n"
+            f"bout VDD OUT i = {ratio}*i(vfeed)\n"
+            f".ends {name}\n")
+
+
+@pytest.mark.parametrize("first, second", [(3.0, -1.5), (-1.5, 3.0)])
+def test_narrow_offset_bench_reads_each_pair(tmp_path, first, second):
+    _, figures = run_bench(tmp_path, [pair_stand_in("pair_w05", first), pair_stand_in("pair_w10", second)],
+                           bench="narrow_offset")
+
+    assert figures["vos_w05_mv"] == pytest.approx(first, abs=1e-3)
+    assert figures["vos_w10_mv"] == pytest.approx(second, abs=1e-3)
+
+
+def test_narrow_offset_bench_just_past_the_limit(tmp_path):
+    past = limit("offset_w05") + 0.01
+    _, figures = run_bench(tmp_path, [pair_stand_in("pair_w05", past), pair_stand_in("pair_w10", 0)],
+                           bench="narrow_offset")
+
+    assert figures["vos_w05_mv"] > limit("offset_w05")
+
+
+@pytest.mark.parametrize("first, second", [(1.02, 0.97), (0.97, 1.02)])
+def test_narrow_load_bench_reads_each_mirror(tmp_path, first, second):
+    _, figures = run_bench(tmp_path, [load_stand_in("load_w05", first), load_stand_in("load_w10", second)],
+                           bench="narrow_load")
+
+    assert figures["err_w05_pct"] == pytest.approx(100 * (first - 1), abs=1e-4)
+    assert figures["err_w10_pct"] == pytest.approx(100 * (second - 1), abs=1e-4)
+
+
+@pytest.mark.parametrize("ratio, error", [(0.5, -50), (2, 100)])
+def test_narrow_load_bench_catches_halved_and_doubled_outputs(tmp_path, ratio, error):
+    _, figures = run_bench(tmp_path, [load_stand_in("load_w05", 1), load_stand_in("load_w10", ratio)],
+                           bench="narrow_load")
+
+    assert figures["err_w05_pct"] == pytest.approx(0, abs=1e-4)
+    assert figures["err_w10_pct"] == pytest.approx(error, abs=1e-3)
+
+
+def test_narrow_load_bench_just_past_the_limit(tmp_path):
+    past = 1 + (limit("load_error_w10") + 0.01) / 100
+    _, figures = run_bench(tmp_path, [load_stand_in("load_w05", 1), load_stand_in("load_w10", past)],
+                           bench="narrow_load")
+
+    assert figures["err_w10_pct"] > limit("load_error_w10")
+
+
+@pytest.mark.parametrize("bench, cell", [("narrow_offset", pair_stand_in("pair_w05", 0)),
+                                         ("narrow_load", load_stand_in("load_w05", 1))])
+def test_narrow_bench_without_a_cell_prints_no_figure(tmp_path, bench, cell):
+    run, figures = run_bench(tmp_path, [cell], bench=bench)
+
+    assert run.returncode != 0
+    assert not figures
 
 
 # ----------------------------------------------------------------------------

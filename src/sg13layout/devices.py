@@ -2,7 +2,9 @@
 # devices.py   SG13_dev PCell placement with named terminals
 # ============================================================================
 
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -28,7 +30,16 @@ def pcell_library():
     for path in (str(api_dir), str(python_dir)):
         if path not in sys.path:
             sys.path.insert(0, path)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit writes preprocessed modules under fixed names in the temp folder and
+    # deletes them, so two builds at once would race. Each load gets its own folder.
+    private = tempfile.mkdtemp(prefix="sg13layout-")
+    shared = tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     _LIBRARY = db.Library.library_by_name("SG13_dev")
     if _LIBRARY is None:

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from . import arrays
 from .arrays import DUMMY
-from .devices import MOS_MODELS, gate_contact_rows, place_cmim, place_mos, place_resistor
+from .devices import MOS_MODELS, check_mos, gate_contact_rows, place_cmim, place_mos, place_resistor
 from .route import RouteError, Router
 from .tech import RuleError, tech
 
@@ -138,15 +138,31 @@ def _ordered(values):
     return seen
 
 
+def _floor(mos, below):
+    """Origin of the source and drain tracks of a unit: its active's bottom, or with the
+    tracks below the active, its lowest stripe, which the PCell lifts on the narrowest fingers."""
+    if below:
+        return min(box.bottom for box in mos.stripes)
+    return mos.active.bottom
+
+
 def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), left=(), ring=True):
     """Units of nf fingers placed by pattern, wired by Metal2 trunks to Metal3 columns.
 
     nets maps each device of the pattern to its D, G and S nets; dummies are tied to bulk.
     right and left list the nets that get a Metal3 column on each side of the array.
+    Source and drain trunks run across the active where the finger width holds them all,
+    and otherwise below each row, reached by Metal1 extensions of the stripes.
     """
     kit = tech()
     if kind not in MOS_MODELS:
         raise RuleError(f"unknown device '{kind}'; known devices are {', '.join(MOS_MODELS)}")
+    check_mos(kind, w, l, nf)
+    least = round(kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c"), 6)
+    if w < least - 1e-9:
+        raise RouteError(f"a finger width of {w} um is under the {least:g} um that holds a contact in "
+                         f"the active; the PCell widens such fingers at their contacts, where the gate "
+                         f"contact row would meet the stripes")
     for device in pattern.devices():
         if device not in nets or any(t not in nets[device] for t in "DGS"):
             raise RuleError(f"device '{device}' of the pattern has no D, G and S nets")
@@ -171,14 +187,29 @@ def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), l
     gate_region = gate_track0 + (len(gate_nets) - 1) * pitch2 + pad_half
     row_space = kit.dbu_of(kit.rule("M1_e")) + kit.dbu_of(0.2)
     height = kit.dbu_of(w)
-    row_pitch = height + gate_region + row_space
+
+    # source and drain tracks, over the active or below it
+    low = pad_half
+    high = min(height - pad_half,
+               height + gate_track0 - router.width["Metal2"] - kit.dbu_of(kit.rule("Mn_b")))
+    span = (len(sd_nets) - 1) * pitch2
+    if high - low >= span:
+        first = low + (high - low - span) // 2
+        first -= first % 5
+        sd_track = {net: first + index * pitch2 for index, net in enumerate(sd_nets)}
+        below = 0
+    else:
+        sd_track = {net: -pad_half - index * pitch2 for index, net in enumerate(sd_nets)}
+        below = span + 2 * pad_half
+    gate_track = {net: gate_track0 + index * pitch2 for index, net in enumerate(gate_nets)}
+    row_pitch = below + height + gate_region + row_space
 
     gap = kit.dbu_of(UNIT_GAP)
     units = []
     unit_pitch = 0
     for r, row in enumerate(pattern.rows):
         for c, device in enumerate(row):
-            mos = place_mos(cell, kind, w, l, nf, c * unit_pitch / 1000, r * row_pitch / 1000)
+            mos = place_mos(cell, kind, w, l, nf, c * unit_pitch / 1000, (r * row_pitch + below) / 1000)
             unit_pitch = unit_pitch or mos.active.width() + gap
             units.append((r, c, device, mos))
             for box, role in zip(mos.stripes, mos.roles()):
@@ -186,25 +217,28 @@ def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), l
             router.add("Metal1", mos.gate_bar, nets[device]["G"])
 
     # dummies: gate, source and drain tied in Metal1
+    notch = kit.dbu_of(kit.metal["Metal1"].wide_space)
     for r, c, device, mos in units:
         if device != DUMMY:
             continue
-        plate = db.Box(mos.stripes[0].left, mos.active.top - kit.dbu_of(0.3),
-                       mos.stripes[-1].right, mos.gate_bar.top)
+        bottom = mos.active.top - kit.dbu_of(0.3)
+        # A bulk pad just under the plate would leave a notch, so the plate reaches down to it.
+        pad_top = _floor(mos, below) + sd_track[bulk] + pad_half
+        if 0 < bottom - pad_top < notch:
+            bottom = pad_top
+        plate = db.Box(mos.stripes[0].left, bottom, mos.stripes[-1].right, mos.gate_bar.top)
         router.draw(bulk, "Metal1", plate)
 
-    # source and drain tracks over the active, gate tracks above it
-    low = pad_half
-    high = min(height - pad_half,
-               height + gate_track0 - router.width["Metal2"] - kit.dbu_of(kit.rule("Mn_b")))
-    span = (len(sd_nets) - 1) * pitch2
-    if high - low < span:
-        raise RouteError(f"net {sd_nets[-1]}: a finger width of {w} um leaves no room for "
-                         f"{len(sd_nets)} source and drain trunks")
-    first = low + (high - low - span) // 2
-    first -= first % 5
-    sd_track = {net: first + index * pitch2 for index, net in enumerate(sd_nets)}
-    gate_track = {net: gate_track0 + index * pitch2 for index, net in enumerate(gate_nets)}
+    # stripe extensions down to tracks below the active
+    if below:
+        for r, c, device, mos in units:
+            # A dummy's extension runs up into its plate, since a gap under the plate
+            # would be a notch of the merged net.
+            top = mos.active.top - kit.dbu_of(0.3) if device == DUMMY else 0
+            for box, role in zip(mos.stripes, mos.roles()):
+                net = nets[device][role]
+                bottom = _floor(mos, below) + sd_track[net] - pad_half
+                router.draw(net, "Metal1", db.Box(box.left, bottom, box.right, max(box.bottom, top)))
 
     # stubs from gate bars up to their tracks
     for r, c, device, mos in units:
@@ -225,8 +259,8 @@ def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), l
         array_box += mos.bbox()
     for box, _ in router.shapes.get("Metal1", []):
         array_box += box
-    array_box += db.Box(array_box.left, array_box.bottom,
-                        array_box.right, (len(pattern.rows) - 1) * row_pitch + height + gate_region)
+    array_box += db.Box(array_box.left, 0,
+                        array_box.right, (len(pattern.rows) - 1) * row_pitch + below + height + gate_region)
     if ring:
         clearance = kit.dbu_of(RING_CLEARANCE)
         inner = array_box.enlarged(clearance, clearance)
@@ -258,8 +292,9 @@ def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), l
     # trunks, row by row
     taps_by_net = {}
     for r in range(len(pattern.rows)):
-        base = r * row_pitch
+        base = r * row_pitch + below
         row_units = [u for u in units if u[0] == r]
+        floor = min(_floor(mos, below) for _, _, _, mos in row_units)
         for net in sd_nets:
             taps = []
             for _, _, device, mos in row_units:
@@ -268,7 +303,7 @@ def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), l
                         x = box.center().x
                         taps.append((x - x % 5, "y"))
             if taps:
-                taps_by_net.setdefault(net, []).append((base + sd_track[net], taps))
+                taps_by_net.setdefault(net, []).append((floor + sd_track[net], taps))
         for net in gate_nets:
             taps = []
             for _, _, device, mos in row_units:

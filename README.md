@@ -10,6 +10,10 @@ The library is proved on im2buf, the floating-current IM2-cancelling differentia
 | buffer      | buffer_core with replica bias, 2:1 floating-current sources, output divider, coupling capacitors and gate bias resistors, IREF as an input | signoff/im2buf.toml    |
 | pair_small  | NMOS pair, 3 um / 0.13 um per device, interdigitated            | signoff/library.toml   |
 | pair_large  | NMOS pair, 16 um / 0.5 um per device, two-row common centroid   | signoff/library.toml   |
+| pair_w05    | NMOS pair, 2 um / 2 um per device in fingers of 0.5 um, two-row common centroid | signoff/library.toml   |
+| pair_w10    | NMOS pair, 8 um / 0.5 um per device in fingers of 1 um, common centroid | signoff/library.toml   |
+| load_w05    | PMOS load mirror, 2 um / 1 um per device in fingers of 0.5 um, common centroid | signoff/library.toml   |
+| load_w10    | PMOS load mirror, 6 um / 0.5 um per device in fingers of 1 um, interdigitated | signoff/library.toml   |
 | mirror_1to1 | cascoded PMOS mirror at 1:1 with its wide-swing cascode bias    | signoff/library.toml   |
 | mirror_2to1 | cascoded PMOS mirror at 2:1 with its wide-swing cascode bias    | signoff/library.toml   |
 
@@ -19,13 +23,12 @@ The machine needs Python 3.10 or newer, the IHP SG13G2 kit under `$PDK_ROOT/ihp-
 
 | Tool     | Used for                                                 |
 |----------|----------------------------------------------------------|
-| KLayout  | the `klayout` module from PyPI, for drawing              |
 | ngspice  | benches                                                  |
 | Magic    | extraction                                               |
 | Netgen   | LVS                                                      |
 | signoff  | sign-off of every configuration                          |
 
-The package is installed with its test extra by `python3 -m pip install -e ".[test]"`.
+The first `make` installs the package with its test extra into the Python it runs, which is `python3` unless `PYTHON` names another, and so brings in klayout, numpy and pytest.
 
 ## 2 Set-up commands
 
@@ -38,7 +41,7 @@ Two commands do all the work on a fresh machine:
 
 The working point and headroom margins of buffer come from a schematic study configuration, analysis/buffer_headroom.toml, which is run with `signoff sim ... --schematic` and is not a sign-off configuration.
 
-`.ci/run` does the same from a clean clone, installing what is missing first, and prints the pending list at the end. Unit tests that fail are kept as listed misses (pytest xfail with the reason), which pytest prints and which do not fail CI.
+`.ci/run` does the same from a clean clone, installing what is missing first, and prints the pending list at the end. Before the tests it also builds every layout in a new virtual environment from a copy of the tracked files, so that an install step missing from the Makefile fails CI. Unit tests that fail are kept as listed misses (pytest xfail with the reason), which pytest prints and which do not fail CI.
 
 ## 3 Sign-off
 
@@ -57,3 +60,5 @@ Each cell has a schematic written directly as SPICE (blocks/NAME/NAME.spice, or 
 | primitives | matched arrays, differential pair, load mirror, cascoded mirror, passive blocks, guard ring and assembly |
 | views      | port labels                                                                       |
 | checks     | the guard-ring check, run as `python3 -m sg13layout.checks rings`                 |
+
+A matched array joins its sources and drains with Metal2 trunks, one for each net and row. They run across the active where the finger width holds all of them, and below the row otherwise, where the Metal1 stripes are carried down to them, so fingers down to 0.3 um can be drawn (tried from 0.13 um to 10 um long, with one to four fingers per unit). Narrower fingers are refused, because the PCell widens the active at their contacts and the gate contact row would then meet the stripes.
