@@ -44,20 +44,14 @@ def build(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     blocks = {}
-    for name, size in PAIRS.items():
-        layout = db.Layout()
-        layout.dbu = 0.001
-        block = diff_pair(layout, name, **size)
-        label_ports(block.cell, PORTS, lambda net, b=block: b.terminals.get(net, []))
-        layout.write(str(folder / f"{name}.gds"))
-        blocks[name] = block
-    for name, size in LOADS.items():
-        layout = db.Layout()
-        layout.dbu = 0.001
-        block = load_mirror(layout, name, **size)
-        label_ports(block.cell, LOAD_PORTS, lambda net, b=block: b.terminals.get(net, []))
-        layout.write(str(folder / f"{name}.gds"))
-        blocks[name] = block
+    for draw, cells, ports in ((diff_pair, PAIRS, PORTS), (load_mirror, LOADS, LOAD_PORTS)):
+        for name, size in cells.items():
+            layout = db.Layout()
+            layout.dbu = 0.001
+            block = draw(layout, name, **size)
+            label_ports(block.cell, ports, lambda net, b=block: b.terminals.get(net, []))
+            layout.write(str(folder / f"{name}.gds"))
+            blocks[name] = block
     for name, size in MIRRORS.items():
         layout = db.Layout()
         layout.dbu = 0.001
