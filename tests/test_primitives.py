@@ -407,16 +407,21 @@ def test_link_refuses_one_trunk_and_a_blocked_strap(layout):
 # Gallery mirrors
 # ----------------------------------------------------------------------------
 
-def test_gallery_mirrors_build(tmp_path):
+@pytest.fixture(scope="module")
+def gallery(tmp_path_factory):
     spec = importlib.util.spec_from_file_location("gallery_layout", ROOT / "gallery" / "layout.py")
-    gallery = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(gallery)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    folder = tmp_path_factory.mktemp("gallery")
+    return folder, module.build(folder)
 
-    built = gallery.build(tmp_path)
+
+def test_gallery_mirrors_build(gallery):
+    folder, built = gallery
 
     for name in ("mirror_1to1", "mirror_2to1"):
         layout = db.Layout()
-        layout.read(str(tmp_path / f"{name}.gds"))
+        layout.read(str(folder / f"{name}.gds"))
         top = layout.top_cell()
         labels = set()
         for metal in ("Metal1", "Metal3"):
@@ -433,15 +438,11 @@ def test_gallery_mirrors_build(tmp_path):
     ("load_w05", {"D1", "OUT", "VDD"}),
     ("load_w10", {"D1", "OUT", "VDD"}),
 ])
-def test_gallery_narrow_cells_match_their_schematics(tmp_path, name, ports):
-    spec = importlib.util.spec_from_file_location("gallery_layout", ROOT / "gallery" / "layout.py")
-    gallery = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(gallery)
-
-    built = gallery.build(tmp_path)
+def test_gallery_narrow_cells_match_their_schematics(gallery, name, ports):
+    folder, built = gallery
 
     layout = db.Layout()
-    layout.read(str(tmp_path / f"{name}.gds"))
+    layout.read(str(folder / f"{name}.gds"))
     index = layout.layer(*tech().label_layer("Metal3"))
     labels = {shape.text.string for shape in layout.top_cell().shapes(index).each() if shape.is_text()}
     index = layout.layer(*tech().label_layer("Metal1"))
