@@ -6,7 +6,7 @@ buffer_ac: differential gain and bandwidth of the cell buffer
 .param vdd       = 1.2
 .param ibias     = 20u
 .param cload     = 1p
-.csparam idac_max = 90u
+.csparam idac_max = 93u
 .csparam fcarrier = 21e6
 
 * ----------------------------------------------------------------------------
@@ -66,10 +66,10 @@ if other < bw_least
   let bw_least = other
 end
 echo "gain_idac0_db = $gain_zero"
-echo "gain_idac90_db = $gain_full"
+echo "gain_idac93_db = $gain_full"
 echo "gain_db = $&gain_least"
 echo "bw_idac0_mhz = $bw_zero"
-echo "bw_idac90_mhz = $bw_full"
+echo "bw_idac93_mhz = $bw_full"
 echo "bw_mhz = $&bw_least"
 .endc
 

@@ -46,7 +46,7 @@ let counted_b = 0
 let derate_bound = 1 - 3*sigma_bound/100
 let derate_measured = 1 - 3*sigma_measured/100
 
-foreach level 0 3 5 20 45 70 90
+foreach level 0 3 5 20 45 70 93
   let dac_current = $level*1e-6
   alter idac dc = $&dac_current
   op
@@ -127,8 +127,8 @@ foreach level 0 3 5 20 45 70 90
   end
 
   * working point at the DAC ends and at 5 uA
-  if ($level = 0) | ($level = 5) | ($level = 90)
-    if $level = 90
+  if ($level = 0) | ($level = 5) | ($level = 93)
+    if $level = 93
       let im1_ua = 1e6*im1
       echo "i_m1_ua = $&im1_ua"
     end

@@ -6,7 +6,7 @@ buffer_op: supply current and output level of the cell buffer
 .param vdd       = 1.2
 .param ibias     = 20u
 .param cload     = 1p
-.csparam idac_max = 90u
+.csparam idac_max = 93u
 
 * ----------------------------------------------------------------------------
 * Supply, references and load
@@ -51,10 +51,10 @@ if other > worst
   let worst = other
 end
 echo "idd_idac0_ma = $idd_zero"
-echo "idd_idac90_ma = $idd_full"
+echo "idd_idac93_ma = $idd_full"
 echo "idd_ma = $&worst"
 echo "vout_idac0_v = $vout_zero"
-echo "vout_idac90_v = $vout_full"
+echo "vout_idac93_v = $vout_full"
 .endc
 
 .end

@@ -5,7 +5,7 @@ buffer cell datasheet
 1 Circuit
 =========
 
-The cell buffer is the differential-to-single-ended core of im2buf with its bias and its floating-current sources. The NMOS pair XM1 and XM2 has both sources on VSS and no tail source. XM3 is diode-connected at the drain of XM1 (node D1) and XM4 mirrors it into the drain of XM2, which is OUT. The rppd divider XRU and XRD holds OUT near VDD/2 and sets the gain and the output pole with the 1 pF load.
+The cell buffer is the differential-to-single-ended core of im2buf with its bias and its floating-current sources. The NMOS pair XM1 and XM2 has both sources on VSS and no tail source. XM3 is diode-connected at the drain of XM1 (node D1) and XM4 mirrors it into the drain of XM2, which is OUT. The rppd divider XRU and XRD holds OUT near 0.55·VDD and sets the gain and the output pole with the 1 pF load. The tap is placed above VDD/2 because there the untrimmed IM2 of the buffer is below zero at every corner, so the 2:1 floating current, which raises it, crosses a null inside the DAC range.
 
 The inputs are AC-coupled through the MIM capacitors XC1 and XC2 and biased through the rhigh resistors XRB1 and XRB2 from the replica diode XMR. XMR has two fingers of the same size as the eight fingers of XM1, and it is fed with five times IBIAS through XN0, XN1, XP0 and XP1, so the pair current is a fixed multiple of IBIAS.
 
@@ -21,7 +21,7 @@ The ports are listed below.
    INP, INN   input      differential signal, AC-coupled on chip
    OUT        output     single-ended output into 1 pF
    IBIAS      input      20 µA reference current sourced into the block
-   IREF       input      floating-current reference, the DAC sinks I_DAC (0 to 90 µA) from it
+   IREF       input      floating-current reference, the DAC sinks I_DAC (0 to 93 µA) from it
    VDD, VSS   supply     1.2 V and ground
    =========  =========  ==================================================================
 
@@ -69,14 +69,14 @@ The passive devices are listed below. The body terminal of every resistor is VSS
    XC2         cap_cmim  25.8    25.8    GN, INN
    XRB1        rhigh     0.5     15.4    GP, VB
    XRB2        rhigh     0.5     15.4    GN, VB
-   XRU         rppd      1       7.5     VDD, OUT
-   XRD         rppd      1       7.5     OUT, VSS
+   XRU         rppd      1       6.75    VDD, OUT
+   XRD         rppd      1       8.25    OUT, VSS
    ==========  ========  ======  ======  ===========
 
 3 Working point
 ===============
 
-The simulated figures of sections 3 to 5 come from ``signoff sim`` on the schematic, with ngspice 45 and the PDK models that signoff supplies. The extracted figures of section 5.1 and the area of section 6 come from the sign-off run instead. The configuration of the schematic runs is analysis/buffer_headroom.toml. It lists the cell buffer with its schematic and no layout, the five corners of the specification table, and the benches buffer_op, buffer_ac and buffer_headroom. Every bench feeds IBIAS from VDD, holds both inputs at VDD/2 and loads OUT with 1 pF.
+The simulated figures of sections 3 to 5 come from ``signoff sim`` on the schematic, with ngspice 45 and the PDK models that signoff supplies. The extracted figures of section 5.1 come from the sign-off configuration instead, and the area of section 6 from the GDS file of the layout. The configuration of the schematic runs is analysis/buffer_headroom.toml. It lists the cell buffer with its schematic and no layout, the five corners of the specification table, and the benches buffer_op, buffer_ac and buffer_headroom. Every bench feeds IBIAS from VDD, holds both inputs at VDD/2 and loads OUT with 1 pF.
 
 The working point at tt with I_DAC at 0 is given below. It was printed by ``signoff sim analysis/buffer_headroom.toml buffer_headroom --corner tt --schematic``. PMOS values are magnitudes. VDSS is the saturation voltage of the PSP model.
 
@@ -86,9 +86,9 @@ The working point at tt with I_DAC at 0 is given below. It was printed by ``sign
    Device  I_D (µA)  VGS (mV)  VDS (mV)  VDSS (mV)  VTH (mV)  gm (mS)
    ======  ========  ========  ========  =========  ========  =======
    XM1       387.46       664       556        346       245    1.804
-   XM2       390.14       664       596        346       245    1.815
+   XM2       393.44       664       648        346       245    1.827
    XM3       387.46       644       644        254       365    2.585
-   XM4       385.85       644       604        254       365    2.575
+   XM4       383.50       644       552        254       365    2.560
    XMR        98.61       664       664        346       245    0.458
    XP1        98.61       750       536        333       349    0.468
    XP0        19.90       750       750        333       349    0.095
@@ -99,7 +99,7 @@ The working point at tt with I_DAC at 0 is given below. It was printed by ``sign
    XS1       < 0.01        11       377        105       362  < 0.001
    XS1C      < 0.01        87       267        105       421  < 0.001
    XS2       < 0.01        11       377        105       362  < 0.001
-   XS2C      < 0.01        87       227        105       421  < 0.001
+   XS2C      < 0.01        87       175        105       421  < 0.001
    XT        < 0.01        11       378        105       362  < 0.001
    XTC       < 0.01        86       818        105       420  < 0.001
    XNA       < 0.01         4         4        107       229  < 0.001
@@ -108,34 +108,34 @@ The working point at tt with I_DAC at 0 is given below. It was printed by ``sign
    XNC         2.35       472       736        240       211    0.017
    ======  ========  ========  ========  =========  ========  =======
 
-The working point at tt with I_DAC at 90 µA is given below, from the same run.
+The working point at tt with I_DAC at 93 µA is given below, from the same run.
 
-.. table:: Working point at tt, I_DAC = 90 µA
+.. table:: Working point at tt, I_DAC = 93 µA
 
    ======  ========  ========  ========  =========  ========  =======
    Device  I_D (µA)  VGS (mV)  VDS (mV)  VDSS (mV)  VTH (mV)  gm (mS)
    ======  ========  ========  ========  =========  ========  =======
-   XM1       392.55       664       634        346       245    1.824
-   XM2       384.91       664       520        346       245    1.794
-   XM3       212.44       566       566        206       364    1.858
-   XM4       215.13       566       680        206       364    1.879
+   XM1       392.75       664       637        346       245    1.824
+   XM2       388.54       664       572        346       245    1.809
+   XM3       206.64       563       563        204       364    1.829
+   XM4       208.22       563       628        204       364    1.842
    XMR        98.61       664       664        346       245    0.458
    XP1        98.61       750       536        333       349    0.468
    XP0        19.90       750       750        333       349    0.095
    XN0        20.00       472       472        229       229    0.155
    XN1        19.90       472       450        229       229    0.155
-   XR         90.00       486       248        161       365    1.115
-   XRC        90.00       530       238        163       404    1.101
-   XS1       180.11       486       249        161       365    2.231
-   XS1C      180.11       528       317        162       404    2.233
-   XS2        90.11       486       251        161       365    1.116
-   XS2C       90.11       527       429        161       405    1.128
-   XT         22.53       486       251        161       365    0.279
-   XTC        22.53       526       462        161       405    0.283
-   XNA        22.53       487       487        239       229    0.166
-   XNB        22.20       487       422        239       229    0.164
-   XMB        24.45       778       778        353       349    0.109
-   XNC         2.25       472       422        240       211    0.017
+   XR         93.00       488       251        162       365    1.138
+   XRC        93.00       533       238        164       405    1.123
+   XS1       186.11       488       252        162       365    2.277
+   XS1C      186.11       532       311        163       405    2.275
+   XS2        93.09       488       253        162       365    1.139
+   XS2C       93.09       531       375        163       405    1.145
+   XT         23.28       488       254        162       365    0.285
+   XTC        23.28       529       454        162       405    0.288
+   XNA        23.28       491       491        241       229    0.169
+   XNB        22.89       491       416        241       229    0.167
+   XMB        25.13       784       784        357       349    0.110
+   XNC         2.25       472       416        240       211    0.017
    ======  ========  ========  ========  =========  ========  =======
 
 The divider currents and the supply current of the same run are given below. The supply current includes the 20 µA of IBIAS.
@@ -145,25 +145,25 @@ The divider currents and the supply current of the same run are given below. The
    ===========  ==========  ===========  =============  =========
    I_DAC (µA)   XRU (µA)    XRD (µA)     V(OUT) (mV)    VDD (µA)
    ===========  ==========  ===========  =============  =========
-   0                302.61       298.32            596    1216.79
-   90               340.30       260.63            520    1313.59
+   0                305.92       295.97            648    1217.75
+   93               348.29       261.06            572    1322.27
    ===========  ==========  ===========  =============  =========
 
-V(OUT) is from ``signoff sim analysis/buffer_headroom.toml buffer_op --corner tt --schematic``. Each rppd resistor is 1.997 kΩ at this point (596 mV over 298.32 µA).
+V(OUT) is from ``signoff sim analysis/buffer_headroom.toml buffer_op --corner tt --schematic``. At this point XRU is 1.804 kΩ (552 mV over 305.92 µA) and XRD is 2.190 kΩ (648 mV over 295.97 µA). Their ratio of 1.214 is 0.7 % below the ratio of their lengths, and unloaded the divider would put OUT at 658 mV (0.548·VDD). XM2 sinks 9.9 µA more than XM4 sources, which lowers OUT by 9.8 mV across the 0.989 kΩ of XRU and XRD in parallel, to the simulated 648 mV (0.540·VDD).
 
 3.1 Hand checks
 ---------------
 
-XM1 has four times the fingers of XMR at the same finger width and length (8 against 2). The replica current of 98.61 µA therefore predicts 4 × 98.61 = 394.45 µA in XM1. The simulated I_M1 is 392.55 µA at I_DAC 90 µA (0.5 % lower) and 387.46 µA at I_DAC 0 (1.8 % lower). XM1 has the lower VDS in both cases (634 and 556 mV against 664 mV), which is the expected sign of the difference.
+XM1 has four times the fingers of XMR at the same finger width and length (8 against 2). The replica current of 98.61 µA therefore predicts 4 × 98.61 = 394.45 µA in XM1. The simulated I_M1 is 392.75 µA at I_DAC 93 µA (0.4 % lower) and 387.46 µA at I_DAC 0 (1.8 % lower). XM1 has the lower VDS in both cases (637 and 556 mV against 664 mV), which is the expected sign of the difference.
 
-XNC has a tenth of the W/L of XN0 (0.2 against 2) at the same VGS, which predicts 2.0 µA. It carries 2.35 µA at I_DAC 0 and 2.25 µA at 90 µA, more than predicted because its VTH is 18 mV lower (211 against 229 mV) and its VDS is higher (736 and 422 mV against 472 mV). The gate of XNC draws no current, so XN0 still carries the whole 20.00 µA of IBIAS. XMB carries the sum of XNB and XNC, 22.20 + 2.25 = 24.45 µA at 90 µA and 2.35 µA at I_DAC 0, where XNB is below 0.01 µA.
+XNC has a tenth of the W/L of XN0 (0.2 against 2) at the same VGS, which predicts 2.0 µA. It carries 2.35 µA at I_DAC 0 and 2.25 µA at 93 µA, more than predicted because its VTH is 18 mV lower (211 against 229 mV) and its VDS is higher (736 and 416 mV against 472 mV). The gate of XNC draws no current, so XN0 still carries the whole 20.00 µA of IBIAS. XMB carries the sum of XNB and XNC. At 93 µA this is 22.89 + 2.25 = 25.14 µA against the simulated 25.13 µA, the difference being rounding, and at I_DAC 0 it is 2.35 µA, where XNB is below 0.01 µA.
 
-The VDD current is the sum of the branches that start at VDD. At I_DAC 90 µA these are XM3 (212.44), XM4 (215.13), XRU (340.30), XS1 (180.11), XS2 (90.11), XR (90.00), XT (22.53), XMB (24.45), XP1 (98.61), XP0 (19.90) and IBIAS (20.00), all in µA. They add up to 1313.58 µA against the simulated 1313.59 µA, the difference being rounding. At I_DAC 0 the floating-current branches carry less than 0.01 µA, and XM3, XM4, XRU, XP1, XP0, XMB and IBIAS add up to 1216.78 µA against 1216.79 µA simulated. XNC enters the sum only through XMB, because its current flows from VC to VSS and VC is fed from VDD by XMB alone. KCL at D1 also holds at 90 µA, because XM3 and XS1 carry 212.44 + 180.11 = 392.55 µA against 392.55 µA in XM1.
+The VDD current is the sum of the branches that start at VDD. At I_DAC 93 µA these are XM3 (206.64), XM4 (208.22), XRU (348.29), XS1 (186.11), XS2 (93.09), XR (93.00), XT (23.28), XMB (25.13), XP1 (98.61), XP0 (19.90) and IBIAS (20.00), all in µA. They add up to 1322.27 µA against the simulated 1322.27 µA. At I_DAC 0 the floating-current branches carry less than 0.01 µA, and XM3, XM4, XRU, XP1, XP0, XMB and IBIAS add up to 1217.74 µA against 1217.75 µA simulated, the difference being rounding. XNC enters the sum only through XMB, because its current flows from VC to VSS and VC is fed from VDD by XMB alone. KCL at D1 also holds at 93 µA, because XM3 and XS1 carry 206.64 + 186.11 = 392.75 µA against 392.75 µA in XM1. KCL at OUT holds at I_DAC 0, where XM4 and XRU source 383.50 + 305.92 = 689.42 µA against 393.44 + 295.97 = 689.41 µA in XM2 and XRD.
 
 4 Headroom
 ==========
 
-Four headroom conditions must hold at every corner for I_DAC of 3 to 90 µA, where 3 µA is about one LSB. They are listed below. A margin is positive when its condition is met.
+Four headroom conditions must hold at every corner for I_DAC of 3 to 93 µA, where 3 µA is one LSB. They are listed below. A margin is positive when its condition is met.
 
 .. table:: Headroom conditions
 
@@ -178,7 +178,9 @@ Four headroom conditions must hold at every corner for I_DAC of 3 to 90 µA, whe
 
 The factor 0.895 in condition c is a pair current three standard deviations low at the sigma bound of 3.5 % of the plan "IM2-Cancelling Buffer and Layout Library on SG13G2" (section 1.6). Condition c is also given with the measured sigma of 1.48 % (section 4.2), where the factor is 0.956.
 
-The bench buffer_headroom runs the operating point at I_DAC of 0, 3, 5, 20, 45, 70 and 90 µA. Its device probes name the schematic's instances, so it runs with ``--schematic`` only. The least margins at each corner are given below, with the device and I_DAC where each is least. They were printed by ``signoff sim analysis/buffer_headroom.toml buffer_headroom --corner CORNER --schematic`` for each of the five corners. Every margin is positive.
+V(D1) is held below VDD less the least VTH of XM3, which is 341.1 mV at sf in the working points at 93 µA that ``signoff sim analysis/buffer_headroom.toml buffer_headroom --corner CORNER --schematic`` prints for the five corners.
+
+The bench buffer_headroom runs the operating point at I_DAC of 0, 3, 5, 20, 45, 70 and 93 µA. Its device probes name the schematic's instances, so it runs with ``--schematic`` only. The least margins at each corner are given below, with the device and I_DAC where each is least. They were printed by ``signoff sim analysis/buffer_headroom.toml buffer_headroom --corner CORNER --schematic`` for each of the five corners. Every margin is positive.
 
 .. table:: Least headroom margins
 
@@ -186,14 +188,14 @@ The bench buffer_headroom runs the operating point at I_DAC of 0, 3, 5, 20, 45, 
    Corner   a (mV)  a at        b (mV)  c (µA)     c (µA)     d (mV)  d at
                                         σ 3.5 %    σ 1.48 %
    =======  ======  ==========  ======  =========  =========  ======  ===========
-   tt         37.8  XR, 5 µA      69.5       37.4       61.2   174.3  XM2, 90 µA
-   ss_hot     10.5  XRC, 3 µA     61.9       44.4       67.1    89.0  XP1
-   ff_cold    34.6  XR, 5 µA      76.8       22.5       47.5   246.1  XM2, 90 µA
-   sf         32.8  XRC, 3 µA     48.5       38.5       62.3   174.9  XM2, 90 µA
-   fs         38.9  XR, 5 µA      89.9       36.3       60.1   174.1  XM2, 90 µA
+   tt         37.8  XR, 5 µA      64.1       31.5       55.3   202.1  XP1
+   ss_hot     10.5  XRC, 3 µA     55.9       38.5       61.3    89.0  XP1
+   ff_cold    34.6  XR, 5 µA      72.1       16.6       41.6   296.9  XM2, 93 µA
+   sf         32.8  XRC, 3 µA     43.1       32.6       56.4   178.1  XP1
+   fs         38.9  XR, 5 µA      84.5       30.5       54.3   187.4  XM1, 0 µA
    =======  ======  ==========  ======  =========  =========  ======  ===========
 
-Conditions b and c are least at 90 µA at every corner. The margin of XP1 does not depend on I_DAC (88.99 mV at 0, 5 and 90 µA at ss_hot, the levels whose working point the bench prints), so the level that the bench names for it (20 µA) is a matter of rounding.
+Conditions b and c are least at 93 µA at every corner. Condition d is least on XP1 at tt, ss_hot and sf. The margin of XP1 does not depend on I_DAC (202.1 mV at tt, 89.0 mV at ss_hot and 178.1 mV at sf, equal at 0, 5 and 93 µA, the levels whose working point the bench prints), so the level that the bench names for it (3 µA at tt and sf, 70 µA at ss_hot) is a matter of rounding. At fs it is least on XM1 at I_DAC 0, where XM3 carries the whole pair current and D1 is lowest.
 
 4.1 Floating-current reference at low current
 ---------------------------------------------
@@ -203,13 +205,13 @@ Condition a holds at every corner and every I_DAC from 3 µA up. Its least margi
 .. table:: Margin a by I_DAC (mV)
 
    =======  ======  ======  ======  ======  ======  ======
-   Corner   3 µA    5 µA    20 µA   45 µA   70 µA   90 µA
+   Corner   3 µA    5 µA    20 µA   45 µA   70 µA   93 µA
    =======  ======  ======  ======  ======  ======  ======
-   tt         42.7    37.8    41.1    58.8    75.1    75.3
-   ss_hot     10.5    34.5    42.4    61.5    57.9    45.7
-   ff_cold    38.1    34.6    39.7    56.1    71.1    82.0
-   sf         32.8    36.6    39.6    57.3    64.5    52.2
-   fs         43.8    38.9    42.4    60.1    76.3    87.9
+   tt         42.7    37.8    41.1    58.8    75.1    73.4
+   ss_hot     10.5    34.5    42.4    61.5    57.9    43.9
+   ff_cold    38.1    34.6    39.7    56.1    71.1    83.5
+   sf         32.8    36.6    39.6    57.3    64.5    50.3
+   fs         43.8    38.9    42.4    60.1    76.3    89.6
    =======  ======  ======  ======  ======  ======  ======
 
 At 5 µA the reference still runs in weak inversion, with VGS below VTH and gm/I_D near 26.5 1/V, where VDSS is about 110 mV. The floating-current devices and the VC branch at tt and 5 µA are given below, from the tt run of section 3.
@@ -223,8 +225,8 @@ At 5 µA the reference still runs in weak inversion, with VGS below VTH and gm/I
    XRC         5.00       360     186.5      109.9          26.8
    XS1        10.01       334     149.0      109.8          26.5
    XS1C       10.01       359     491.3      109.7          27.4
-   XS2         5.00       334     148.9      109.8          26.5
-   XS2C        5.00       359     459.5      109.7          27.4
+   XS2         5.00       334     148.7      109.8          26.5
+   XS2C        5.00       359     407.3      109.7          27.3
    XT          1.25       334     149.8      109.8          26.5
    XNB         1.59       259     692.0      122.6          19.5
    XNC         2.34       472     692.0      240.3           7.3
@@ -238,111 +240,134 @@ XNC supplies 2.34 of the 3.93 µA in XMB, which sets VSG of XMB to 508 mV and le
    ==========  ===========  =================  ===========  =================
    I_DAC (µA)  XS1 at tt    XS1 over corners   XS2 at tt    XS2 over corners
    ==========  ===========  =================  ===========  =================
-   3           1.0004       1.0004 to 1.0005   1.0004       1.0003 to 1.0005
-   5           1.0006       1.0005 to 1.0007   1.0005       1.0005 to 1.0007
-   20          1.0010       1.0009 to 1.0013   1.0010       1.0008 to 1.0014
-   45          1.0010       1.0009 to 1.0012   1.0011       1.0009 to 1.0016
-   70          1.0008       1.0007 to 1.0010   1.0012       1.0010 to 1.0016
-   90          1.0006       1.0006 to 1.0008   1.0012       1.0010 to 1.0016
+   3           1.0004       1.0004 to 1.0005   1.0003       1.0003 to 1.0004
+   5           1.0006       1.0005 to 1.0007   1.0004       1.0004 to 1.0006
+   20          1.0010       1.0009 to 1.0013   1.0008       1.0007 to 1.0011
+   45          1.0010       1.0009 to 1.0012   1.0009       1.0007 to 1.0013
+   70          1.0008       1.0007 to 1.0010   1.0009       1.0008 to 1.0013
+   93          1.0006       1.0005 to 1.0007   1.0010       1.0008 to 1.0013
    ==========  ===========  =================  ===========  =================
 
-Over the 30 mismatch samples of section 4.2 the ratios have a sigma of 0.0130 (XS1) and 0.0160 (XS2) at 3 µA and 0.0123 and 0.0151 at 5 µA, against 0.0073 and 0.0077 at 90 µA. In the same samples margin a lies between 40.9 and 46.0 mV at 3 µA and between 35.7 and 41.4 mV at 5 µA, where it is least in every sample (sigma 1.54 mV).
+Over the 30 mismatch samples of section 4.2 the ratios have a sigma of 0.0130 (XS1) and 0.0160 (XS2) at 3 µA and 0.0123 and 0.0151 at 5 µA, against 0.0072 and 0.0076 at 93 µA. In the same samples margin a lies between 40.9 and 46.0 mV at 3 µA and between 35.7 and 41.4 mV at 5 µA, where it is least in every sample (sigma 1.54 mV).
 
 4.2 Pair current sigma
 ----------------------
 
-The pair current sigma was measured by ``signoff sim analysis/buffer_headroom.toml buffer_headroom --corner tt --samples 30 --schematic``, which runs the kit's mismatch models with signoff's fixed seeds. The figure is i_m1_ua, the current of XM1 at I_DAC 90 µA. The result is given below.
+The pair current sigma was measured by ``signoff sim analysis/buffer_headroom.toml buffer_headroom --corner tt --samples 30 --schematic``, which runs the kit's mismatch models with signoff's fixed seeds. The figure is i_m1_ua, the current of XM1 at I_DAC 93 µA. The result is given below.
 
 .. table:: I_M1 over 30 mismatch samples at tt
 
    ==========  ==========  ============  ============  =========
    Mean (µA)   Sigma (µA)  Sigma (%)     Least (µA)    Most (µA)
    ==========  ==========  ============  ============  =========
-   394.70      5.83        1.48          380.25        405.98
+   394.89      5.83        1.48          380.45        406.17
    ==========  ==========  ============  ============  =========
 
-The sigma is the sample standard deviation (n − 1). Over the same samples condition c keeps at least 28.0 µA with the factor 0.895 and 51.1 µA with the factor 0.956.
+The sigma is the sample standard deviation (n − 1). Over the same samples condition c keeps at least 22.2 µA with the factor 0.895 and 45.2 µA with the factor 0.956.
 
 4.3 IREF voltage
 ----------------
 
-The DAC sinks its current from IREF, so its unit sinks, cascodes and switches must stay in saturation at the voltage that IREF takes. IREF sits at VDD minus the VSG of XR and is lowest at full scale. Its voltage at I_DAC 3 and 90 µA is given below, printed as iref_v_idac3 and iref_v_idac90 by ``signoff sim analysis/buffer_headroom.toml buffer_headroom --corner CORNER --schematic`` for each corner.
+The DAC sinks its current from IREF, so its unit sinks, cascodes and switches must stay in saturation at the voltage that IREF takes. IREF sits at VDD minus the VSG of XR and is lowest at full scale. Its voltage at I_DAC 3 and 93 µA is given below, printed as iref_v_idac3 and iref_v_idac93 by ``signoff sim analysis/buffer_headroom.toml buffer_headroom --corner CORNER --schematic`` for each corner.
 
 .. table:: V(IREF) in mV
 
    =======  ======  =======
-   Corner   3 µA    90 µA
+   Corner   3 µA    93 µA
    =======  ======  =======
-   tt        884.7    714.3
-   ss_hot    890.1    694.6
-   ff_cold   881.9    739.8
-   sf        909.0    739.0
-   fs        861.3    690.7
+   tt        884.7    711.7
+   ss_hot    890.1    691.7
+   ff_cold   881.9    737.6
+   sf        909.0    736.5
+   fs        861.3    688.1
    =======  ======  =======
 
-The least, 690.7 mV at fs, is the voltage that the DAC must work down to.
+The least, 688.1 mV at fs, is the voltage that the DAC must work down to.
 
 5 Supply current and bandwidth
 ==============================
 
-The supply current is the VDD current with IBIAS fed from VDD, and idd_ma is the larger of its values at I_DAC 0 and 90 µA. The bandwidth is the frequency above 21 MHz where the differential gain has fallen 3 dB below its value at 21 MHz, and bw_mhz is the lesser of its values at I_DAC 0 and 90 µA. The specification limits are 1.5 mA and 60 MHz. The schematic figures below were printed by ``signoff sim analysis/buffer_headroom.toml buffer_op --corner CORNER --schematic`` and the same command with buffer_ac, for each corner.
+The supply current is the VDD current with IBIAS fed from VDD, and idd_ma is the larger of its values at I_DAC 0 and 93 µA. The bandwidth is the frequency above 21 MHz where the differential gain has fallen 3 dB below its value at 21 MHz, and bw_mhz is the lesser of its values at I_DAC 0 and 93 µA. The specification limits are 1.5 mA and 60 MHz. The schematic figures below were printed by ``signoff sim analysis/buffer_headroom.toml buffer_op --corner CORNER --schematic`` and the same command with buffer_ac, for each corner.
 
 .. table:: Supply current, gain and bandwidth on the schematic
 
    =======  ========  ========  ========  =========  =========  ========  ========  ========
    Corner   IDD (mA)  IDD (mA)  idd_ma    Gain (dB)  Gain (dB)  BW (MHz)  BW (MHz)  bw_mhz
-            I_DAC 0   90 µA               I_DAC 0    90 µA      I_DAC 0   90 µA
+            I_DAC 0   93 µA               I_DAC 0    93 µA      I_DAC 0   93 µA
    =======  ========  ========  ========  =========  =========  ========  ========  ========
-   tt       1.217     1.314     1.314     2.461      2.565      161.2     155.4     155.4
-   ss_hot   1.150     1.247     1.247     1.555      1.598      145.9     141.2     141.2
-   ff_cold  1.296     1.392     1.392     3.483      3.602      181.3     175.0     175.0
-   sf       1.217     1.314     1.314     2.407      2.512      161.0     155.1     155.1
-   fs       1.216     1.314     1.314     2.505      2.608      161.3     155.7     155.7
+   tt       1.218     1.322     1.322     2.390      2.555      162.3     155.4     155.4
+   ss_hot   1.151     1.256     1.256     1.506      1.674      146.7     140.4     140.4
+   ff_cold  1.296     1.401     1.401     3.406      3.565      182.7     175.4     175.4
+   sf       1.218     1.322     1.322     2.334      2.501      162.2     155.1     155.1
+   fs       1.218     1.322     1.322     2.435      2.600      162.5     155.8     155.8
    =======  ========  ========  ========  =========  =========  ========  ========  ========
 
-The gain is taken at 21 MHz. gain_db is the lesser of the two DAC settings, which is the one at I_DAC 0 at every corner. Over the corners V(OUT) is 592 to 600 mV at I_DAC 0 and 510 to 532 mV at 90 µA, from the buffer_op runs.
+The gain is taken at 21 MHz. gain_db is the lesser of the two DAC settings, which is the one at I_DAC 0 at every corner. Over the corners V(OUT) is 645 to 652 mV at I_DAC 0 and 561 to 582 mV at 93 µA, from the buffer_op runs.
 
 5.1 Extracted netlist
 ---------------------
 
-The figures below come from ``signoff run signoff/im2buf.toml``, the sign-off run on the layout of section 6, which signoff extracts with capacitances only. The benches are the same buffer_op and buffer_ac.
+The figures below were printed by ``signoff sim signoff/im2buf.toml buffer_op buffer_ac`` at all five corners. It extracts the layout of section 6 with capacitances only, matches the extracted netlist to the schematic with netgen and runs the same buffer_op and buffer_ac on it, and it reports every figure against the layout's netlist.
 
 .. table:: Supply current, gain and bandwidth on the extracted netlist
 
    =======  ========  ========  ========  =========  =========  ========  ========  ========
    Corner   IDD (mA)  IDD (mA)  idd_ma    Gain (dB)  Gain (dB)  BW (MHz)  BW (MHz)  bw_mhz
-            I_DAC 0   90 µA               I_DAC 0    90 µA      I_DAC 0   90 µA
+            I_DAC 0   93 µA               I_DAC 0    93 µA      I_DAC 0   93 µA
    =======  ========  ========  ========  =========  =========  ========  ========  ========
-   tt       1.217     1.314     1.314     2.102      2.208      147.9     143.1     143.1
-   ss_hot   1.150     1.247     1.247     1.215      1.261      133.8     129.9     129.9
-   ff_cold  1.296     1.392     1.392     3.104      3.225      166.3     161.1     161.1
-   sf       1.217     1.314     1.314     2.047      2.154      147.8     142.9     142.9
-   fs       1.216     1.314     1.314     2.148      2.253      148.0     143.3     143.3
+   tt       1.218     1.322     1.322     2.030      2.198      149.0     143.1     143.1
+   ss_hot   1.151     1.256     1.256     1.166      1.336      134.6     129.2     129.2
+   ff_cold  1.296     1.401     1.401     3.027      3.188      167.7     161.6     161.6
+   sf       1.218     1.322     1.322     1.973      2.142      148.9     142.9     142.9
+   fs       1.218     1.322     1.322     2.078      2.244      149.1     143.3     143.3
    =======  ========  ========  ========  =========  =========  ========  ========  ========
 
-At tt the extraction lowers bw_mhz from 155.4 to 143.1 MHz (7.9 %) and the gain at 21 MHz by 0.36 dB at both DAC settings, while the supply current agrees with the schematic within 0.01 µA. Because the extraction holds no wiring resistance, these losses come from capacitance alone. Both limits are still met with a wide margin at every corner, the least being 129.9 MHz and the most 1.392 mA.
+At tt the extraction lowers bw_mhz from 155.4 to 143.1 MHz (7.9 %) and the gain at 21 MHz by 0.36 dB at both DAC settings, while the supply current agrees with the schematic within 0.01 µA. Because the extraction holds no wiring resistance, these losses come from capacitance alone. Both limits are still met with a wide margin at every corner, the least being 129.2 MHz at ss_hot and the most 1.401 mA at ff_cold.
+
+5.2 Two-tone figures
+--------------------
+
+The two-tone benches of the two-tone study of buffer run in the sign-off run on the extracted netlist, with tones at 21 and 22 MHz of 50 mV peak differential each. The figures below were printed by ``signoff run signoff/im2buf.toml``. V(D1) max is the highest V(D1) over the record at 93 µA, and its row holds it below 0.85 V, which is VDD less the least VTH of XM3 (341.1 mV at sf, section 4) rounded down.
+
+.. table:: Two-tone figures on the extracted netlist
+
+   =======  ==========  ==========  ==========
+   Corner   IM3 (dBc)   IM3 (dBc)   V(D1) max
+            I_DAC 0     93 µA       (V)
+   =======  ==========  ==========  ==========
+   tt       −56.6       −55.9       0.678
+   ss_hot   −54.1       −50.4       0.656
+   ff_cold  −57.0       −58.9       0.708
+   sf       −56.9       −56.2       0.702
+   fs       −56.4       −55.7       0.655
+   =======  ==========  ==========  ==========
+
+The least IM3 margin is 5.4 dB against the −45 dBc limit, at ss_hot and 93 µA. The IM2 of buffer depends on I_DAC and is given with its null in the two-tone study.
 
 6 Layout
 ========
 
-The layout of buffer is built by blocks/buffer/layout.py. Its bounding box is 10,175 µm² (buffer.area_um2 of ``signoff run signoff/im2buf.toml``). The two cmim capacitors are stacked at the left over the full height of the cell. The lower row to their right holds the rhigh gate resistors, the input pair with its replica in a p+ ring, the load mirror in an n+ ring, the rppd divider and the PMOS bias block. The upper row holds the cascoded floating-current mirror array with its bias diode and sink, the VC pull-down XNC and the NMOS bias block. The nets shared by the two rows (D1, OUT, PB, VDD and VSS) have a Metal4 trunk in each row, and the two trunks are joined by a Metal3 link. ``make rings`` checks that the pair ring and the load ring are closed.
+The layout of buffer is built by blocks/buffer/layout.py. Its bounding box is 10,175 µm², as read from build/gds/buffer.gds by ``python3 -c "import klayout.db as db; l=db.Layout(); l.read('build/gds/buffer.gds'); b=l.top_cell().dbbox(); print(b.width()*b.height())"``. The two cmim capacitors are stacked at the left over the full height of the cell. The lower row to their right holds the rhigh gate resistors, the input pair with its replica in a p+ ring, the load mirror in an n+ ring, the rppd divider and the PMOS bias block. The upper row holds the cascoded floating-current mirror array with its bias diode and sink, the VC pull-down XNC and the NMOS bias block. The nets shared by the two rows (D1, OUT, PB, VDD and VSS) have a Metal4 trunk in each row, and the two trunks are joined by a Metal3 link. ``make rings`` checks that the pair ring and the load ring are closed.
 
 7 Testbenches
 =============
 
-The benches and their figures are listed below. buffer_op and buffer_ac use only the ports of the cell, so they run unchanged on the extracted netlist.
+The benches and their figures are listed below. buffer_op, buffer_ac, buffer_twotone and buffer_record use only the ports of the cell and the net D1, so they run unchanged on the extracted netlist. The two-tone benches and their post step are described in the two-tone study of buffer.
 
 .. table:: Benches
 
    ===============  ===================================================================  ===========
    Bench            Figures                                                              Netlist
    ===============  ===================================================================  ===========
-   buffer_op        idd_ma, idd_idac0_ma, idd_idac90_ma, vout_idac0_v, vout_idac90_v     any
-   buffer_ac        gain_db, gain_idac0_db, gain_idac90_db, bw_mhz, bw_idac0_mhz,        any
-                    bw_idac90_mhz
+   buffer_op        idd_ma, idd_idac0_ma, idd_idac93_ma, vout_idac0_v, vout_idac93_v     any
+   buffer_ac        gain_db, gain_idac0_db, gain_idac93_db, bw_mhz, bw_idac0_mhz,        any
+                    bw_idac93_mhz
    buffer_headroom  margin_a_mv to margin_d_mv with their I_DAC, margin_c_measured_ua,   schematic
                     margin_a_idacN_mv, s1_ratio_idacN, s2_ratio_idacN, iref_v_idacN,
                     i_m1_ua
+   buffer_twotone   im2_dbc, im2_signed, im3_dbc, quadrature, d1_max_v                   any
+   buffer_record    the figures of buffer_twotone, im2_long_dbc, im3_long_dbc,           any
+                    record_im2_db, record_im3_db
    ===============  ===================================================================  ===========
 
-A failed measure in buffer_ac leaves its figure empty and raises an ngspice error, which voids the run. The unit tests run buffer_op and buffer_ac in plain ngspice on copies of the decks, each with a stand-in subcircuit named buffer appended, so the measurement lines under test are those of the decks themselves. A one-pole stand-in checks the bandwidth against 1/(2πRC), and stand-ins whose current or bandwidth rises or falls with I_DAC check that the larger or lesser value is picked in both orders. A stand-in with a flat response must fail. A further unit test runs buffer_headroom at tt and recomputes margins a, b and c and both mirror ratios at I_DAC 90 µA from the working point that the same run prints.
+A failed measure in buffer_ac leaves its figure empty and raises an ngspice error, which voids the run. The unit tests run buffer_op and buffer_ac in plain ngspice on copies of the decks, each with a stand-in subcircuit named buffer appended, so the measurement lines under test are those of the decks themselves. A one-pole stand-in checks the bandwidth against 1/(2πRC), and stand-ins whose current or bandwidth rises or falls with I_DAC check that the larger or lesser value is picked in both orders. A stand-in with a flat response must fail. A further unit test runs buffer_headroom at tt and recomputes margins a, b and c and both mirror ratios at I_DAC 93 µA from the working point that the same run prints.

@@ -89,17 +89,17 @@ def test_op_idd_larger_at_full_scale(tmp_path):
     found, output = run_deck(tmp_path, "buffer_op.sp", RISING)
     assert not failed(output), output
     assert found["idd_idac0_ma"] == pytest.approx(1.62, rel=1e-3)
-    assert found["idd_idac90_ma"] == pytest.approx(1.71, rel=1e-3)
-    assert found["idd_ma"] == pytest.approx(1.71, rel=1e-3)
+    assert found["idd_idac93_ma"] == pytest.approx(1.713, rel=1e-3)
+    assert found["idd_ma"] == pytest.approx(1.713, rel=1e-3)
     assert found["vout_idac0_v"] == pytest.approx(0.6, rel=1e-3)
-    assert found["vout_idac90_v"] == pytest.approx(0.6, rel=1e-3)
+    assert found["vout_idac93_v"] == pytest.approx(0.6, rel=1e-3)
 
 
 def test_op_idd_larger_at_zero(tmp_path):
     found, output = run_deck(tmp_path, "buffer_op.sp", FALLING)
     assert not failed(output), output
     assert found["idd_idac0_ma"] == pytest.approx(1.62, rel=1e-3)
-    assert found["idd_idac90_ma"] == pytest.approx(1.44, rel=1e-3)
+    assert found["idd_idac93_ma"] == pytest.approx(1.434, rel=1e-3)
     assert found["idd_ma"] == pytest.approx(1.62, rel=1e-3)
 
 
@@ -114,7 +114,7 @@ def test_op_missing_cell_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 # A transconductance into a resistor, with the deck's 1 pF, is one pole at
-# 1/(2 pi R C). A conductance set by I_DAC (drop of 90 mV on rreference at full
+# 1/(2 pi R C). A conductance set by I_DAC (drop of 93 mV on rreference at full
 # scale) moves the pole with the DAC current.
 TRANSCONDUCTANCE = 8e-3
 RLOAD            = 250.0
@@ -155,14 +155,14 @@ def test_ac_one_pole(tmp_path):
 
 
 @pytest.mark.parametrize("scale, wider", [
-    ("(v(vdd)-v(iref))/0.09",     "idac90"),
-    ("1 - (v(vdd)-v(iref))/0.09", "idac0"),
+    ("(v(vdd)-v(iref))/0.093",     "idac93"),
+    ("1 - (v(vdd)-v(iref))/0.093", "idac0"),
 ])
 def test_ac_picks_the_lesser(tmp_path, scale, wider):
     found, output = run_deck(tmp_path, "buffer_ac.sp", pole(scale))
     assert not failed(output), output
 
-    narrower = "idac0" if wider == "idac90" else "idac90"
+    narrower = "idac0" if wider == "idac93" else "idac93"
     gain_wide, edge_wide = expected(1 / RLOAD + GEXTRA)
     gain_narrow, edge_narrow = expected(1 / RLOAD)
     assert found[f"bw_{wider}_mhz"] == pytest.approx(edge_wide, rel=0.002)

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "analysis/buffer_headroom.toml"
 LOG = ROOT / "build/signoff/buffer_headroom.sim.buffer_headroom/spec/buffer_headroom/tt/run.log"
-FULL_SCALE = 90.0   # uA, the largest I_DAC that the bench runs
+FULL_SCALE = 93.0   # uA, the largest I_DAC that the bench runs
 
 
 def parse_figures(text):
@@ -64,7 +64,7 @@ def test_margin_a_matches_the_sources_by_hand(headroom):
     figures, point = headroom
     devices = ("xr", "xrc", "xs1", "xs1c", "xs2", "xs2c")
     by_hand = min(1000 * (point[d][2] - point[d][3]) for d in devices)
-    assert figures["margin_a_idac90_mv"] == pytest.approx(by_hand, abs=0.05)
+    assert figures["margin_a_idac93_mv"] == pytest.approx(by_hand, abs=0.05)
 
 
 def test_margin_b_matches_the_overdrives_by_hand(headroom):
@@ -76,8 +76,8 @@ def test_margin_b_matches_the_overdrives_by_hand(headroom):
 
 def test_mirror_ratios_match_the_currents_by_hand(headroom):
     figures, point = headroom
-    assert figures["s1_ratio_idac90"] == pytest.approx(point["xs1"][0] / (2 * FULL_SCALE), abs=2e-4)
-    assert figures["s2_ratio_idac90"] == pytest.approx(point["xs2"][0] / FULL_SCALE, abs=2e-4)
+    assert figures["s1_ratio_idac93"] == pytest.approx(point["xs1"][0] / (2 * FULL_SCALE), abs=2e-4)
+    assert figures["s2_ratio_idac93"] == pytest.approx(point["xs2"][0] / FULL_SCALE, abs=2e-4)
 
 
 def test_every_margin_is_printed(headroom):

@@ -19,9 +19,11 @@ XM2  OUT  GN   VSS  VSS  sg13_lv_nmos w=16u  l=1.2u ng=8
 XM3  D1   D1   VDD  VDD  sg13_lv_pmos w=60u  l=0.5u ng=12
 XM4  OUT  D1   VDD  VDD  sg13_lv_pmos w=60u  l=0.5u ng=12
 
-* output divider
-XRU  VDD  OUT  VSS  rppd  w=1u l=7.5u
-XRD  OUT  VSS  VSS  rppd  w=1u l=7.5u
+* output divider, tapped 0.55 of VDD
+* The tap above VDD/2 puts the untrimmed IM2 below zero at every corner, so
+* the 2:1 floating current, which raises it, crosses a null inside the DAC range.
+XRU  VDD  OUT  VSS  rppd  w=1u l=6.75u
+XRD  OUT  VSS  VSS  rppd  w=1u l=8.25u
 
 * replica feed, 5 x IBIAS
 XN0  IBIAS IBIAS VSS VSS  sg13_lv_nmos w=4u   l=2u   ng=2

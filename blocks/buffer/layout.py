@@ -36,7 +36,8 @@ PBIAS_UNITS = {"P0": 1, "P1": 5}
 # passives
 CMIM_SIDE = 25.8
 RHIGH = dict(w=0.5, l=15.4)
-RPPD = dict(w=1.0, l=7.5)
+RPPD_UP = dict(w=1.0, l=6.75)
+RPPD_DOWN = dict(w=1.0, l=8.25)
 
 BLOCK_GAP = 2.0  # um between neighbouring blocks
 ROW_GAP = 3000   # dbu between the two rows
@@ -92,8 +93,8 @@ def build(path):
         "P1": {"D": "VB", "G": "PB", "S": "VDD"},
     }, bulk="VDD", right=["PB", "VB", "VDD"])
     load_divider = passive_block(layout, "buffer_divider", [
-        dict(kind="rppd", **RPPD, x=0, y=0, nets={"PLUS": "VDD", "MINUS": "OUT"}),
-        dict(kind="rppd", **RPPD, x=5.0, y=0, nets={"PLUS": "OUT", "MINUS": "VSS"}),
+        dict(kind="rppd", **RPPD_UP, x=0, y=0, nets={"PLUS": "VDD", "MINUS": "OUT"}),
+        dict(kind="rppd", **RPPD_DOWN, x=5.0, y=0, nets={"PLUS": "OUT", "MINUS": "VSS"}),
     ])
 
     # ------------------------------------------------------------------------

@@ -1,0 +1,182 @@
+=====================================
+buffer two-tone measurement and null
+=====================================
+
+1 Measurement
+=============
+
+The IM2 and IM3 of the cell buffer are measured by a two-tone transient and a coherent FFT. The bench buffer_twotone drives the two inputs in antiphase with tones at 21 and 22 MHz, loads OUT with 1 pF and sinks a fixed I_DAC from IREF. Its stimulus is given below.
+
+.. table:: Two-tone stimulus
+
+   ==================  ==========================================================
+   Item                Value
+   ==================  ==========================================================
+   tones               21 and 22 MHz, 50 mV peak differential each
+   inputs              25 mV per tone on INP and on INN, in antiphase, SIN sources
+   IBIAS               20 µA from VDD
+   load                1 pF on OUT
+   I_DAC               a parameter, iref (77.5 µA unless a row sets it)
+   transient           from the operating point, 0.25 ns largest step
+   settle              0.6 µs
+   record              1 µs, linearized by ngspice to 2048 uniform points
+   ==================  ==========================================================
+
+The record holds exactly 21 and 22 periods of the tones, so no window is used. The post step (``python3 src/sg13layout/twotone.py``) takes the FFT of v(out) and reads the phasors X1, X20, X21, X22 and X23 of the 1, 20, 21, 22 and 23 MHz bins. It prints the figures below.
+
+.. table:: Figures of buffer_twotone
+
+   ==========  ========================================================================
+   Figure      Definition
+   ==========  ========================================================================
+   im2_dbc     ``20·log10(|X1| / |X21|)``
+   im3_dbc     ``20·log10(max(|X20|, |X23|) / |X21|)``
+   im2_signed  ``s = Re{X1·X21·conj(X22)} / (|X21|²·|X22|)``
+   quadrature  ``Im{X1·X21·conj(X22)} / (|X21|²·|X22|)``
+   d1_max_v    highest V(D1) over the record
+   ==========  ========================================================================
+
+The signed IM2 s refers the 1 MHz product to the phase difference of its own two tones, so it does not depend on the source phase or on the start of the record, and ``20·log10|s|`` is the IM2 of the part on that axis. With ``--quadrature`` the post step fails the run unless the quadrature part is below a third of s. The sign-off runs apply it at I_DAC 0 and 77.5 µA, the two codes from which the trim search of im2buf will start. It cannot be applied near a null, because the quadrature part of the buffer is 1.0 to 4.3·10⁻⁴ of the tone (section 4).
+
+A record is refused when the file is missing or empty, a line does not parse, a value is NaN, the record starts at another time than the settle time, a time step differs from 1 µs / 2048 by more than a thousandth of a step, or fewer than 2048 samples follow the settle time. A refused record ends the post step with an error, and signoff counts the run as failed.
+
+The unit tests feed the post step synthetic records of y = a1·x + a2·x² + a3·x³ with x the sum of two tones of amplitude A. The hand values are a1·A + (9/4)·a3·A³ for the tone (with the cubic compression), a2·A² for the 1 MHz product and ``(3/4)·|a3|·A³`` for each IM3 product. The tests cover sine and cosine sources, record starts of 0.3 and 0.5125 µs, both signs of a2 and a phase offset of 0.7 rad on one tone, and IM2 and IM3 come within 0.01 dB of the hand values, with s of the sign of a2. Three of those cases show why s is needed: the plain real part of X1/X21 is near zero for sine sources started at 0.3 µs and for cosine sources started at 0.5125 µs, and it has the wrong sign for sine sources with the phase offset.
+
+2 Settling and record length
+============================
+
+The 1 µs record is used only because a 2 µs record from the same settle time agrees with it. The bench buffer_record runs the buffer_twotone transient on to 2 µs of record, and its post step (``--compare 2e-6``) prints both analyses and their differences. The rows buffer_record_im2 and buffer_record_im3 hold the differences within 0.5 dB at tt, at I_DAC 0 and at 42.5 µA, which is the DAC code next to the tt null of section 4.
+
+A settle time of 0.3 µs was tried first. It failed next to the null, because the output still drifts after 0.3 µs and the drift leaves about 1·10⁻⁴ of the tone in the 1 MHz bin. In a schematic run at tt outside the project, moving the start of the 1 µs record from 0.3 to 0.4 µs cut that residue by a factor of about 3.7, a time constant of about 80 ns. The results on the extracted netlist at tt are given below. The 0.6 µs figures are from ``signoff sim signoff/im2buf.toml buffer_record --corner tt --at iref=0,42.5u``. The 0.3 µs figures are from the same command in a scratch copy of the project whose deck starts the record at 0.3 µs.
+
+.. table:: 1 µs against 2 µs record at tt, extracted
+
+   ======  ======  =============  =============  ==============  ==============
+   Settle  I_DAC   IM2, 1 µs      IM2, 2 µs      IM2 difference  IM3 difference
+   (µs)    (µA)    (dBc)          (dBc)          (dB)            (dB)
+   ======  ======  =============  =============  ==============  ==============
+   0.3     0       −50.56         −50.38         0.18            0.09
+   0.3     42.5    −68.40         −71.18         2.78            0.09
+   0.6     0       −50.20         −50.20         0.001           0.001
+   0.6     42.5    −74.85         −74.82         0.035           0.001
+   ======  ======  =============  =============  ==============  ==============
+
+The settle time is therefore 0.6 µs, and every transient of buffer_twotone lasts 1.6 µs.
+
+3 Output divider tap
+====================
+
+With the divider tapped at VDD/2 the untrimmed IM2 of the buffer was positive at tt, ss_hot, sf and fs, and the floating current raised it further, so the 2:1 ratio had no null in the DAC range (the im2buf design review, section 2). The floating current raises V_DS of XM1 and lowers V_DS of XM2, which moves the IM2 up. Raising V(OUT) at I_DAC 0 does the opposite, so the tap was moved to 0.55·VDD (XRU 6.75 µm and XRD 8.25 µm long, 0.99 kΩ in parallel as before). The untrimmed IM2 is then negative at every corner, and the floating current carries it through zero.
+
+The tap was chosen on the schematic, with a sweep of the divider outside the project: the same stimulus, a 0.8 µs settle and a 1 µs record, at I_DAC 0, 30, 60 and 90 µA. The nulls and the best IM2 of the 1:1 ratio at 90 µA are given below for two taps.
+
+.. table:: Schematic nulls for two divider taps
+
+   =======  ===============  =================  ===============  =================
+   Corner   null, 0.55·VDD   1:1 at 90 µA       null, 0.533·VDD  1:1 at 90 µA
+            (µA)             (dBc)              (µA)             (dBc)
+   =======  ===============  =================  ===============  =================
+   tt       42.0             −53.7              27.5             −59.1
+   ss_hot   25.0             −57.2              12.2             −75.3
+   ff_cold  63.0             −51.8              46.6             −55.2
+   sf       42.0             −53.8              27.2             −59.3
+   fs       42.8             −53.4              28.1             −58.8
+   =======  ===============  =================  ===============  =================
+
+The lower tap (XRU 7.0 µm, XRD 8.0 µm) centres the nulls better in the DAC range, but it lets a 1:1 ratio meet the im2 limit of −55 dBc at every corner at 90 µA, so the fault of a 1:1 ratio would go uncaught. The tap at 0.55·VDD was kept.
+
+4 Null study
+============
+
+The signed IM2 of the extracted buffer was swept against I_DAC at the five corners and over ten mismatch samples at tt, with the bench of section 1 and no quadrature check. The runs are those of the study configuration analysis/buffer_null.toml, which lists the cell buffer with its layout, so signoff extracts it as in sign-off. The commands are given below, each run from the project root with ``--out`` to its own folder.
+
+.. table:: Runs of the null study
+
+   ===================================================  ============================================
+   Command (``signoff sim analysis/buffer_null.toml``)  Runs
+   ===================================================  ============================================
+   ``buffer_null --corner tt,ss_hot,ff_cold,sf,fs``     five corners, I_DAC 0 to 100 µA in 10 µA steps
+   ``--samples 0 --at iref=...``
+   ``buffer_null --corner tt --samples 10``             ten tt samples, 0 to 100 µA
+   ``buffer_null --corner ff_cold --samples 10``        ten ff_cold samples, 30 to 100 µA
+   ``buffer_null --corner ss_hot --samples 10``         ten ss_hot samples, 0 to 60 µA
+   ===================================================  ============================================
+
+The 100 µA point of the first three lines was run by a second command with the same options. The samples use signoff's fixed seeds, so sample k carries the same draw at every corner. ``python3 analysis/null_study.py --two FOLDERS --one FOLDERS`` reads the runs and prints the tables of this section, and it writes the plot doc/null_study.png, which is committed with it. The null is the zero of the signed IM2 by linear interpolation between the two sweep points around it. The slope and the largest distance from a straight line are those of a least-squares line over the whole sweep. The results are given below. The last column belongs to section 5.
+
+.. table:: Signed IM2 against I_DAC, extracted
+
+   ============  =======  ==========  ==========  ========  ==========  ==========  ========  ========
+   Place         Null     Slope       Off line    IM2 at 0  IM3 at      Quadrature  V(D1) at  1:1 best
+                 (µA)     (10⁻⁵/µA)   (10⁻⁴)      (dBc)     null (dBc)  at null     93 µA     (dBc)
+                                                                        (10⁻⁴)      (V)
+   ============  =======  ==========  ==========  ========  ==========  ==========  ========  ========
+   tt            42.7     6.58        1.79        −50.2     −57.3       1.81        0.678     −54.3
+   ss_hot        25.7     12.52       3.14        −50.1     −54.0       2.12        0.657     −57.4
+   ff_cold       60.9     4.57        2.44        −50.0     −58.7       1.25        0.708     −52.9
+   sf            42.5     6.40        1.82        −50.4     −57.6       1.81        0.703     −54.5
+   fs            43.2     6.73        1.74        −49.9     −57.1       1.78        0.655     −54.1
+   tt sample 1   46.4     6.31        2.12        −49.8     −57.8       1.74        0.682     −54.9
+   tt sample 2   42.8     6.19        1.83        −50.6     −57.8       1.68        0.684     −54.4
+   tt sample 3   41.1     7.39        1.62        −49.6     −56.4       1.95        0.669     −54.1
+   tt sample 4   43.3     6.57        1.72        −50.1     −57.3       1.77        0.677     −54.7
+   tt sample 5   49.2     6.55        2.36        −48.9     −57.4       1.65        0.677     −55.4
+   tt sample 6   30.8     7.24        0.73        −52.6     −56.4       1.91        0.671     −54.2
+   tt sample 7   40.5     7.11        1.62        −50.1     −56.7       2.05        0.673     −53.7
+   tt sample 8   46.0     6.73        1.91        −49.4     −57.0       1.83        0.672     −51.7
+   tt sample 9   49.3     6.88        2.18        −48.6     −57.0       1.99        0.671     −53.8
+   tt sample 10  43.8     6.44        1.90        −50.1     −57.5       1.86        0.683     −53.9
+   ============  =======  ==========  ==========  ========  ==========  ==========  ========  ========
+
+Every sweep crosses zero exactly once. The signed IM2 is close to a straight line in I_DAC. Its largest distance from the fitted line is 0.7 to 3.1·10⁻⁴ of the tone, which is 1 to 5 µA of I_DAC, so a secant through codes 0 and 31 lands within two codes of the null and one correction brings the trim search onto it. IM3 at the null is −54.0 to −58.7 dBc against the −45 dBc limit. The quadrature part at the null, 1.25 to 2.12·10⁻⁴ of the tone (−78 to −73.5 dBc), is the floor of the IM2 that any code can reach. The highest V(D1) at 93 µA is 0.708 V (ff_cold), below the 0.85 V of the row buffer_d1_max.
+
+.. figure:: null_study.png
+
+   Signed IM2 of the extracted buffer against I_DAC, 2:1 (solid) and 1:1 (dashed). The grey band is the im2 limit of −55 dBc and the dotted line the 93 µA full scale.
+
+4.1 Spread and DAC range
+------------------------
+
+The spread of the null over the mismatch samples is given below for each corner. At tt, ss_hot and ff_cold it is the standard deviation (n − 1) of the ten sample nulls. sf and fs have no samples of their own, and their sigma is the tt sigma scaled by the ratio of the tt slope to their own. That scaling is only an estimate, because it gave 2.80 µA at ss_hot against 4.47 µA measured and 7.49 µA at ff_cold against 6.68 µA measured. sf and fs sit in the middle of the range, and their sigma would have to exceed 10.6 µA before their four-sigma span left it.
+
+.. table:: Null spread over mismatch and the DAC cover
+
+   =======  ========  ==========  ========  ============  ============  ============  ============
+   Corner   Null      Sigma (µA)  Sigma     Least sample  Most sample   Null − 4σ     Null + 4σ
+            (µA)                  from      (µA)          (µA)          (µA)          (µA)
+   =======  ========  ==========  ========  ============  ============  ============  ============
+   tt       42.7      5.34        samples   30.8          49.3          21.4          64.1
+   ss_hot   25.7      4.47        samples   15.6          31.5          7.8           43.6
+   ff_cold  60.9      6.68        samples   47.0          71.5          34.2          87.6
+   sf       42.5      5.49        scaled    −             −             20.6          64.4
+   fs       43.2      5.22        scaled    −             −             22.4          64.1
+   =======  ========  ==========  ========  ============  ============  ============  ============
+
+The nulls of the five corners lie between 25.7 µA (ss_hot) and 60.9 µA (ff_cold). With four sigma of mismatch either side the DAC must cover 7.8 to 87.6 µA. The proposed DAC therefore has an LSB of 3 µA and a full scale of 93 µA (31 units), which leaves 7.8 µA below the lowest and 5.4 µA above the highest four-sigma null. A 2.5 µA LSB (77.5 µA full scale) would cover only 2.5 sigma above the ff_cold null. The code that the search picks lies within 1.5 µA of the null. At the steepest corner (ss_hot, 1.25·10⁻⁴ per µA) that leaves a signed IM2 of 1.9·10⁻⁴ (−74.5 dBc), and with the quadrature part of 2.1·10⁻⁴ the worst code is about −71 dBc. The headroom of the buffer at the 93 µA full scale is in section 4 of the buffer datasheet, where every margin stays positive.
+
+5 The 1:1 ratio
+===============
+
+The same sweep was run on a scratch copy of the project in which XS1 and XS1C have the size of XS2 and XS2C (64 µm, 8 fingers) in the schematic and the layout, so both sources carry I_DAC. The copy is LVS-clean (``signoff run signoff/im2buf.toml --only lvs,pex`` in the copy). Its runs are the five corners and the ten tt samples from 0 to 100 µA. A 1:1 ratio keeps only the common part of the floating current, whose slope is about a fifth of the 2:1 slope, and it crosses zero nowhere in the range. Its best IM2 over 0 to 93 µA is at the full scale and is given in the last column of the table of section 4.
+
+The 1:1 ratio misses the im2 limit of −55 dBc at tt (by 0.7 dB), ff_cold (2.1 dB), sf (0.5 dB), fs (0.9 dB) and in nine of the ten tt samples (by up to 3.3 dB, sample 8). It meets the limit at ss_hot (−57.4 dBc) and in sample 5 (−55.4 dBc). The im2 row must hold at every corner and sample, so a 1:1 patch fails the row, by 2.1 dB at the worst corner and 3.3 dB at the worst sample. The margin at tt alone is small, so the catch rests on ff_cold and the samples.
+
+6 Simulation time and CI budget
+===============================
+
+One transient of buffer_twotone on the extracted buffer (1.6 µs, 158 devices and 126 parasitic capacitors, tt, 40 µA) took 16.4, 18.0 and 23.1 s of wall time in three runs of ngspice 45 on an idle core of this machine (AMD EPYC, 8 cores), and 21.5 s while other transients ran on the remaining cores. The 2.6 µs transient of buffer_record took 28.0 s idle. Each time was taken with ``/usr/bin/time`` on a copy of the run folder of the null study. The budget below takes 20 s for the buffer and 30 s for im2buf, whose DAC adds devices that do not switch during the transient. The rows of im2buf are not built yet, so their lines are an estimate.
+
+.. table:: CI budget of the two-tone rows
+
+   =============================================  ==========  =============  ======  ===========
+   Item                                           Runs        Transients     CPU     Wall on
+                                                              each           (min)   2 / 8 cores
+                                                                                     (min)
+   =============================================  ==========  =============  ======  ===========
+   buffer_twotone rows (this cell)                10          1              3.3     1.7 / 0.4
+   buffer_record rows (this cell)                 2           1 (2.6 µs)     0.9     0.5 / 0.5
+   im2, im3 and im2_stretch of im2buf             15          at most 7      52.5    26.3 / 6.6
+   fault mirror_ratio_1to1 (im2 row alone)        15          at most 7      52.5    26.3 / 6.6
+   =============================================  ==========  =============  ======  ===========
+
+The four lines add up to 109 CPU minutes at the worst, about 55 minutes of wall time on 2 cores and 14 minutes on 8. With the five transients that a search needs when its first secant lands next to the null, the two im2buf lines fall to 37.5 CPU minutes each, about 40 minutes on 2 cores. The rest of CI took 128 to 132 s on 8 cores in the last runs. On 2 cores the worst case is therefore close to the 60 minute budget, while the machine that runs CI here has 8 cores, where the whole run stays near 16 minutes.

@@ -41,6 +41,8 @@ Two commands do all the work on a fresh machine:
 
 The working point and headroom margins of buffer come from a schematic study configuration, analysis/buffer_headroom.toml, which is run with `signoff sim ... --schematic` and is not a sign-off configuration.
 
+The IM2 null of buffer against IREF comes from a second study configuration, analysis/buffer_null.toml, which runs the two-tone bench on the extracted netlist over an IREF sweep. analysis/null_study.py turns its runs into the plot and tables of doc/twotone.rst and needs matplotlib, which `pip install -e ".[study]"` adds.
+
 `.ci/run` does the same from a clean clone, installing what is missing first, and prints the pending list at the end. Before the tests it also builds every layout in a new virtual environment from a copy of the tracked files, so that an install step missing from the Makefile fails CI. Unit tests that fail are kept as listed misses (pytest xfail with the reason), which pytest prints and which do not fail CI.
 
 ## 3 Sign-off
@@ -60,5 +62,6 @@ Each cell has a schematic written directly as SPICE (blocks/NAME/NAME.spice, or 
 | primitives | matched arrays, differential pair, load mirror, cascoded mirror, passive blocks, guard ring and assembly |
 | views      | port labels                                                                       |
 | checks     | the guard-ring check, run as `python3 -m sg13layout.checks rings`                 |
+| twotone    | coherent two-tone FFT of a bench record (IM2, IM3, signed IM2, V(D1) peak) and the IM2 null of an IREF sweep |
 
 A matched array joins its sources and drains with Metal2 trunks, one for each net and row. They run across the active where the finger width holds all of them, and below the row otherwise, where the Metal1 stripes are carried down to them, so fingers down to 0.3 um can be drawn (tried from 0.13 um to 10 um long, with one to four fingers per unit). Narrower fingers are refused, because the PCell widens the active at their contacts and the gate contact row would then meet the stripes.
