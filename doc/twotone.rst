@@ -128,7 +128,7 @@ The 100 µA point of the first three lines was run by a second command with the 
    tt sample 10  43.8     6.44        1.90        −50.1     −57.5       1.86        0.683     −53.9
    ============  =======  ==========  ==========  ========  ==========  ==========  ========  ========
 
-Every sweep crosses zero exactly once. The signed IM2 is close to a straight line in I_DAC. Its largest distance from the fitted line is 0.7 to 3.1·10⁻⁴ of the tone, which is 1 to 5 µA of I_DAC, so a secant through codes 0 and 31 lands within two codes of the null and one correction brings the trim search onto it. IM3 at the null is −54.0 to −58.7 dBc against the −45 dBc limit. The quadrature part at the null, 1.25 to 2.12·10⁻⁴ of the tone (−78 to −73.5 dBc), is the floor of the IM2 that any code can reach. The highest V(D1) at 93 µA is 0.708 V (ff_cold), below the 0.85 V of the row buffer_d1_max.
+Every sweep crosses zero exactly once. As a second simulation of the null, the schematic sweep of section 3 put it at 42.0 µA at tt against 42.7 µA here, and at 25.0 and 63.0 µA at ss_hot and ff_cold against 25.7 and 60.9 µA. The signed IM2 is close to a straight line in I_DAC. Its largest distance from the fitted line is 0.7 to 3.1·10⁻⁴ of the tone, which is 1 to 5 µA of I_DAC, so a secant through codes 0 and 31 lands within two codes of the null and one correction brings the trim search onto it. IM3 at the null is −54.0 to −58.7 dBc against the −45 dBc limit. The quadrature part at the null, 1.25 to 2.12·10⁻⁴ of the tone (−78 to −73.5 dBc), is the floor of the IM2 that any code can reach. The highest V(D1) at 93 µA is 0.708 V (ff_cold), below the 0.85 V of the row buffer_d1_max.
 
 .. figure:: null_study.png
 
@@ -179,4 +179,4 @@ One transient of buffer_twotone on the extracted buffer (1.6 µs, 158 devices an
    fault mirror_ratio_1to1 (im2 row alone)        15          at most 7      52.5    26.3 / 6.6
    =============================================  ==========  =============  ======  ===========
 
-The four lines add up to 109 CPU minutes at the worst, about 55 minutes of wall time on 2 cores and 14 minutes on 8. With the five transients that a search needs when its first secant lands next to the null, the two im2buf lines fall to 37.5 CPU minutes each, about 40 minutes on 2 cores. The rest of CI took 128 to 132 s on 8 cores in the last runs. On 2 cores the worst case is therefore close to the 60 minute budget, while the machine that runs CI here has 8 cores, where the whole run stays near 16 minutes.
+The four lines add up to 109 CPU minutes at the worst, about 55 minutes of wall time on 2 cores and 14 minutes on 8. With the five transients that a search needs when its first secant lands next to the null, the two im2buf lines fall to 37.5 CPU minutes each, about 40 minutes on 2 cores. The whole of .ci/run, with the two buffer lines above, took 116 s on a clean clone on this machine (8 cores). On 2 cores the worst case is therefore close to the 60 minute budget, while on the 8 cores of this machine the whole run stays near 16 minutes.
