@@ -30,7 +30,7 @@ The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries eight revi
      - Five corners and ten samples of twotone at ten transients of 2.5 µs each exceed the 60 minute CI budget, and the sample count is locked.
      - high
      - At most seven transients of 0.3 µs settling and a 1 µs record, used only after a 2 µs record agrees within 0.5 dB.
-     - One transient of the extracted buffer was timed and the CI budget was redone from it (section 6 of the two-tone study). The settle time is 0.6 µs and not 0.3 µs, because a 0.3 µs settle left the 1 µs record 2.8 dB away from the 2 µs record next to the null. The rows buffer_record_im2 and buffer_record_im3 hold the agreement within 0.5 dB at tt, at I_DAC 0 and at 42.5 µA next to the tt null.
+     - One transient of the extracted buffer was timed and the CI budget was redone from it (section 6 of the two-tone study). The settle time is 0.6 µs and not 0.3 µs, because a 0.3 µs settle left the 1 µs record 2.7 dB away from the 2 µs record next to the null. The rows buffer_record_im2 and buffer_record_im3 hold the agreement within 0.5 dB at tt, at I_DAC 0 and at 42 µA next to the tt null.
    * - R4
      - At code 31 with 220 µA per input device, M3 keeps 65 µA at DC and is cut off at each two-tone envelope peak from about code 28, and earlier for a sample whose pair current is low.
      - medium
@@ -103,4 +103,4 @@ In ten tt mismatch samples, code 0 gave −66.3 to −73.1 dBc, and the 2:1 rati
 
 - The floating current raises the signed IM2 at tt, ss_hot, sf and fs, where the untrimmed IM2 is already positive, so the 2:1 ratio has no null between 0 and 90 µA there. At ss_hot the best code is 0, at −53.4 dBc, which misses the im2 limit of −55 dBc. The output divider is now tapped at 0.55·VDD, which puts the untrimmed IM2 below zero at every corner, and the extracted buffer has its nulls between 25.7 and 60.9 µA (two-tone study, sections 3 and 4).
 - A quadrature part of 1.5 to 2.3·10⁻⁴ of the tone (about −74 dBc) is present at every point. The quadrature check of finding R1 therefore holds only where the IM2 is above about −65 dBc, and fails near a null. It is applied only at the two ends of the DAC range, where the extracted buffer has an IM2 of about −50 dBc, and the quadrature part at the extracted nulls is 1.25 to 2.12·10⁻⁴ (two-tone study, section 4).
-- The coupling network settles with a time constant of 50 to 60 ns, and the output is periodic only after about 0.7 µs. After 0.3 µs of settling the 1 MHz bin still holds about 8·10⁻⁵ of the tone (about −80 dBc), which moves a null by 0.3 to 0.6 µA. On the extracted buffer a 0.3 µs settle left the 1 µs record 2.8 dB from the 2 µs record next to the null, so the settle is now 0.6 µs (two-tone study, section 2).
+- The coupling network settles with a time constant of 50 to 60 ns, and the output is periodic only after about 0.7 µs. After 0.3 µs of settling the 1 MHz bin still holds about 8·10⁻⁵ of the tone (about −80 dBc), which moves a null by 0.3 to 0.6 µA. On the extracted buffer a 0.3 µs settle left the 1 µs record 2.7 dB from the 2 µs record next to the null, so the settle is now 0.6 µs (two-tone study, section 2).

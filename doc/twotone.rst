@@ -16,7 +16,7 @@ The IM2 and IM3 of the cell buffer are measured by a two-tone transient and a co
    inputs              25 mV per tone on INP and on INN, in antiphase, SIN sources
    IBIAS               20 µA from VDD
    load                1 pF on OUT
-   I_DAC               a parameter, iref (77.5 µA unless a row sets it)
+   I_DAC               a parameter, iref (93 µA unless a row sets it)
    transient           from the operating point, 0.25 ns largest step
    settle              0.6 µs
    record              1 µs, linearized by ngspice to 2048 uniform points
@@ -36,7 +36,7 @@ The record holds exactly 21 and 22 periods of the tones, so no window is used. T
    d1_max_v    highest V(D1) over the record
    ==========  ========================================================================
 
-The signed IM2 s refers the 1 MHz product to the phase difference of its own two tones, so it does not depend on the source phase or on the start of the record, and ``20·log10|s|`` is the IM2 of the part on that axis. With ``--quadrature`` the post step fails the run unless the quadrature part is below a third of s. The sign-off runs apply it at I_DAC 0 and 77.5 µA, the two codes from which the trim search of im2buf will start. It cannot be applied near a null, because the quadrature part of the buffer is 1.0 to 4.3·10⁻⁴ of the tone (section 4).
+The signed IM2 s refers the 1 MHz product to the phase difference of its own two tones, so it does not depend on the source phase or on the start of the record, and ``20·log10|s|`` is the IM2 of the part on that axis. With ``--quadrature`` the post step fails the run unless the quadrature part is below a third of s. The sign-off runs apply it at I_DAC 0 and 93 µA, the two codes from which the trim search of im2buf will start. It cannot be applied near a null, because the quadrature part of the buffer is 1.0 to 4.3·10⁻⁴ of the tone over the sweeps of section 4.
 
 A record is refused when the file is missing or empty, a line does not parse, a value is NaN, the record starts at another time than the settle time, a time step differs from 1 µs / 2048 by more than a thousandth of a step, or fewer than 2048 samples follow the settle time. A refused record ends the post step with an error, and signoff counts the run as failed.
 
@@ -45,9 +45,9 @@ The unit tests feed the post step synthetic records of y = a1·x + a2·x² + a3�
 2 Settling and record length
 ============================
 
-The 1 µs record is used only because a 2 µs record from the same settle time agrees with it. The bench buffer_record runs the buffer_twotone transient on to 2 µs of record, and its post step (``--compare 2e-6``) prints both analyses and their differences. The rows buffer_record_im2 and buffer_record_im3 hold the differences within 0.5 dB at tt, at I_DAC 0 and at 42.5 µA, which is the DAC code next to the tt null of section 4.
+The 1 µs record is used only because a 2 µs record from the same settle time agrees with it. The bench buffer_record runs the buffer_twotone transient on to 2 µs of record, and its post step (``--compare 2e-6``) prints both analyses and their differences. The rows buffer_record_im2 and buffer_record_im3 hold the differences within 0.5 dB at tt, at I_DAC 0 and at 42 µA (code 14), the DAC code next to the tt null of section 4.
 
-A settle time of 0.3 µs was tried first. It failed next to the null, because the output still drifts after 0.3 µs and the drift leaves about 1·10⁻⁴ of the tone in the 1 MHz bin. In a schematic run at tt outside the project, moving the start of the 1 µs record from 0.3 to 0.4 µs cut that residue by a factor of about 3.7, a time constant of about 80 ns. The results on the extracted netlist at tt are given below. The 0.6 µs figures are from ``signoff sim signoff/im2buf.toml buffer_record --corner tt --at iref=0,42.5u``. The 0.3 µs figures are from the same command in a scratch copy of the project whose deck starts the record at 0.3 µs.
+A settle time of 0.3 µs was tried first. It failed next to the null, because the output still drifts after 0.3 µs and the drift leaves about 1·10⁻⁴ of the tone in the 1 MHz bin. In a schematic run at tt outside the project, moving the start of the 1 µs record from 0.3 to 0.4 µs cut that residue by a factor of about 3.7, a time constant of about 80 ns. The results on the extracted netlist at tt are given below. The 0.6 µs figures are from ``signoff sim signoff/im2buf.toml buffer_record --corner tt --at iref=0,42u``. The 0.3 µs figures are from the same command in a scratch copy of the project whose deck starts the record at 0.3 µs.
 
 .. table:: 1 µs against 2 µs record at tt, extracted
 
@@ -56,9 +56,9 @@ A settle time of 0.3 µs was tried first. It failed next to the null, because th
    (µs)    (µA)    (dBc)          (dBc)          (dB)            (dB)
    ======  ======  =============  =============  ==============  ==============
    0.3     0       −50.56         −50.38         0.18            0.09
-   0.3     42.5    −68.40         −71.18         2.78            0.09
+   0.3     42      −68.64         −71.36         2.72            0.09
    0.6     0       −50.20         −50.20         0.001           0.001
-   0.6     42.5    −74.85         −74.82         0.035           0.001
+   0.6     42      −74.65         −74.62         0.037           0.001
    ======  ======  =============  =============  ==============  ==============
 
 The settle time is therefore 0.6 µs, and every transient of buffer_twotone lasts 1.6 µs.

@@ -171,3 +171,11 @@ def test_run_without_post_log_refused(tmp_path):
 
     with pytest.raises(SystemExit, match="cannot read"):
         null_study.read_runs([tmp_path])
+
+
+@pytest.mark.parametrize("nulls", [[30, 45, 60], [60, 45, 30]], ids=["rising", "falling"])
+def test_spread_in_either_order(nulls):
+    mean, sigma, least, most = null_study.spread(mismatch("tt", nulls))
+
+    assert (mean, least, most) == (pytest.approx(45), pytest.approx(30), pytest.approx(60))
+    assert sigma == pytest.approx(15)

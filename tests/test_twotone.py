@@ -320,3 +320,16 @@ def test_bad_figures_refused(tmp_path, lines, message):
 def test_missing_figures_refused(tmp_path):
     with pytest.raises(ValueError, match="cannot read"):
         twotone.read_figures(tmp_path / "absent.log")
+
+
+@pytest.mark.parametrize("index", [0, POINTS - 1], ids=["first", "last"])
+def test_peak_found_at_either_end(tmp_path, index):
+    times = sample_times()
+    drain = np.full(len(times), 0.6)
+    drain[index] = 0.7
+    drain[1000] = 0.65
+    path = write(tmp_path / "bench.txt", wrdata_lines(times, {"v(out)": buffer_output(times, 0.1), "v(d1)": drain}))
+
+    found = twotone.figures(path, twotone.SETTLE, 1e-6, POINTS, "v(out)", peak="v(d1)")
+
+    assert found["d1_max_v"] == pytest.approx(0.7)
