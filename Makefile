@@ -7,7 +7,8 @@ GDS    := build/gds
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 LIBRARY := $(wildcard src/sg13layout/*.py)
-GALLERY := pair_small pair_large pair_w05 pair_w10 load_w05 load_w10 mirror_1to1 mirror_2to1
+GALLERY := pair_small pair_large pair_w05 pair_w10 load_w05 load_w10 mirror_1to1 mirror_2to1 \
+           dac3_array dac5_array
 
 .PHONY: all layouts test unit rings signoff clean
 

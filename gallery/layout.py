@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from sg13layout.primitives import Assembly, cascoded_mirror, diff_pair, load_mirror
+from sg13layout.primitives import Assembly, cascoded_mirror, diff_pair, load_mirror, source_array
 from sg13layout.views import label_ports
 
 PORTS = ["D1", "D2", "G1", "G2", "VSS"]
@@ -40,6 +40,19 @@ MIRRORS = {
 }
 
 
+# Binary-weighted cascoded NMOS sink arrays of 3 and 5 bits, the unit of dac5:
+# sink 1 um / 5 um and cascode 1 um / 0.5 um, one finger each
+# name: bits, sink finger width, length, fingers, cascode width, length
+SOURCES = {
+    "dac3_array": dict(bits=3, w=1.0, l=5.0, nf=1, cascode_w=1.0, cascode_l=0.5),
+    "dac5_array": dict(bits=5, w=1.0, l=5.0, nf=1, cascode_w=1.0, cascode_l=0.5),
+}
+
+
+def source_ports(bits):
+    return ["VBN", "VCN", *(f"O{k}" for k in range(bits)), "VSS"]
+
+
 def build(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -59,6 +72,15 @@ def build(folder):
         top = Assembly(layout, name)
         mirror.place(top)
         label_ports(top.cell, MIRROR_PORTS, top.terminals)
+        layout.write(str(folder / f"{name}.gds"))
+        blocks[name] = top
+    for name, size in SOURCES.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        source = source_array(layout, name, **size)
+        top = Assembly(layout, name)
+        source.place(top)
+        label_ports(top.cell, source_ports(size["bits"]), top.terminals)
         layout.write(str(folder / f"{name}.gds"))
         blocks[name] = top
     return blocks

@@ -6,7 +6,7 @@ from fractions import Fraction
 
 import pytest
 
-from sg13layout.arrays import (DUMMY, PatternError, common_centroid, common_centroid_2d,
+from sg13layout.arrays import (DUMMY, PatternError, binary_centroid, common_centroid, common_centroid_2d,
                                dummy_flanked, interdigitated)
 
 HALF = Fraction(1, 2)
@@ -168,3 +168,51 @@ def test_common_centroid_2d_odd_count_even_rows(units, rows):
 def test_dummy_flanked_bad_counts(options):
     with pytest.raises(PatternError, match=r"dummy (columns|rows) must be a whole number"):
         dummy_flanked(interdigitated({"A": 1, "B": 1}), **options)
+
+
+# ----------------------------------------------------------------------------
+# Binary-weighted arrays
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bits, shape, dummies", [
+    (1, (1, 1), 0), (2, (1, 3), 0), (3, (3, 3), 2), (4, (3, 5), 0), (5, (5, 7), 4), (6, (7, 9), 0),
+])
+def test_binary_groups_share_the_centre(bits, shape, dummies):
+    pattern = binary_centroid(bits)
+
+    assert (len(pattern.rows), pattern.columns) == shape
+    assert pattern.dummies() == dummies
+    assert pattern.rows[shape[0] // 2][shape[1] // 2] == "U0"
+    for k in range(bits):
+        assert pattern.count(f"U{k}") == 2 ** k
+        assert pattern.centroid(f"U{k}") == pattern.centre()
+    # point symmetry: every slot and its mirror through the centre hold the same group
+    for slot in pattern.slots():
+        assert pattern.rows[shape[0] - 1 - slot.row][shape[1] - 1 - slot.column] == slot.device
+
+
+def test_binary_groups_span_the_rows():
+    pattern = binary_centroid(5)
+
+    for k, least in ((2, 4), (3, 3), (4, 5)):
+        rows = {slot.row for slot in pattern.slots() if slot.device == f"U{k}"}
+        assert len(rows) >= least
+
+
+def test_binary_rows_given():
+    pattern = binary_centroid(5, rows=3, prefix="S")
+
+    assert (len(pattern.rows), pattern.columns) == (3, 11)
+    assert pattern.devices() and all(name.startswith("S") for name in pattern.devices())
+    assert pattern.centroid("S4") == pattern.centre()
+
+
+@pytest.mark.parametrize("bits, rows, message", [
+    (0, None, "at least 1 bit"),
+    (True, None, "at least 1 bit"),
+    (5, 4, "odd row count"),
+    (5, 0, "odd row count"),
+])
+def test_binary_refused(bits, rows, message):
+    with pytest.raises(PatternError, match=message):
+        binary_centroid(bits, rows=rows)

@@ -664,3 +664,65 @@ def test_passive_block_refuses_an_unknown_kind(layout):
     with pytest.raises(RuleError, match="unknown resistor 'nokit'"):
         passive_block(layout, "bad", [dict(kind="nokit", w=1.0, l=5.0, x=0, y=0,
                                            nets={"PLUS": "A", "MINUS": "B"})])
+
+
+# ----------------------------------------------------------------------------
+# Binary-weighted source array
+# ----------------------------------------------------------------------------
+
+from sg13layout.primitives import source_array  # noqa: E402
+
+SOURCE = dict(w=1.0, l=5.0, nf=1, cascode_w=1.0, cascode_l=0.5)
+
+
+@pytest.fixture(scope="module")
+def source_3bit():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return source_array(layout, "source", 3, **SOURCE)
+
+
+def test_source_groups_share_the_centre(source_3bit):
+    for block, prefix in ((source_3bit.sinks, "S"), (source_3bit.cascodes, "C")):
+        pattern = block.pattern
+        assert {device: pattern.count(device) for device in pattern.devices()} == \
+            {f"{prefix}0": 1, f"{prefix}1": 2, f"{prefix}2": 4}
+        for device in pattern.devices():
+            assert pattern.centroid(device) == pattern.centre(), device
+        # a ring of dummies around a 3 x 3 core with two inner dummies
+        assert (len(pattern.rows), pattern.columns) == (5, 5)
+        assert pattern.dummies() == 25 - 7
+        assert all(slot == arrays.DUMMY for slot in pattern.rows[0] + pattern.rows[-1])
+    assert [[slot[1:] for slot in row] for row in source_3bit.sinks.pattern.rows] == \
+        [[slot[1:] for slot in row] for row in source_3bit.cascodes.pattern.rows]
+
+
+def test_source_device_params(source_3bit):
+    devices = source_3bit.devices
+
+    assert devices["S2"].spice("S2") == "XS2 N2 VBN VSS VSS sg13_lv_nmos w=4u l=5u ng=4"
+    assert devices["C2"].spice("C2") == "XC2 O2 VCN N2 VSS sg13_lv_nmos w=4u l=0.5u ng=4"
+    assert devices["C0"].nets == {"D": "O0", "G": "VCN", "S": "N0", "B": "VSS"}
+    assert source_3bit.nets["outputs"] == ["O0", "O1", "O2"]
+
+
+def test_source_places_and_joins(layout):
+    source = source_array(layout, "source", 2, **SOURCE)
+    top = Assembly(layout, "top")
+    source.place(top)
+
+    sinks = [trans for block, trans in top.placed if block is source.sinks][0]
+    cascodes = [trans for block, trans in top.placed if block is source.cascodes][0]
+    assert source.sinks.bbox().transformed(sinks).right < source.cascodes.bbox().transformed(cascodes).left
+    for net in ("N0", "N1", "VSS"):
+        assert any(owner == net for _, owner in top.router.shapes.get("Metal4", [])), net
+
+
+@pytest.mark.parametrize("bits, dummies, gate, message", [
+    (0, 1, "VBN", "at least 1 bit"),
+    (3, 0, "VBN", "dummy ring of at least 1"),
+    (3, 1, "O1", "collide"),
+])
+def test_source_refused(layout, bits, dummies, gate, message):
+    with pytest.raises(RuleError, match=message):
+        source_array(layout, "source", bits, **SOURCE, dummies=dummies, gate=gate)

@@ -151,6 +151,62 @@ def common_centroid_2d(units, rows=2):
     return Pattern(tuple(bottom + middle + top))
 
 
+def _odd_grid(units, rows):
+    """Odd rows and odd columns that hold the units, the squarest first and then the fewest slots."""
+    def columns_for(count):
+        columns = -(-units // count)
+        return columns + 1 - columns % 2
+
+    if rows is None:
+        candidates = [count for count in range(1, units + 1, 2) if count <= columns_for(count)]
+        rows = min(candidates, key=lambda count: (columns_for(count) - count, count * columns_for(count)))
+    if not isinstance(rows, int) or isinstance(rows, bool) or rows < 1 or rows % 2 == 0:
+        raise PatternError(f"a binary-weighted array needs an odd row count, not {rows!r}")
+    return rows, columns_for(rows)
+
+
+def binary_centroid(bits, rows=None, prefix="U"):
+    """An odd grid with the one-unit group at its centre and the groups of 2, 4, ... units on
+    pairs of slots point-symmetric about the centre, so every group's centroid is the centre.
+
+    Group k is named prefix + k and holds 2**k units. Slots left over are dummies, also in
+    symmetric pairs. The pairs are dealt out from the centre outwards to the group that has the
+    largest share of its pairs still to come, so every group spans the whole array.
+    """
+    if not isinstance(bits, int) or isinstance(bits, bool) or bits < 1:
+        raise PatternError(f"a binary-weighted array needs at least 1 bit, not {bits!r}")
+    units = 2 ** bits - 1
+    rows, columns = _odd_grid(units, rows)
+    centre = (rows // 2, columns // 2)
+
+    # point-symmetric pairs, nearest the centre first
+    pairs = []
+    for r in range(rows):
+        for c in range(columns):
+            mirror = (rows - 1 - r, columns - 1 - c)
+            if (r, c) < mirror:
+                distance = (2 * r - rows + 1) ** 2 + (2 * c - columns + 1) ** 2
+                pairs.append((distance, (r, c), mirror))
+    pairs.sort()
+
+    # deal the pairs
+    needs = {f"{prefix}{k}": 2 ** (k - 1) for k in range(1, bits)}
+    spare = (rows * columns - units) // 2
+    if spare:
+        needs[DUMMY] = spare
+    left = dict(needs)
+    grid = [[None] * columns for _ in range(rows)]
+    grid[centre[0]][centre[1]] = f"{prefix}0"
+    for _, first, second in pairs:
+        group = max(left, key=lambda name: (Fraction(left[name], needs[name]), needs[name]))
+        left[group] -= 1
+        if not left[group]:
+            del left[group]
+        for r, c in (first, second):
+            grid[r][c] = group
+    return Pattern(tuple(tuple(row) for row in grid))
+
+
 # ----------------------------------------------------------------------------
 # Dummies
 # ----------------------------------------------------------------------------

@@ -711,3 +711,79 @@ def cascoded_mirror(layout, name, w, l, nf, outputs, reference="REF", units=2, c
     for block in mirror.blocks():
         mirror.devices.update(block.devices)
     return mirror
+
+
+# ----------------------------------------------------------------------------
+# Binary-weighted current-source array
+# ----------------------------------------------------------------------------
+
+@dataclass
+class SourceArray:
+    """The sink and cascode arrays of a binary-weighted current source, ready to be placed."""
+
+    name: str
+    bits: int
+    sinks: Block
+    cascodes: Block
+    nets: dict                                    # role -> net, and "inner" / "outputs" -> [nets]
+    devices: dict = field(default_factory=dict)   # name -> DeviceParams
+
+    def blocks(self):
+        return [self.sinks, self.cascodes]
+
+    def place(self, assembly, x=0, y=0, gap=BLOCK_GAP):
+        """Sinks with their lower left at (x, y), dbu, and the cascodes to their right with the
+        rings bottom-aligned; the sink drains and the ground joined on Metal4."""
+        spacing = tech().dbu_of(gap)
+        floor = y + self.sinks.ring.outer.bottom - self.sinks.bbox().bottom
+        right = x
+        for block in self.blocks():
+            box = block.bbox()
+            trans = assembly.place(block, right - box.left, floor - block.ring.outer.bottom)
+            right = box.transformed(trans).right + spacing
+        for net in [*self.nets["inner"], self.nets["ground"]]:
+            assembly.connect(net, blocks=self.blocks())
+        assembly.router.check_areas()
+
+
+def source_array(layout, name, bits, w, l, nf, cascode_w, cascode_l, cascode_nf=1, rows=None,
+                 gate="VBN", cascode="VCN", ground="VSS", inner="N", output="O", dummies=1):
+    """NMOS cascoded unit sinks of a binary-weighted DAC, group k holding 2**k units.
+
+    The sinks (w, l, nf a unit) and their cascodes stand in two arrays of the same
+    binary_centroid pattern, each with a ring of dummies and a guard ring, so every group
+    shares the centre of each array. Group k's sinks drain into inner + k, which joins the
+    sources of its cascodes, and its cascodes drain into output + k, which leaves the
+    cascode array on its own Metal3 column.
+    """
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
+        raise RuleError(f"a source array needs a dummy ring of at least 1, not {dummies!r}")
+    try:
+        units = arrays.binary_centroid(bits, rows=rows, prefix="S")
+    except arrays.PatternError as error:
+        raise RuleError(f"source array {name}: {error}") from error
+    groups = range(bits)
+    inners = [f"{inner}{k}" for k in groups]
+    outputs = [f"{output}{k}" for k in groups]
+    all_nets = [gate, cascode, ground, *inners, *outputs]
+    if len(set(all_nets)) != len(all_nets):
+        raise RuleError(f"nets of the source array {name} collide: {', '.join(all_nets)}")
+
+    # same pattern in both arrays, cascodes named C k
+    sink_pattern = arrays.dummy_flanked(units, columns=dummies, rows=dummies)
+    cascode_pattern = arrays.Pattern(tuple(tuple(DUMMY if slot == DUMMY else "C" + slot[1:] for slot in row)
+                                           for row in sink_pattern.rows))
+    sink_nets = {f"S{k}": {"D": inners[k], "G": gate, "S": ground} for k in groups}
+    cascode_nets = {f"C{k}": {"D": outputs[k], "G": cascode, "S": inners[k]} for k in groups}
+
+    sinks = matched_array(layout, f"{name}_sinks", "nmos", w, l, nf, sink_pattern, sink_nets, ground,
+                          right=[*inners, ground], left=[gate])
+    cascodes = matched_array(layout, f"{name}_cascodes", "nmos", cascode_w, cascode_l, cascode_nf,
+                             cascode_pattern, cascode_nets, ground,
+                             right=[*outputs, cascode], left=[*inners, ground])
+
+    roles = {"gate": gate, "cascode": cascode, "ground": ground, "inner": inners, "outputs": outputs}
+    source = SourceArray(name, bits, sinks, cascodes, roles)
+    for block in source.blocks():
+        source.devices.update(block.devices)
+    return source

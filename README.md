@@ -16,6 +16,8 @@ The library is proved on im2buf, the floating-current IM2-cancelling differentia
 | load_w10    | PMOS load mirror, 6 um / 0.5 um per device in fingers of 1 um, interdigitated | signoff/library.toml   |
 | mirror_1to1 | cascoded PMOS mirror at 1:1 with its wide-swing cascode bias    | signoff/library.toml   |
 | mirror_2to1 | cascoded PMOS mirror at 2:1 with its wide-swing cascode bias    | signoff/library.toml   |
+| dac3_array  | binary-weighted cascoded NMOS sinks of 1, 2 and 4 units, 1 um / 5 um a unit, groups on one centroid, ring of dummies | signoff/library.toml   |
+| dac5_array  | the same for 1 to 16 units, the unit array of dac5              | signoff/library.toml   |
 
 ## 1 Installation
 
@@ -57,11 +59,12 @@ Each cell has a schematic written directly as SPICE (blocks/NAME/NAME.spice, or 
 |------------|-----------------------------------------------------------------------------------|
 | tech       | layer numbers and rule values, read from the kit's KLayout files                  |
 | devices    | SG13_dev PCell placement (MOS, taps, rppd, rhigh, cmim) with named terminals     |
-| arrays     | placement patterns as lists of unit slots                                         |
+| arrays     | placement patterns as lists of unit slots, binary-weighted groups on one centroid |
 | route      | Metal1 to Metal4 wires, vias, trunks and straps, checked by net before drawing    |
-| primitives | matched arrays, differential pair, load mirror, cascoded mirror, passive blocks, guard ring and assembly |
+| primitives | matched arrays, differential pair, load mirror, cascoded mirror, binary-weighted source array, passive blocks, guard ring and assembly |
 | views      | port labels                                                                       |
 | checks     | the guard-ring check, run as `python3 -m sg13layout.checks rings`                 |
+| dnl        | DNL, INL and monotonicity of a DAC code sweep, from end-point LSB                |
 | twotone    | coherent two-tone FFT of a bench record (IM2, IM3, signed IM2, V(D1) peak) and the IM2 null of an IREF sweep |
 
 A matched array joins its sources and drains with Metal2 trunks, one for each net and row. They run across the active where the finger width holds all of them, and below the row otherwise, where the Metal1 stripes are carried down to them, so fingers down to 0.3 um can be drawn (tried from 0.13 um to 10 um long, with one to four fingers per unit). Narrower fingers are refused, because the PCell widens the active at their contacts and the gate contact row would then meet the stripes.
