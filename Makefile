@@ -32,7 +32,7 @@ $(INSTALLED): pyproject.toml
 # Layouts
 # ----------------------------------------------------------------------------
 
-layouts: $(GDS)/buffer_core.gds $(GDS)/buffer.gds $(GALLERY:%=$(GDS)/%.gds)
+layouts: $(GDS)/buffer_core.gds $(GDS)/buffer.gds $(GDS)/dac5.gds $(GALLERY:%=$(GDS)/%.gds)
 
 $(GDS)/buffer_core.gds: blocks/buffer_core/layout.py $(LIBRARY) | $(INSTALLED)
 	@mkdir -p $(GDS)
@@ -41,6 +41,10 @@ $(GDS)/buffer_core.gds: blocks/buffer_core/layout.py $(LIBRARY) | $(INSTALLED)
 $(GDS)/buffer.gds: blocks/buffer/layout.py $(LIBRARY) | $(INSTALLED)
 	@mkdir -p $(GDS)
 	$(PYTHON) blocks/buffer/layout.py $@
+
+$(GDS)/dac5.gds: blocks/dac5/layout.py $(LIBRARY) | $(INSTALLED)
+	@mkdir -p $(GDS)
+	$(PYTHON) blocks/dac5/layout.py $@
 
 $(GALLERY:%=$(GDS)/%.gds) &: gallery/layout.py $(LIBRARY) | $(INSTALLED)
 	@mkdir -p $(GDS)

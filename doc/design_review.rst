@@ -55,7 +55,7 @@ The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries eight revi
      - A DNL bench that holds IOUT at one voltage passes while the top codes of the DAC lose saturation inside the block.
      - medium
      - The DNL bench loads IOUT with a copy of the floating-current reference branch, and a fifth headroom condition holds the DAC in saturation there.
-     - Not built yet. Step 4 (dac5) adds the dnl bench with iout_min_v. The reference branch of the cell buffer, whose IREF voltage that bench must reproduce, is listed in the buffer datasheet (688 mV at fs and 93 µA on the schematic). The fifth headroom condition is written into the reason of the pending row of the dnl row until dac5 is drawn.
+     - The bench dnl runs dac5 with IOUT tied to IREF of the buffer cell itself, extracted, so each code sees the voltage that IREF takes in the block, and prints iout_min_v (least 688 mV at fs). The same run holds IOUT 50 mV below IREF at code 31 and prints the fall of the current, iout_drop_pct, which the row dac5_compliance keeps small at every corner, so the sinks, cascodes and switches keep that much margin at the lowest IOUT (dac5 datasheet, section 3).
 
 2 Two-tone probe of the floating-current ratio
 ==============================================

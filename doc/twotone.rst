@@ -177,6 +177,7 @@ One transient of buffer_twotone on the extracted buffer (1.6 µs, 158 devices an
    buffer_record rows (this cell)                 2           1 (2.6 µs)     0.9     0.5 / 0.5
    im2, im3 and im2_stretch of im2buf             15          at most 7      52.5    26.3 / 6.6
    fault mirror_ratio_1to1 (im2 row alone)        15          at most 7      52.5    26.3 / 6.6
+   dnl, monotonic, dac5_compliance (dac5)         35          33 op points   50.7    25.4 / 6.3
    =============================================  ==========  =============  ======  ===========
 
-The four lines add up to 109 CPU minutes at the worst, about 55 minutes of wall time on 2 cores and 14 minutes on 8. With the five transients that a search needs when its first secant lands next to the null, the two im2buf lines fall to 37.5 CPU minutes each, about 40 minutes on 2 cores. The whole of .ci/run, with the two buffer lines above, took 116 s on a clean clone on this machine (8 cores). On 2 cores the worst case is therefore close to the 60 minute budget, while on the 8 cores of this machine the whole run stays near 16 minutes.
+The five lines add up to 160 CPU minutes at the worst, about 80 minutes of wall time on 2 cores and 20 minutes on 8. The dnl line is measured, not estimated: ``signoff sim signoff/im2buf.toml dnl`` took 6.4 CPU minutes for the five corners and 44.3 CPU minutes (7.8 minutes of wall time on 7 cores) for the 30 samples, because every operating point of the extracted dac5 and buffer starts with gmin stepping. With the five transients that a search needs when its first secant lands next to the null, the two im2buf lines fall to 37.5 CPU minutes each, and the total to 130 CPU minutes. ``signoff run signoff/im2buf.toml`` with the buffer rows and the dac5 rows took 10.3 minutes of wall time and 63.5 CPU minutes on this machine (8 cores). On 2 cores the worst case is over the 60 minute budget, and even the usual case is near it, while on the 8 cores of this machine the whole run stays near 25 minutes.

@@ -1,12 +1,12 @@
 * dac3_array: 3-bit binary-weighted cascoded NMOS sink array
 
 .subckt dac3_array VBN VCN O0 O1 O2 VSS
-* sinks, 2^k units of 1 um / 5 um
-XS0  N0  VBN  VSS  VSS  sg13_lv_nmos w=1u l=5u ng=1
-XS1  N1  VBN  VSS  VSS  sg13_lv_nmos w=2u l=5u ng=2
-XS2  N2  VBN  VSS  VSS  sg13_lv_nmos w=4u l=5u ng=4
-* cascodes, 2^k units of 1 um / 0.5 um
-XC0  O0  VCN  N0  VSS  sg13_lv_nmos w=1u l=0.5u ng=1
-XC1  O1  VCN  N1  VSS  sg13_lv_nmos w=2u l=0.5u ng=2
-XC2  O2  VCN  N2  VSS  sg13_lv_nmos w=4u l=0.5u ng=4
+* sinks, 2^k units of 1.5 um / 5 um
+XS0  N0  VBN  VSS  VSS  sg13_lv_nmos w=1.5u l=5u ng=1
+XS1  N1  VBN  VSS  VSS  sg13_lv_nmos w=3u l=5u ng=2
+XS2  N2  VBN  VSS  VSS  sg13_lv_nmos w=6u l=5u ng=4
+* cascodes, 2^k units of two 1.5 um / 0.5 um fingers
+XC0  O0  VCN  N0  VSS  sg13_lv_nmos w=3u l=0.5u ng=2
+XC1  O1  VCN  N1  VSS  sg13_lv_nmos w=6u l=0.5u ng=4
+XC2  O2  VCN  N2  VSS  sg13_lv_nmos w=12u l=0.5u ng=8
 .ends dac3_array

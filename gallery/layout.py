@@ -40,12 +40,12 @@ MIRRORS = {
 }
 
 
-# Binary-weighted cascoded NMOS sink arrays of 3 and 5 bits, the unit of dac5:
-# sink 1 um / 5 um and cascode 1 um / 0.5 um, one finger each
-# name: bits, sink finger width, length, fingers, cascode width, length
+# Binary-weighted cascoded NMOS sink arrays of 3 and 5 bits with the unit of dac5:
+# sink 1.5 um / 5 um, cascode two fingers of 1.5 um / 0.5 um
+# name: bits, sink finger width, length, fingers, cascode finger width, length, fingers
 SOURCES = {
-    "dac3_array": dict(bits=3, w=1.0, l=5.0, nf=1, cascode_w=1.0, cascode_l=0.5),
-    "dac5_array": dict(bits=5, w=1.0, l=5.0, nf=1, cascode_w=1.0, cascode_l=0.5),
+    "dac3_array": dict(bits=3, w=1.5, l=5.0, nf=1, cascode_w=1.5, cascode_l=0.5, cascode_nf=2),
+    "dac5_array": dict(bits=5, w=1.5, l=5.0, nf=1, cascode_w=1.5, cascode_l=0.5, cascode_nf=2),
 }
 
 

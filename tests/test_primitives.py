@@ -672,7 +672,7 @@ def test_passive_block_refuses_an_unknown_kind(layout):
 
 from sg13layout.primitives import source_array  # noqa: E402
 
-SOURCE = dict(w=1.0, l=5.0, nf=1, cascode_w=1.0, cascode_l=0.5)
+SOURCE = dict(w=1.5, l=5.0, nf=1, cascode_w=1.5, cascode_l=0.5, cascode_nf=2)
 
 
 @pytest.fixture(scope="module")
@@ -700,8 +700,8 @@ def test_source_groups_share_the_centre(source_3bit):
 def test_source_device_params(source_3bit):
     devices = source_3bit.devices
 
-    assert devices["S2"].spice("S2") == "XS2 N2 VBN VSS VSS sg13_lv_nmos w=4u l=5u ng=4"
-    assert devices["C2"].spice("C2") == "XC2 O2 VCN N2 VSS sg13_lv_nmos w=4u l=0.5u ng=4"
+    assert devices["S2"].spice("S2") == "XS2 N2 VBN VSS VSS sg13_lv_nmos w=6u l=5u ng=4"
+    assert devices["C2"].spice("C2") == "XC2 O2 VCN N2 VSS sg13_lv_nmos w=12u l=0.5u ng=8"
     assert devices["C0"].nets == {"D": "O0", "G": "VCN", "S": "N0", "B": "VSS"}
     assert source_3bit.nets["outputs"] == ["O0", "O1", "O2"]
 
@@ -726,3 +726,23 @@ def test_source_places_and_joins(layout):
 def test_source_refused(layout, bits, dummies, gate, message):
     with pytest.raises(RuleError, match=message):
         source_array(layout, "source", bits, **SOURCE, dummies=dummies, gate=gate)
+
+
+def test_stretched_columns_meet_a_taller_block(layout):
+    tall = source_array(layout, "tall", 2, **SOURCE)
+    short = diff_pair(layout, "short", w=1.0, l=0.13, nf=1, units=2, style="interdigitated")
+    top = Assembly(layout, "top")
+    tall.place(top)
+    right = max(block.bbox().transformed(trans).right for block, trans in top.placed)
+    floor = min(box.bottom for layer, box in top.terminals("VSS") if layer == "Metal3")
+    ceiling = max(box.top for layer, box in top.terminals("VSS") if layer == "Metal3")
+    trans = top.place(short, right + 2000 - short.bbox().left, floor - short.bbox().bottom)
+
+    top.stretch(short, floor, ceiling)
+
+    columns = [box for layer, box in top.terminals("VSS") if layer == "Metal3"]
+    assert all(box.bottom == floor and box.top == ceiling for box in columns
+               if short.bbox().transformed(trans).left <= box.left)
+    top.connect("VSS")
+    with pytest.raises(RouteError, match="already runs past"):
+        top.stretch(short, floor + 1000, ceiling)

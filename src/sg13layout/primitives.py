@@ -489,6 +489,26 @@ class Assembly:
                 found.append((layer, box.transformed(trans)))
         return found
 
+    def stretch(self, block, bottom, top):
+        """Lengthen every Metal3 column of a placed block to run from bottom to top (dbu, in the
+        assembly), so that a short block shares heights with its taller neighbours for connect."""
+        trans = next((trans for placed, trans in self.placed if placed is block), None)
+        if trans is None:
+            raise RouteError(f"block {block.name} is not placed")
+        back = trans.inverted()
+        for net, terminals in block.terminals.items():
+            for index, (layer, box) in enumerate(terminals):
+                if layer != "Metal3":
+                    continue
+                placed = box.transformed(trans)
+                if placed.bottom < bottom or placed.top > top:
+                    raise RouteError(f"net {net}: the column of block {block.name} already runs past "
+                                     f"{bottom / 1000} to {top / 1000} um")
+                longer = db.Box(placed.left, bottom, placed.right, top)
+                if longer != placed:
+                    self.router.draw(net, "Metal3", longer)
+                terminals[index] = (layer, longer.transformed(back))
+
     def join_columns(self, net):
         """Join every Metal3 column of net that shares an x by a strap across the gaps."""
         columns = sorted((box for layer, box in self.terminals(net) if layer == "Metal3"),

@@ -8,6 +8,7 @@ The library is proved on im2buf, the floating-current IM2-cancelling differentia
 |-------------|-----------------------------------------------------------------|------------------------|
 | buffer_core | input pair M1, M2 and load mirror M3, M4 with dummies and rings | signoff/im2buf.toml    |
 | buffer      | buffer_core with replica bias, 2:1 floating-current sources, output divider, coupling capacitors and gate bias resistors, IREF as an input | signoff/im2buf.toml    |
+| dac5        | 5-bit binary-weighted current-steering DAC, 3 uA a step, cascoded unit array, steering switches, drivers and bias from IBIAS | signoff/im2buf.toml    |
 | pair_small  | NMOS pair, 3 um / 0.13 um per device, interdigitated            | signoff/library.toml   |
 | pair_large  | NMOS pair, 16 um / 0.5 um per device, two-row common centroid   | signoff/library.toml   |
 | pair_w05    | NMOS pair, 2 um / 2 um per device in fingers of 0.5 um, two-row common centroid | signoff/library.toml   |
@@ -66,5 +67,7 @@ Each cell has a schematic written directly as SPICE (blocks/NAME/NAME.spice, or 
 | checks     | the guard-ring check, run as `python3 -m sg13layout.checks rings`                 |
 | dnl        | DNL, INL and monotonicity of a DAC code sweep, from end-point LSB                |
 | twotone    | coherent two-tone FFT of a bench record (IM2, IM3, signed IM2, V(D1) peak) and the IM2 null of an IREF sweep |
+
+A binary-weighted source array (source_array) draws the cascoded unit sinks of a DAC as two arrays of one pattern, sinks and cascodes, each in a ring of dummies. The one-unit group sits at the centre and every other group on pairs of slots point-symmetric about it, so all groups share one centroid, and each group's cascodes drain into a Metal3 column of their own. In an assembly, `stretch` runs the columns of a short block up to the height of its row, so that its nets can join the taller blocks on Metal4.
 
 A matched array joins its sources and drains with Metal2 trunks, one for each net and row. They run across the active where the finger width holds all of them, and below the row otherwise, where the Metal1 stripes are carried down to them, so fingers down to 0.3 um can be drawn (tried from 0.13 um to 10 um long, with one to four fingers per unit). Narrower fingers are refused, because the PCell widens the active at their contacts and the gate contact row would then meet the stripes.
