@@ -65,24 +65,16 @@ def build(folder):
             label_ports(block.cell, ports, lambda net, b=block: b.terminals.get(net, []))
             layout.write(str(folder / f"{name}.gds"))
             blocks[name] = block
-    for name, size in MIRRORS.items():
-        layout = db.Layout()
-        layout.dbu = 0.001
-        mirror = cascoded_mirror(layout, name, **size)
-        top = Assembly(layout, name)
-        mirror.place(top)
-        label_ports(top.cell, MIRROR_PORTS, top.terminals)
-        layout.write(str(folder / f"{name}.gds"))
-        blocks[name] = top
-    for name, size in SOURCES.items():
-        layout = db.Layout()
-        layout.dbu = 0.001
-        source = source_array(layout, name, **size)
-        top = Assembly(layout, name)
-        source.place(top)
-        label_ports(top.cell, source_ports(size["bits"]), top.terminals)
-        layout.write(str(folder / f"{name}.gds"))
-        blocks[name] = top
+    for draw, cells, ports in ((cascoded_mirror, MIRRORS, lambda size: MIRROR_PORTS),
+                               (source_array, SOURCES, lambda size: source_ports(size["bits"]))):
+        for name, size in cells.items():
+            layout = db.Layout()
+            layout.dbu = 0.001
+            top = Assembly(layout, name)
+            draw(layout, name, **size).place(top)
+            label_ports(top.cell, ports(size), top.terminals)
+            layout.write(str(folder / f"{name}.gds"))
+            blocks[name] = top
     return blocks
 
 

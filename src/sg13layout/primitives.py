@@ -608,6 +608,19 @@ class Assembly:
 BLOCK_GAP = 1.5   # um between neighbouring blocks
 
 
+def place_row(assembly, blocks, x=0, y=0, gap=BLOCK_GAP):
+    """Blocks left to right from (x, y), dbu, the first block's lower left there, gap um apart,
+    with their rings bottom-aligned. Returns the right end of the row."""
+    spacing = tech().dbu_of(gap)
+    floor = y + blocks[0].ring.outer.bottom - blocks[0].bbox().bottom
+    right = x
+    for block in blocks:
+        box = block.bbox()
+        trans = assembly.place(block, right - box.left, floor - block.ring.outer.bottom)
+        right = box.transformed(trans).right + spacing
+    return right - spacing
+
+
 @dataclass
 class CascodedMirror:
     """The three blocks of a cascoded PMOS mirror, ready to be placed in an Assembly."""
@@ -626,13 +639,7 @@ class CascodedMirror:
     def place(self, assembly, x=0, y=0, gap=BLOCK_GAP):
         """Array with its lower left at (x, y), dbu; bias and sink blocks to its right, rings
         bottom-aligned; the cascode bias, the copy branch and the supply joined on Metal4."""
-        spacing = tech().dbu_of(gap)
-        floor = y + self.array.ring.outer.bottom - self.array.bbox().bottom
-        right = x
-        for block in self.blocks():
-            box = block.bbox()
-            trans = assembly.place(block, right - box.left, floor - block.ring.outer.bottom)
-            right = box.transformed(trans).right + spacing
+        place_row(assembly, self.blocks(), x, y, gap)
         for net in (self.nets["supply"], self.nets["cascode"], self.nets["bias"]):
             assembly.connect(net)
         assembly.router.check_areas()
@@ -754,13 +761,7 @@ class SourceArray:
     def place(self, assembly, x=0, y=0, gap=BLOCK_GAP):
         """Sinks with their lower left at (x, y), dbu, and the cascodes to their right with the
         rings bottom-aligned; the sink drains and the ground joined on Metal4."""
-        spacing = tech().dbu_of(gap)
-        floor = y + self.sinks.ring.outer.bottom - self.sinks.bbox().bottom
-        right = x
-        for block in self.blocks():
-            box = block.bbox()
-            trans = assembly.place(block, right - box.left, floor - block.ring.outer.bottom)
-            right = box.transformed(trans).right + spacing
+        place_row(assembly, self.blocks(), x, y, gap)
         for net in [*self.nets["inner"], self.nets["ground"]]:
             assembly.connect(net, blocks=self.blocks())
         assembly.router.check_areas()
