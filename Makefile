@@ -6,7 +6,9 @@ PYTHON ?= python3
 GDS    := build/gds
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-LIBRARY := $(wildcard src/sg13layout/*.py)
+# The checks and measurements draw nothing, so they are left out of the layouts' inputs.
+MEASURES := $(addprefix src/sg13layout/,checks.py dnl.py twotone.py)
+LIBRARY  := $(filter-out $(MEASURES),$(wildcard src/sg13layout/*.py))
 GALLERY := pair_small pair_large pair_w05 pair_w10 load_w05 load_w10 mirror_1to1 mirror_2to1 \
            dac3_array dac5_array
 
@@ -59,9 +61,14 @@ test: unit rings signoff
 unit: layouts $(INSTALLED)
 	$(PYTHON) -m pytest -q -rxX tests
 
-rings: $(GDS)/buffer_core.gds $(GDS)/buffer.gds $(INSTALLED)
+rings: $(GDS)/buffer_core.gds $(GDS)/buffer.gds $(GDS)/dac5.gds $(INSTALLED)
 	$(PYTHON) -m sg13layout.checks rings $(GDS)/buffer.gds --top buffer --ring buffer_pair:p:VSS --ring buffer_load:n:VDD
 	$(PYTHON) -m sg13layout.checks rings $(GDS)/buffer_core.gds --top buffer_core --ring buffer_core_pair:p:VSS --ring buffer_core_load:n:VDD
+	$(PYTHON) -m sg13layout.checks rings $(GDS)/dac5.gds --top dac5 \
+	    --ring dac5_units_sinks:p:VSS --ring dac5_units_cascodes:p:VSS --ring dac5_switches:p:VSS \
+	    --ring dac5_drivers_n:p:VSS --ring dac5_drivers_p:n:VDD --ring dac5_railb:p:VSS \
+	    --ring dac5_ref:p:VSS --ring dac5_copy:p:VSS --ring dac5_casc:p:VSS --ring dac5_cbias:p:VSS \
+	    --ring dac5_pcopy:n:VDD
 
 signoff: layouts
 	signoff run signoff/library.toml

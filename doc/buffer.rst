@@ -347,7 +347,7 @@ The least IM3 margin is 5.4 dB against the −45 dBc limit, at ss_hot and 93 µA
 6 Layout
 ========
 
-The layout of buffer is built by blocks/buffer/layout.py. Its bounding box is 10,175 µm², as read from build/gds/buffer.gds by ``python3 -c "import klayout.db as db; l=db.Layout(); l.read('build/gds/buffer.gds'); b=l.top_cell().dbbox(); print(b.width()*b.height())"``. The two cmim capacitors are stacked at the left over the full height of the cell. The lower row to their right holds the rhigh gate resistors, the input pair with its replica in a p+ ring, the load mirror in an n+ ring, the rppd divider and the PMOS bias block. The upper row holds the cascoded floating-current mirror array with its bias diode and sink, the VC pull-down XNC and the NMOS bias block. The nets shared by the two rows (D1, OUT, PB, VDD and VSS) have a Metal4 trunk in each row, and the two trunks are joined by a Metal3 link. ``make rings`` checks that the pair ring and the load ring are closed.
+The layout of buffer is built by blocks/buffer/layout.py. Its bounding box is 10,175 µm², as read from build/gds/buffer.gds by ``python3 -c "import klayout.db as db; l=db.Layout(); l.read('build/gds/buffer.gds'); b=l.top_cell().dbbox(); print(b.width()*b.height())"``. The two cmim capacitors are stacked at the left over the full height of the cell. The lower row to their right holds the rhigh gate resistors, the input pair with its replica in a p+ ring, the load mirror in an n+ ring, the rppd divider and the PMOS bias block. The upper row holds the cascoded floating-current mirror array with its bias diode and sink, the VC pull-down XNC and the NMOS bias block. The nets shared by the two rows (D1, OUT, PB, VDD and VSS) have a Metal4 trunk in each row, and the two trunks are joined by a Metal3 link. ``make rings`` checks that the pair ring and the load ring are closed and contacted, that each is tied to its supply through its own diffusion and metal, and that the load ring shares its NWell with the load devices.
 
 7 Testbenches
 =============

@@ -101,6 +101,6 @@ The unit array is the primitive source_array of the library, also drawn in the g
 5 Layout
 ========
 
-The layout of dac5 is built by blocks/dac5/layout.py, and its bounding box is 13,154 µm² (dac5.area_um2 of ``signoff run signoff/im2buf.toml``). The lower row holds the unit sinks and the unit cascodes, each a 5 × 7 binary_centroid array inside a ring of dummies and a p+ guard ring, then the switch array, the two driver arrays and XSB. The LSB unit sits at the centre of each array, and the units of every other bit stand on pairs of slots point-symmetric about it, so every bit shares the array's centroid. The switch array holds the IOUT switches in its lower row and the VDD switches in its upper row, with the four units of XSR at the ends. The upper row holds the bias devices over the unit sinks.
+The layout of dac5 is built by blocks/dac5/layout.py, and its bounding box is 13,154 µm² (dac5.area_um2 of ``signoff run signoff/im2buf.toml``). The lower row holds the unit sinks and the unit cascodes, each a 5 × 7 binary_centroid array inside a ring of dummies and a p+ guard ring, then the switch array, the two driver arrays and XSB. The LSB unit sits at the centre of each array, and the units of every other bit stand on pairs of slots point-symmetric about it, so every bit shares the array's centroid. The switch array holds the IOUT switches in its lower row and the VDD switches in its upper row, with the four units of XSR at the ends. The upper row holds the bias devices over the unit sinks. ``make rings`` checks the guard rings of all eleven blocks (nine p+ rings tied to VSS, and the n+ rings of the PMOS drivers and the PMOS copy, tied to VDD).
 
 Within each row the Metal3 columns of the shorter blocks are run up to the full height of the row (``Assembly.stretch``), so every net of the row joins on a Metal4 trunk, and the nets of both rows (IBIAS, VCN, VDD, VSW and VSS) are joined by Metal3 links.

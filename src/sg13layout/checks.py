@@ -94,14 +94,15 @@ class Drawing:
             self._flat[name] = db.Region(self.top.begin_shapes_rec(self.layer(name))).merged()
         return self._flat[name]
 
-    def diffusion(self):
+    def diffusion(self, kind):
         # Activ under GatPoly is channel, never a conductor
-        return self.region("Activ") - self.region("GatPoly")
+        activ = self.region("Activ") - self.region("GatPoly")
+        return activ & self.region("pSD") if kind == "p" else activ - self.region("pSD")
 
     def ring_diffusion(self, kind):
         if kind == "p":
-            return (self.diffusion() & self.region("pSD")) - self.region("NWell")
-        return (self.diffusion() - self.region("pSD")) & self.region("NWell")
+            return self.diffusion("p") - self.region("NWell")
+        return self.diffusion("n") & self.region("NWell")
 
     # ------------------------------------------------------------------------
     # Child cells
@@ -136,16 +137,18 @@ class Drawing:
 
     def _extract(self):
         # flat db.LayoutToNetlist over Activ-Cont-Metal1-Via1-...-Metal4, GatPoly on Cont too
+        # p+ and n+ Activ are separate conductors, each joined to Cont only, so that a butted
+        # p+/n+ junction never ties a ring to a net.
         netlist = db.LayoutToNetlist(self.top.name, self.dbu)
-        self._conductors = {"Activ": self.diffusion()}
+        self._conductors = {"pActiv": self.diffusion("p"), "nActiv": self.diffusion("n")}
         for name in ("GatPoly", "Cont") + ROUTING_LAYERS + tuple(VIA_BELOW.values()):
             self._conductors[name] = self.region(name)
         for name, region in self._conductors.items():
             netlist.register(region, name)
-        for name in ("Activ", "GatPoly") + ROUTING_LAYERS:
+        for name in ("pActiv", "nActiv", "GatPoly") + ROUTING_LAYERS:
             netlist.connect(self._conductors[name])
-        netlist.connect(self._conductors["Activ"], self._conductors["Cont"])
-        netlist.connect(self._conductors["GatPoly"], self._conductors["Cont"])
+        for name in ("pActiv", "nActiv", "GatPoly"):
+            netlist.connect(self._conductors[name], self._conductors["Cont"])
         netlist.connect(self._conductors["Cont"], self._conductors["Metal1"])
         for metal, via in VIA_BELOW.items():
             below = ROUTING_LAYERS[ROUTING_LAYERS.index(metal) - 1]
@@ -218,6 +221,19 @@ def _judge(drawing, spec, polygon, gates, label_net, by_net):
     holes = _holes(polygon)
     inside = gates.inside(holes)
     where = f"the {DIFFUSION[spec.kind]} ring at {_box_um(polygon.bbox(), dbu)}"
+
+    # devices in the ring's own body
+    wells = drawing.region("NWell")
+    if spec.kind == "n":
+        apart = inside.not_inside(wells.interacting(ring))
+        if not apart.is_empty():
+            return (f"{where} does not share its NWell with {apart.count()} of the {inside.count()} "
+                    f"transistors inside it")
+    else:
+        apart = inside.overlapping(wells)
+        if not apart.is_empty():
+            return (f"{where} has {apart.count()} of the {inside.count()} transistors inside it in NWell, "
+                    f"off its substrate")
 
     # Metal1 closed over the ring
     loops = db.Region()
