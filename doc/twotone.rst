@@ -38,7 +38,21 @@ The record holds exactly 21 and 22 periods of the tones, so no window is used. T
 
 The signed IM2 s refers the 1 MHz product to the phase difference of its own two tones, so it does not depend on the source phase or on the start of the record, and ``20·log10|s|`` is the IM2 of the part on that axis. With ``--quadrature`` the post step fails the run unless the quadrature part is below a third of s. The sign-off runs apply it at I_DAC 0 and 93 µA, the two codes from which the trim search of im2buf will start. It cannot be applied near a null, because the quadrature part of the buffer is 1.0 to 4.3·10⁻⁴ of the tone over the sweeps of section 4.
 
-A record is refused when the file is missing or empty, a line does not parse, a value is NaN, the record starts at another time than the settle time, a time step differs from 1 µs / 2048 by more than a thousandth of a step, or fewer than 2048 samples follow the settle time. A refused record ends the post step with an error, and signoff counts the run as failed.
+A record is refused when the file is missing or empty, a line does not parse, a value is NaN, the record starts at another time than the settle time, a time step differs from 1 µs / 2048 by more than a thousandth of a step, or fewer than 2048 or more than 2049 samples (the record and its end point) follow the settle time. A refused record ends the post step with an error, and signoff counts the run as failed.
+
+A record is also refused when a tone or product does not stand clear of the record's own floor, because the column is then not a circuit output (an ideal source on the wrong net, say) and its level in dBc would pass any limit. The floor of a bin is the largest of three values, given below.
+
+.. table:: Floor of a tone or product
+
+   ==================  =====================================================================
+   Floor               Value
+   ==================  =====================================================================
+   rounding in memory  10⁻¹² of the largest sample
+   written digits      the largest half step of the last written digit in the column
+   spectrum            10 times (20 dB above) the median of the bins that hold no tone or product
+   ==================  =====================================================================
+
+Rounding every sample by at most half a step moves a bin of the FFT by no more than that, which bounds the second floor. The sign-off runs write ten decimals, which puts this floor near −196 dBc of the tone, and plain ngspice writes eight (about −150 dBc). The third floor comes from ngspice itself. Two ideal sources recorded through the bench's tran, linearize and wrdata lines leave every bin near −138 dBc of the tone, and this case is a unit test (tests/cases/ideal_tones.sp). The schematic of the buffer shows the same median in ``signoff sim signoff/im2buf.toml buffer_twotone --corner tt --at iref=0,42u --schematic`` (−138.1 and −138.3 dBc at I_DAC 0 and 42 µA). At 42 µA, next to the null, that run gives an IM2 of −72.7 dBc, 65.6 dB above the median and so 45.6 dB above the floor. Its post step fails there on the quadrature check, as expected near a null, so the median and the IM2 were computed from the record that it wrote. On the extracted buffer at ss_hot, ``signoff sim signoff/im2buf.toml buffer_record --corner ss_hot --at iref=0,42u`` gives a median of −139.2 and −139.1 dBc over the 1 µs record, and its post steps passed.
 
 The unit tests feed the post step synthetic records of y = a1·x + a2·x² + a3·x³ with x the sum of two tones of amplitude A. The hand values are a1·A + (9/4)·a3·A³ for the tone (with the cubic compression), a2·A² for the 1 MHz product and ``(3/4)·|a3|·A³`` for each IM3 product. The tests cover sine and cosine sources, record starts of 0.3 and 0.5125 µs, both signs of a2 and a phase offset of 0.7 rad on one tone, and IM2 and IM3 come within 0.01 dB of the hand values, with s of the sign of a2. Three of those cases show why s is needed: the plain real part of X1/X21 is near zero for sine sources started at 0.3 µs and for cosine sources started at 0.5125 µs, and it has the wrong sign for sine sources with the phase offset.
 

@@ -2,6 +2,7 @@
 # test_twotone.py   two-tone FFT on synthetic wrdata records
 # ============================================================================
 
+import importlib.util
 import math
 import os
 import subprocess
@@ -14,101 +15,145 @@ import pytest
 from sg13layout import twotone
 
 SRC = Path(__file__).resolve().parents[1] / "src"
-POINTS = 2048
-STEP = 1e-6 / POINTS
-COSINE, SINE = 0.0, -math.pi / 2
-
-# y = a1 x + a2 x^2 + a3 x^3, two tones of amplitude A at the input
-AMPLITUDE = 1.5 * 25e-3
-LINEAR = 1.5
-CUBIC = -0.5
-SQUARES = (0.005, -0.02, 0.1, -0.4)    # IM2 from about -78 to -40 dBc
+CASES = Path(__file__).resolve().parent / "cases" / "twotone_records.py"
 
 
-def buffer_output(times, square, phase=COSINE, offset=0.0):
-    x = (AMPLITUDE * np.cos(2 * np.pi * 21e6 * times + phase)
-         + AMPLITUDE * np.cos(2 * np.pi * 22e6 * times + phase + offset))
-    return LINEAR * x + square * x ** 2 + CUBIC * x ** 3
+def load(path):
+    spec = importlib.util.spec_from_file_location("twotone_records", path)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = module
+    spec.loader.exec_module(module)
+    return module
 
 
-def hand(square):
-    """Fundamental, 1 MHz product and each IM3 product, all at the output."""
-    tone = LINEAR * AMPLITUDE + 9 / 4 * CUBIC * AMPLITUDE ** 3
-    return tone, square * AMPLITUDE ** 2, 3 / 4 * abs(CUBIC) * AMPLITUDE ** 3
+records = load(CASES)
+RECORDS = records.RECORDS
+POINTS = records.POINTS
+OUTPUT, DRAIN = records.OUTPUT, records.DRAIN
 
 
-def sample_times(settle=twotone.SETTLE, count=POINTS + 1):
-    return settle + STEP * np.arange(count)
+def record_file(tmp_path, name):
+    return RECORDS[name].write(tmp_path / f"{name}.txt")
 
 
-def wrdata_lines(times, columns):
-    """Lines as ngspice wrdata writes them with wr_singlescale, wr_vecnames and numdgt unset."""
-    header = "".join(f" {name:<15}" for name in ["time", *columns])
-    rows = np.column_stack([times, *columns.values()])
-    return [header] + ["".join(f"{value: .8e} " for value in row) for row in rows]
+def analyse_file(path, **options):
+    _, columns, resolution = twotone.read_record(path, **options)
+    return twotone.analyse(columns[OUTPUT], resolution=resolution[OUTPUT])
 
 
-def write(path, lines):
-    path.write_text("\n".join(lines) + "\n")
-    return path
+def run(*arguments):
+    path = os.pathsep.join(filter(None, [str(SRC), os.environ.get("PYTHONPATH")]))
+    return subprocess.run([sys.executable, "-m", "sg13layout.twotone", *map(str, arguments)],
+                          capture_output=True, text=True, timeout=60, env=dict(os.environ, PYTHONPATH=path))
 
 
-def output_record(path, square=0.1, phase=COSINE, offset=0.0, settle=twotone.SETTLE, count=POINTS + 1):
-    times = sample_times(settle, count)
-    return write(path, wrdata_lines(times, {"v(out)": buffer_output(times, square, phase, offset)}))
+def printed(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def refused(result, message):
+    assert result.returncode == 1
+    assert "=" not in result.stdout
+    assert len(result.stderr.splitlines()) == 1 and result.stderr.startswith("twotone: ")
+    assert message in result.stderr
 
 
 # ----------------------------------------------------------------------------
 # Figures against the hand calculation
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("offset", [0.0, 0.7], ids=["in-phase", "offset-0.7"])
-@pytest.mark.parametrize("settle", [0.3e-6, 0.5125e-6], ids=["0.3us", "0.5125us"])
-@pytest.mark.parametrize("phase", [COSINE, SINE], ids=["cosine", "sine"])
-@pytest.mark.parametrize("square", SQUARES)
-def test_figures_match_hand_calculation(tmp_path, square, phase, settle, offset):
-    path = output_record(tmp_path / "out.txt", square, phase, offset, settle)
-    tone, im2, im3 = hand(square)
+GRID = [name for name in RECORDS if name.startswith("grid")]
 
-    times, columns = twotone.read_record(path, settle=settle)
-    result = twotone.analyse(columns["v(out)"])
 
-    assert len(times) == POINTS and times[0] == pytest.approx(settle, abs=1e-15)
-    assert result["im2_dbc"] == pytest.approx(20 * math.log10(abs(im2) / tone), abs=0.01)
-    assert result["im3_dbc"] == pytest.approx(20 * math.log10(im3 / tone), abs=0.01)
-    assert result["im2_signed"] == pytest.approx(im2 / tone, rel=1e-5)
-    assert np.sign(result["im2_signed"]) == np.sign(square)
-    assert abs(result["quadrature"]) < 1e-9
-    assert result["tone_v"] == pytest.approx(tone, rel=1e-6)
+@pytest.mark.parametrize("name", GRID)
+def test_figures_match_hand_calculation(tmp_path, name):
+    record = RECORDS[name]
+    hand = record.hand()
+
+    times, columns, resolution = twotone.read_record(record_file(tmp_path, name), settle=record.settle)
+    result = twotone.analyse(columns[OUTPUT], resolution=resolution[OUTPUT])
+
+    assert len(times) == POINTS and times[0] == pytest.approx(record.settle, abs=1e-15)
+    assert result["im2_dbc"] == pytest.approx(hand["im2_dbc"], abs=0.01)
+    assert result["im3_dbc"] == pytest.approx(hand["im3_dbc"], abs=0.01)
+    assert result["im2_signed"] == pytest.approx(hand["im2_signed"], rel=1e-5)
+    assert np.sign(result["im2_signed"]) == np.sign(record.square)
+    assert abs(result["quadrature"]) < 1e-9 and hand["quadrature"] == pytest.approx(0, abs=1e-15)
+    assert result["tone_v"] == pytest.approx(abs(record.phasors()["tone"]), rel=1e-6)
+
+
+def test_hand_values_of_the_grid():
+    # a1·A + (9/4)·a3·A³, a2·A² and (3/4)·|a3|·A³ with A = 37.5 mV
+    hand = RECORDS["grid+0.1-sine-0.3us-offset-0.7"].hand()
+
+    assert hand["im2_dbc"] == pytest.approx(20 * math.log10(1.40625e-4 / 0.0561907), abs=1e-4)
+    assert hand["im3_dbc"] == pytest.approx(20 * math.log10(1.977539e-5 / 0.0561907), abs=1e-4)
+    assert hand["im2_signed"] == pytest.approx(1.40625e-4 / 0.0561907, rel=1e-5)
 
 
 # Sine sources put the product 90 degrees off the plain ratio X1/X21, and so does a
 # start of 0.5125 us. Both together cancel, so that case is not among these.
 @pytest.mark.parametrize("phase, settle, offset, plain_sign", [
-    pytest.param(SINE, 0.3e-6, 0.0, 0, id="sine-0.3us-zero"),
-    pytest.param(COSINE, 0.5125e-6, 0.0, 0, id="cosine-0.5125us-zero"),
-    pytest.param(SINE, 0.3e-6, 0.7, -1, id="sine-0.3us-offset-wrong-sign"),
+    pytest.param(records.SINE, 0.3e-6, 0.0, 0, id="sine-0.3us-zero"),
+    pytest.param(records.COSINE, 0.5125e-6, 0.0, 0, id="cosine-0.5125us-zero"),
+    pytest.param(records.SINE, 0.3e-6, 0.7, -1, id="sine-0.3us-offset-wrong-sign"),
 ])
 @pytest.mark.parametrize("square", [0.1, -0.1])
-def test_signed_im2_holds_where_the_plain_ratio_fails(tmp_path, square, phase, settle, offset, plain_sign):
-    times = sample_times(settle, POINTS)
-    values = buffer_output(times, square, phase, offset)
+def test_signed_im2_holds_where_the_plain_ratio_fails(square, phase, settle, offset, plain_sign):
+    record = records.Record(square=square, phase=phase, settle=settle, offset=offset, count=POINTS)
+    values = record.output()
     spectrum = np.fft.rfft(values) / POINTS
     plain = (spectrum[1] / spectrum[21]).real
-    tone, im2, _ = hand(square)
+    hand = record.hand()
 
     if plain_sign:
         assert np.sign(plain) == plain_sign * np.sign(square)
     else:
-        assert abs(plain) < 1e-6 * abs(im2 / tone)
-    assert twotone.analyse(values)["im2_signed"] == pytest.approx(im2 / tone, rel=1e-9)
+        assert abs(plain) < 1e-6 * abs(hand["im2_signed"])
+    assert twotone.analyse(values)["im2_signed"] == pytest.approx(hand["im2_signed"], rel=1e-9)
+
+
+# 21 or 22 MHz tone at 0.8 of the other, so one IM3 product is 1.94 dB above the other
+@pytest.mark.parametrize("name, im3_dbc, other_dbc, im2_dbc", [
+    pytest.param("im3-lower-larger", -71.0112, -72.9494, -53.9724, id="20-MHz-larger"),
+    pytest.param("im3-upper-larger", -69.0719, -71.0101, -52.0331, id="23-MHz-larger"),
+])
+def test_im3_is_the_larger_product(tmp_path, name, im3_dbc, other_dbc, im2_dbc):
+    record = RECORDS[name]
+    phasors = record.phasors()
+    tone = abs(phasors["tone"])
+    smaller = min(abs(phasors["im3_lower"]), abs(phasors["im3_upper"]))
+
+    found = twotone.figures(record_file(tmp_path, name), twotone.SETTLE, 1e-6, POINTS, OUTPUT)
+
+    assert record.hand()["im3_dbc"] == pytest.approx(im3_dbc, abs=1e-3)
+    assert 20 * math.log10(smaller / tone) == pytest.approx(other_dbc, abs=1e-3)
+    assert found["im3_dbc"] == pytest.approx(im3_dbc, abs=0.01)
+    assert found["im2_dbc"] == pytest.approx(im2_dbc, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["im3-lower-only", "im3-upper-only"])
+def test_one_im3_product_alone_is_measured(tmp_path, name):
+    # 20 uV added at one product, against a 56.25 mV tone
+    found = twotone.figures(record_file(tmp_path, name), twotone.SETTLE, 1e-6, POINTS, OUTPUT)
+
+    assert found["im3_dbc"] == pytest.approx(20 * math.log10(2e-5 / 0.05625), abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# 1 us against 2 us
+# ----------------------------------------------------------------------------
+
+def long_analyses(path):
+    _, columns, resolution = twotone.read_record(path, record=2e-6, points=2 * POINTS)
+    short = twotone.analyse(columns[OUTPUT][:POINTS], resolution=resolution[OUTPUT])
+    long = twotone.analyse(columns[OUTPUT], record=2e-6, resolution=resolution[OUTPUT])
+    return short, long
 
 
 def test_one_microsecond_stands_for_two(tmp_path):
-    short = twotone.analyse(twotone.read_record(output_record(tmp_path / "short.txt"))[1]["v(out)"])
-    long_path = output_record(tmp_path / "long.txt", count=2 * POINTS + 1)
-    _, columns = twotone.read_record(long_path, record=2e-6, points=2 * POINTS)
-    long = twotone.analyse(columns["v(out)"], record=2e-6)
+    short, long = long_analyses(record_file(tmp_path, "long"))
 
     difference = twotone.compare_records(short, long)
 
@@ -117,13 +162,132 @@ def test_one_microsecond_stands_for_two(tmp_path):
     assert long["im2_signed"] == pytest.approx(short["im2_signed"], rel=1e-6)
 
 
+DRIFTS = [f"{figure}-{direction}-{change}dB"
+          for figure in ("im2", "im3") for direction in ("rise", "fall") for change in ("0.45", "0.55", "1")]
+
+
+# A product that rises in the second microsecond leaves the 1 us record below the 2 us one.
+@pytest.mark.parametrize("name", DRIFTS)
+def test_records_agree_within_half_a_decibel(tmp_path, name):
+    record = RECORDS[name]
+    moved, kept = ("im2", "im3") if name.startswith("im2") else ("im3", "im2")
+    change = float(name.split("-")[2][:-2])
+    short_hand, long_hand = record.hand(), record.hand(2e-6)
+
+    short, long = long_analyses(record_file(tmp_path, name))
+    difference = twotone.compare_records(short, long)
+
+    assert short_hand[f"{moved}_dbc"] - long_hand[f"{moved}_dbc"] == pytest.approx(
+        -change if "rise" in name else change, abs=1e-9)
+    assert difference[f"{moved}_db"] == pytest.approx(short_hand[f"{moved}_dbc"] - long_hand[f"{moved}_dbc"],
+                                                      abs=0.005)
+    assert abs(difference[f"{kept}_db"]) < 0.005
+    assert difference["agrees"] is (change < 0.5)
+
+
+# ----------------------------------------------------------------------------
+# Sample count
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["exact", "short"], ids=["2048-samples", "2049-samples"])
+def test_record_with_or_without_its_end_point(tmp_path, name):
+    times, columns, _ = twotone.read_record(record_file(tmp_path, name))
+
+    assert len(times) == POINTS and len(columns[OUTPUT]) == POINTS
+
+
+def test_one_sample_past_the_end_point_refused(tmp_path):
+    with pytest.raises(ValueError, match="holds 2050 samples, more than the 2048"):
+        twotone.read_record(record_file(tmp_path, "overlong"))
+
+
+# ----------------------------------------------------------------------------
+# Linear records and the written resolution
+# ----------------------------------------------------------------------------
+
+# The half step of the last digit: 5e-10 V for " %.8e" from 0.1 to 1 V, 5e-6 V for " %.4e".
+@pytest.mark.parametrize("name, half_step", [
+    pytest.param("linear", 5e-10, id="8-digits"),
+    pytest.param("linear-no-level", 5e-10, id="8-digits-no-level"),
+    pytest.param("linear-4-digits", 5e-6, id="4-digits"),
+])
+def test_resolution_of_the_written_column(tmp_path, name, half_step):
+    _, _, resolution = twotone.read_record(record_file(tmp_path, name))
+
+    assert resolution[OUTPUT] == pytest.approx(half_step, rel=1e-12)
+
+
+@pytest.mark.parametrize("name", ["linear", "linear-no-level", "linear-4-digits", "floor-below",
+                                  "coarse-small-im2"])
+def test_product_at_the_written_resolution_refused(tmp_path, name):
+    refused(run(record_file(tmp_path, name)), "the 1 MHz product is absent")
+
+
+# IM2 bin at 1.1 of the 5e-10 V floor, and IM2 of -40 dBc against a 4-digit floor near -68 dBc
+@pytest.mark.parametrize("name", ["floor-above", "coarse-large-im2"])
+def test_product_above_the_written_resolution_measured(tmp_path, name):
+    found = printed(run(record_file(tmp_path, name)))
+
+    assert found["im2_dbc"] == pytest.approx(RECORDS[name].hand()["im2_dbc"], abs=0.2)
+    assert found["im3_dbc"] == pytest.approx(RECORDS[name].hand()["im3_dbc"], abs=0.2)
+
+
+def test_long_record_below_the_written_resolution_refused(tmp_path):
+    path = record_file(tmp_path, "floor-long-below")
+    _, columns, resolution = twotone.read_record(path, record=2e-6, points=2 * POINTS)
+
+    short = twotone.analyse(columns[OUTPUT][:POINTS], resolution=resolution[OUTPUT])
+    assert short["im2_dbc"] == pytest.approx(RECORDS["floor-long-below"].hand()["im2_dbc"], abs=0.2)
+    refused(run(path, "--compare", "2e-6"), "the 1 MHz product is absent")
+
+
+def test_floor_in_memory_is_float_rounding():
+    # an IM2 bin of a tenth of the 8-digit floor, far above float64 rounding
+    tiny = records.Record(square=0.2 * records.HALF_STEP / records.AMPLITUDE ** 2, level=records.LEVEL,
+                          count=POINTS)
+    linear = records.Record(square=0.0, cubic=0.0, level=records.LEVEL, count=POINTS)
+
+    assert twotone.analyse(tiny.output())["im2_dbc"] == pytest.approx(tiny.hand()["im2_dbc"], abs=0.01)
+    with pytest.raises(ValueError, match="1 MHz product is absent"):
+        twotone.analyse(linear.output())
+    with pytest.raises(ValueError, match="1 MHz product is absent"):
+        twotone.analyse(tiny.output(), resolution=records.HALF_STEP)
+
+
+# ----------------------------------------------------------------------------
+# Floor of the spectrum
+# ----------------------------------------------------------------------------
+
+# A comb of 1 uV cosines puts the median bin at 0.5 uV, so the floor is 5 uV and the
+# IM2 bins of 5.5 uV and 4.5 uV stand just above and just below it.
+@pytest.mark.parametrize("name, held", [("comb-above", True), ("comb-below", False)])
+def test_product_against_the_median_bin(tmp_path, name, held):
+    result = run(record_file(tmp_path, name))
+
+    if held:
+        assert printed(result)["im2_dbc"] == pytest.approx(RECORDS[name].hand()["im2_dbc"], abs=0.01)
+    else:
+        refused(result, "the 1 MHz product is absent from the record (|X| = 4.5e-06 V, floor 5e-06 V)")
+
+
+# Two ideal sources through the bench's tran, linearize and wrdata leave every bin near
+# -138 dBc of the tone, about 10 dB above the rounding of the written digits.
+def test_ideal_tones_from_ngspice_refused(tmp_path):
+    deck = Path(__file__).resolve().parent / "cases" / "ideal_tones.sp"
+    simulation = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                                timeout=120)
+    assert simulation.returncode == 0, simulation.stdout + simulation.stderr
+
+    refused(run(tmp_path / "twotone.txt"), "the 1 MHz product is absent")
+
+
 # ----------------------------------------------------------------------------
 # Refusals
 # ----------------------------------------------------------------------------
 
 def moved_time(lines):
     fields = lines[101].split()
-    fields[0] = f"{float(fields[0]) + STEP / 5:.8e}"
+    fields[0] = f"{float(fields[0]) + records.STEP / 5:.8e}"
     return lines[:101] + [" ".join(fields)] + lines[102:]
 
 
@@ -145,8 +309,7 @@ BROKEN = [
 
 @pytest.mark.parametrize("damage, message", BROKEN)
 def test_broken_record_refused(tmp_path, damage, message):
-    good = output_record(tmp_path / "good.txt").read_text().splitlines()
-    path = write(tmp_path / "broken.txt", damage(good))
+    path = records.write(tmp_path / "broken.txt", damage(RECORDS["short"].lines()))
 
     with pytest.raises(ValueError, match=message):
         twotone.read_record(path)
@@ -169,6 +332,12 @@ def test_bad_analysis_refused(values, record, message):
         twotone.analyse(values, record)
 
 
+@pytest.mark.parametrize("resolution", [-1e-9, float("nan"), float("inf")])
+def test_bad_resolution_refused(resolution):
+    with pytest.raises(ValueError, match="resolution"):
+        twotone.analyse(RECORDS["short"].output()[:POINTS], resolution=resolution)
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_quadrature_check_at_a_third(sign):
     real = sign * 2.5e-3
@@ -182,62 +351,47 @@ def test_quadrature_check_at_a_third(sign):
 # Command line
 # ----------------------------------------------------------------------------
 
-def run(*arguments):
-    path = os.pathsep.join(filter(None, [str(SRC), os.environ.get("PYTHONPATH")]))
-    return subprocess.run([sys.executable, "-m", "sg13layout.twotone", *map(str, arguments)],
-                          capture_output=True, text=True, timeout=60, env=dict(os.environ, PYTHONPATH=path))
-
-
 def test_command_line_prints_the_figures(tmp_path):
-    times = sample_times()
-    drain = 0.55 + 0.05 * np.sin(2 * np.pi * 1e6 * times)
-    drain[700] = 0.8125
-    drain[-1] = 0.95    # end point, outside the record
-    path = write(tmp_path / "bench.txt", wrdata_lines(times, {"v(out)": buffer_output(times, -0.02),
-                                                              "v(d1)": drain}))
-    tone, im2, _ = hand(-0.02)
+    hand = RECORDS["bench"].hand()
 
-    result = run(path, "--peak", "v(d1)", "--quadrature")
-    assert result.returncode == 0, result.stderr
-    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    found = printed(run(record_file(tmp_path, "bench"), "--peak", DRAIN, "--quadrature"))
 
-    assert list(figures) == ["im2_dbc", "im2_signed", "im3_dbc", "quadrature", "d1_max_v"]
-    assert figures["d1_max_v"] == pytest.approx(0.8125, abs=1e-9)
-    assert figures["im2_signed"] == pytest.approx(im2 / tone, rel=1e-5)
+    assert list(found) == ["im2_dbc", "im2_signed", "im3_dbc", "quadrature", "d1_max_v"]
+    assert found["d1_max_v"] == pytest.approx(0.8125, abs=1e-9)
+    assert found["im2_signed"] == pytest.approx(hand["im2_signed"], rel=1e-5)
 
 
 def test_command_line_compares_two_records(tmp_path):
-    times = sample_times(count=2 * POINTS + 1)
-    drain = np.full(len(times), 0.6)
-    drain[POINTS + 5] = 0.9    # in the long record only
-    path = write(tmp_path / "long.txt", wrdata_lines(times, {"v(out)": buffer_output(times, 0.1),
-                                                             "v(d1)": drain}))
+    path = record_file(tmp_path, "long")
 
-    result = run(path, "--peak", "v(d1)", "--compare", "2e-6")
-    assert result.returncode == 0, result.stderr
-    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    found = printed(run(path, "--peak", DRAIN, "--compare", "2e-6"))
 
-    assert figures["im2_long_dbc"] == pytest.approx(figures["im2_dbc"], abs=0.01)
-    assert figures["record_im2_db"] < 0.01 and figures["record_im3_db"] < 0.01
-    assert figures["d1_max_v"] == pytest.approx(0.6)
-
-    # a 1 MHz step halfway through moves the long record's IM2 away from the short one's
-    times = sample_times(count=2 * POINTS + 1)
-    values = buffer_output(times, 0.1) + np.where(times > times[POINTS], 2e-5, 0.0) * np.cos(2 * np.pi * 1e6 * times)
-    step = write(tmp_path / "step.txt", wrdata_lines(times, {"v(out)": values}))
-    figures = dict(line.split(" = ") for line in run(step, "--compare", "2e-6").stdout.splitlines())
-    assert float(figures["record_im2_db"]) > 0.5
+    assert found["im2_long_dbc"] == pytest.approx(found["im2_dbc"], abs=0.01)
+    assert found["record_im2_db"] < 0.01 and found["record_im3_db"] < 0.01
+    assert found["d1_max_v"] == pytest.approx(0.6)
 
     for arguments in ([path, "--compare", "1e-6"], [path, "--compare", "1.5e-6"],
-                      [output_record(tmp_path / "short.txt"), "--compare", "2e-6"]):
+                      [record_file(tmp_path, "short"), "--compare", "2e-6"]):
         assert run(*arguments).returncode != 0
 
 
+# record_*_db is |1 us minus 2 us|, positive whichever record is the larger
+@pytest.mark.parametrize("name", ["im2-rise-1dB", "im2-fall-1dB", "im3-rise-1dB", "im3-fall-1dB"])
+def test_command_line_prints_record_differences(tmp_path, name):
+    moved, kept = ("im2", "im3") if name.startswith("im2") else ("im3", "im2")
+    hand = RECORDS[name].record_differences()
+
+    found = printed(run(record_file(tmp_path, name), "--compare", "2e-6"))
+
+    assert hand[f"record_{moved}_db"] == pytest.approx(1.0, abs=1e-9)
+    assert found[f"record_{moved}_db"] == pytest.approx(1.0, abs=0.005)
+    assert found[f"record_{kept}_db"] < 0.005
+    long_minus_short = found[f"{moved}_long_dbc"] - found[f"{moved}_dbc"]
+    assert long_minus_short == pytest.approx(1.0 if "rise" in name else -1.0, abs=0.005)
+
+
 def test_command_line_failures(tmp_path):
-    # 1 MHz product in quadrature
-    times = sample_times()
-    quadrature = buffer_output(times, 0.0) + 1e-3 * np.cos(2 * np.pi * 1e6 * times + np.pi / 2)
-    path = write(tmp_path / "quadrature.txt", wrdata_lines(times, {"v(out)": quadrature}))
+    path = record_file(tmp_path, "quadrature")
 
     for arguments in ([tmp_path / "absent.txt"], [path, "--quadrature"], [path, "--peak", "v(d9)"]):
         result = run(*arguments)
@@ -246,6 +400,14 @@ def test_command_line_failures(tmp_path):
         assert len(result.stderr.splitlines()) == 1 and result.stderr.startswith("twotone: ")
 
     assert run(path).returncode == 0
+
+
+@pytest.mark.parametrize("index, name", [(0, "peak-first"), (POINTS - 1, "peak-last")], ids=["first", "last"])
+def test_peak_found_at_either_end(tmp_path, index, name):
+    found = twotone.figures(record_file(tmp_path, name), twotone.SETTLE, 1e-6, POINTS, OUTPUT, peak=DRAIN)
+
+    assert RECORDS[name].columns()[DRAIN][index] == 0.7
+    assert found["d1_max_v"] == pytest.approx(0.7)
 
 
 # ----------------------------------------------------------------------------
@@ -300,7 +462,7 @@ def test_bad_sweep_refused(currents, signed, message):
 
 
 def test_figures_read_back(tmp_path):
-    path = write(tmp_path / "post.log", ["im2_dbc = -52.6", "im2_signed = 0.0022912", "d1_max_v = 0.65872"])
+    path = records.write(tmp_path / "post.log", ["im2_dbc = -52.6", "im2_signed = 0.0022912", "d1_max_v = 0.65872"])
 
     assert twotone.read_figures(path) == {"im2_dbc": -52.6, "im2_signed": 0.0022912, "d1_max_v": 0.65872}
 
@@ -314,7 +476,7 @@ def test_figures_read_back(tmp_path):
 ])
 def test_bad_figures_refused(tmp_path, lines, message):
     with pytest.raises(ValueError, match=message):
-        twotone.read_figures(write(tmp_path / "post.log", lines))
+        twotone.read_figures(records.write(tmp_path / "post.log", lines))
 
 
 def test_missing_figures_refused(tmp_path):
@@ -322,14 +484,19 @@ def test_missing_figures_refused(tmp_path):
         twotone.read_figures(tmp_path / "absent.log")
 
 
-@pytest.mark.parametrize("index", [0, POINTS - 1], ids=["first", "last"])
-def test_peak_found_at_either_end(tmp_path, index):
-    times = sample_times()
-    drain = np.full(len(times), 0.6)
-    drain[index] = 0.7
-    drain[1000] = 0.65
-    path = write(tmp_path / "bench.txt", wrdata_lines(times, {"v(out)": buffer_output(times, 0.1), "v(d1)": drain}))
+# ----------------------------------------------------------------------------
+# Record generator
+# ----------------------------------------------------------------------------
 
-    found = twotone.figures(path, twotone.SETTLE, 1e-6, POINTS, "v(out)", peak="v(d1)")
+def test_generator_writes_every_record(tmp_path):
+    result = subprocess.run([sys.executable, str(CASES), str(tmp_path)], capture_output=True, text=True, timeout=120)
 
-    assert found["d1_max_v"] == pytest.approx(0.7)
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.stem for path in tmp_path.glob("*.txt")) == sorted(RECORDS)
+    assert (tmp_path / "bench.txt").read_text() == "\n".join(RECORDS["bench"].lines()) + "\n"
+
+
+def test_generator_needs_a_folder():
+    result = subprocess.run([sys.executable, str(CASES)], capture_output=True, text=True, timeout=60)
+
+    assert result.returncode == 2 and "usage" in result.stderr

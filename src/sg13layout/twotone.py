@@ -15,7 +15,8 @@ POINTS          = 2048
 TONES           = (21e6, 22e6)    # Hz
 STEP_TOLERANCE  = 1e-3            # of the step, first time and every step
 BIN_TOLERANCE   = 1e-6            # of a bin, tones and products
-ROUNDING        = 1e-12           # of the largest sample, a bin at or below it is empty
+ROUNDING        = 1e-12           # of the largest sample, float64 rounding in memory
+SPECTRUM_FLOOR  = 10              # least tone or product against the median bin, 20 dB
 QUADRATURE_PART = 1 / 3           # largest |quadrature| against |im2_signed|
 AGREEMENT_DB    = 0.5             # 1 us against 2 us record
 FIGURES         = ("im2_dbc", "im2_signed", "im3_dbc", "quadrature")
@@ -39,6 +40,12 @@ def _is_number(text):
     except ValueError:
         return False
     return True
+
+
+def _half_step(field):
+    mantissa, _, exponent = field.lower().partition("e")
+    decimals = mantissa.partition(".")[2]
+    return 0.5 * 10.0 ** (int(exponent or 0) - len(decimals))
 
 
 def _read_table(path):
@@ -83,14 +90,18 @@ def _read_table(path):
     if len(bad):
         row, column = bad[0]
         raise TwoToneError(f"{path} line {row + 2}: {names[column]} is {table[row, column]}")
-    return names, table
+
+    # written resolution
+    steps = np.array([[_half_step(field) for field in line.split()] for line in lines[1:]])
+    return names, table, steps
 
 
 def read_record(path, settle=SETTLE, record=RECORD, points=POINTS):
-    """Time axis and columns by name of one linearized wrdata record, exactly `points` samples long."""
+    """Time axis, columns by name and the largest rounding of each column, from one
+    linearized wrdata record exactly `points` samples long."""
     if record <= 0 or points < 1:
         raise TwoToneError(f"a record of {record} s in {points} points is not possible")
-    names, table = _read_table(path)
+    names, table, steps = _read_table(path)
     step = record / points
     times = table[:, 0]
     count = len(times)
@@ -110,7 +121,8 @@ def read_record(path, settle=SETTLE, record=RECORD, points=POINTS):
                            f"is not the uniform step {step:.6g} s")
 
     columns = {name: table[:points, index] for index, name in enumerate(names) if index}
-    return times[:points], columns
+    resolution = {name: float(np.max(steps[:points, index])) for index, name in enumerate(names) if index}
+    return times[:points], columns, resolution
 
 
 # ----------------------------------------------------------------------------
@@ -131,13 +143,16 @@ def _bin(frequency, record):
     return index
 
 
-def analyse(values, record=RECORD, tones=TONES):
-    """IM2, IM3 and the signed IM2 of one coherent record of uniform samples, without a window."""
+def analyse(values, record=RECORD, tones=TONES, resolution=0.0):
+    """IM2, IM3 and the signed IM2 of one coherent record of uniform samples, without a window.
+    `resolution` is the largest rounding of a sample as written to its file, V."""
     samples = np.asarray(values, dtype=float)
     if samples.ndim != 1:
         raise TwoToneError(f"a record is one column of samples, not an array of shape {samples.shape}")
     if not np.isfinite(samples).all():
         raise TwoToneError("the record holds NaN or inf")
+    if not 0 <= resolution < math.inf:
+        raise TwoToneError(f"a resolution of {resolution} V is not possible")
     lower, upper = tones
     if not 0 < lower < upper:
         raise TwoToneError(f"tones {lower:g} and {upper:g} Hz are not two rising positive frequencies")
@@ -155,9 +170,15 @@ def analyse(values, record=RECORD, tones=TONES):
     spectrum = np.fft.rfft(samples) / count
     im2, im3_low, tone, second, im3_high = spectrum[bins]
 
-    # A bin at rounding level is refused, because it means that the column is not a
-    # circuit output (an ideal source, say), and its level would pass any limit in dBc.
-    floor = ROUNDING * np.max(np.abs(samples))
+    # A tone or product that does not stand clear of the record's own floor is refused,
+    # because the column is then not a circuit output (an ideal source, say) and its level
+    # would pass any limit in dBc. Three floors are taken. Rounding every sample by at most
+    # the resolution of its file moves a bin of the 1/N FFT by no more than that resolution.
+    # The transient and linearize of ngspice leave every other bin near -138 dBc of the
+    # tone, for an ideal source as for the buffer, so a part must stand 20 dB above the
+    # median of the bins that hold no tone or product.
+    others = np.delete(np.abs(spectrum[1:(count + 1) // 2]), [index - 1 for index in bins])
+    floor = max(ROUNDING * np.max(np.abs(samples)), resolution, SPECTRUM_FLOOR * float(np.median(others)))
     parts = {
         f"{_megahertz(lower)} tone": tone,
         f"{_megahertz(upper)} tone": second,
@@ -166,7 +187,8 @@ def analyse(values, record=RECORD, tones=TONES):
     }
     for label, value in parts.items():
         if abs(value) <= floor:
-            raise TwoToneError(f"the {label} is absent from the record (|X| = {abs(value):.3g} V)")
+            raise TwoToneError(f"the {label} is absent from the record (|X| = {abs(value):.3g} V, "
+                               f"floor {floor:.3g} V)")
 
     # The 1 MHz product is referred to the phase of X21·conj(X22), so its sign holds
     # for sine or cosine sources and for every record start.
@@ -278,12 +300,12 @@ def figures(path, settle, record, points, signal, peak=None, quadrature=False, c
         if compare <= record or abs(count * record - points * compare) > BIN_TOLERANCE * points * compare:
             raise TwoToneError(f"a {compare:g} s record does not hold the {record:g} s record a whole number of times")
         span = compare
-    _, columns = read_record(path, settle, span, count)
+    _, columns, resolution = read_record(path, settle, span, count)
     for name in (signal, peak):
         if name is not None and name not in columns:
             raise TwoToneError(f"{path} has no column {name} (it holds {', '.join(columns)})")
 
-    result = analyse(columns[signal][:points], record)
+    result = analyse(columns[signal][:points], record, resolution=resolution[signal])
     if quadrature:
         check_quadrature(result)
     found = {name: result[name] for name in FIGURES}
@@ -292,7 +314,7 @@ def figures(path, settle, record, points, signal, peak=None, quadrature=False, c
 
     # long record
     if compare is not None:
-        long = analyse(columns[signal], compare)
+        long = analyse(columns[signal], compare, resolution=resolution[signal])
         difference = compare_records(result, long)
         found["im2_long_dbc"] = long["im2_dbc"]
         found["im3_long_dbc"] = long["im3_dbc"]
