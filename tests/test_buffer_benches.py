@@ -3,61 +3,35 @@
 # ============================================================================
 
 import math
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
+import standins
+from standins import wrapped
 
-CLOAD    = 1e-12      # the decks' load on OUT
-CARRIER  = 21e6       # reference frequency of the bandwidth
-FIGURE   = re.compile(r"^([a-z][a-z0-9_]*) = (\S*)\s*$")
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+CLOAD   = 1e-12      # the decks' load on OUT
+CARRIER = 21e6       # reference frequency of the bandwidth
 
 
 # ----------------------------------------------------------------------------
 # Running a deck
 # ----------------------------------------------------------------------------
 
-# Each stand-in is a subcircuit named buffer with the cell's ports, appended to
-# an unchanged copy of the deck, so its instance xdut binds to the stand-in and
-# the deck's own measurement lines are the ones under test.
+# Each stand-in is a case file placed by a cell named buffer, which the deck's
+# instance xdut binds to.
 
-PORTS = ".subckt buffer inp inn out ibias iref vdd vss"
-
-
-def run_deck(tmp_path, deck, standin):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
-
-    text = (BENCHES / deck).read_text()
-    lines = text.rstrip().splitlines()
-    assert lines[-1].strip().lower() == ".end", f"{deck} does not end with .end"
-    bench = tmp_path / deck
-    bench.write_text("\n".join(lines[:-1] + [standin.strip(), ".end"]) + "\n")
-
-    result = subprocess.run([ngspice, "-b", bench.name], cwd=tmp_path,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    return figures(output), output
+PORTS = "inp inn out ibias iref vdd vss"
 
 
-def figures(output):
-    """Numeric "name = number" lines; an empty or garbled value is left out."""
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            found[match.group(1)] = float(match.group(2))
-        except ValueError:
-            pass
-    return found
+def standin(case, **values):
+    return wrapped(case, "buffer", PORTS, **values)
+
+
+def run_deck(tmp_path, deck, cells):
+    ran = standins.run_deck(BENCHES / deck, tmp_path, [cells])
+    return ran.figures, ran.output
 
 
 def failed(output):
@@ -70,19 +44,8 @@ def failed(output):
 
 # 1 mA quiescent, 20 uA of IBIAS, 0.6 mA in the OUT divider, and I_DAC drawn
 # from VDD through the reference. The falling variant returns 3 x I_DAC to VDD.
-SUPPLY_STANDIN = PORTS + """
-iquiescent vdd   vss   1m
-ribias     ibias vss   10k
-rupper     vdd   out   1k
-rlower     out   vss   1k
-vsense     vdd   sense 0
-rreference sense iref  1k
-{extra}
-.ends
-"""
-
-RISING  = SUPPLY_STANDIN.format(extra="")
-FALLING = SUPPLY_STANDIN.format(extra="freturn vss vdd vsense 3")
+RISING  = standin("buffer_supply_standin", returned=0)
+FALLING = standin("buffer_supply_standin", returned=3)
 
 
 def test_op_idd_larger_at_full_scale(tmp_path):
@@ -120,18 +83,9 @@ TRANSCONDUCTANCE = 8e-3
 RLOAD            = 250.0
 GEXTRA           = 4e-3
 
-POLE_STANDIN = PORTS + """
-gdrive     vss   out   inp  inn  {gm}
-rload      out   vss   {rload}
-ribias     ibias vss   10k
-rreference vdd   iref  1k
-bextra     out   vss   i = v(out)*{gextra}*({scale})
-.ends
-"""
-
-
-def pole(scale):
-    return POLE_STANDIN.format(gm=TRANSCONDUCTANCE, rload=RLOAD, gextra=GEXTRA, scale=scale)
+def pole(base=0, slope=0):
+    """The extra conductance is GEXTRA x (base + slope x I_DAC / 93 uA)."""
+    return standin("buffer_pole_standin", gm=TRANSCONDUCTANCE, rload=RLOAD, gextra=GEXTRA, base=base, slope=slope)
 
 
 def expected(conductance):
@@ -144,7 +98,7 @@ def expected(conductance):
 
 
 def test_ac_one_pole(tmp_path):
-    found, output = run_deck(tmp_path, "buffer_ac.sp", pole("0"))
+    found, output = run_deck(tmp_path, "buffer_ac.sp", pole())
     assert not failed(output), output
 
     corner_mhz = 1 / (2 * math.pi * RLOAD * CLOAD) / 1e6
@@ -154,12 +108,12 @@ def test_ac_one_pole(tmp_path):
     assert found["gain_db"] == pytest.approx(gain_db, abs=0.02)
 
 
-@pytest.mark.parametrize("scale, wider", [
-    ("(v(vdd)-v(iref))/0.093",     "idac93"),
-    ("1 - (v(vdd)-v(iref))/0.093", "idac0"),
+@pytest.mark.parametrize("base, slope, wider", [
+    pytest.param(0,  1, "idac93", id="wider-at-full-scale"),
+    pytest.param(1, -1, "idac0",  id="wider-at-zero"),
 ])
-def test_ac_picks_the_lesser(tmp_path, scale, wider):
-    found, output = run_deck(tmp_path, "buffer_ac.sp", pole(scale))
+def test_ac_picks_the_lesser(tmp_path, base, slope, wider):
+    found, output = run_deck(tmp_path, "buffer_ac.sp", pole(base, slope))
     assert not failed(output), output
 
     narrower = "idac0" if wider == "idac93" else "idac93"
@@ -172,13 +126,7 @@ def test_ac_picks_the_lesser(tmp_path, scale, wider):
 
 
 def test_ac_without_corner_fails(tmp_path):
-    flat = PORTS + """
-edrive     out   vss   inp  inn  1
-ribias     ibias vss   10k
-rreference vdd   iref  1k
-.ends
-"""
-    found, output = run_deck(tmp_path, "buffer_ac.sp", flat)
+    found, output = run_deck(tmp_path, "buffer_ac.sp", standin("buffer_flat_standin"))
     assert failed(output), output
     assert "bw_mhz" not in found
     assert "bw_idac0_mhz" not in found

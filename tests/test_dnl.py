@@ -2,6 +2,7 @@
 # test_dnl.py   DNL and INL of synthetic dac5 code sweeps
 # ============================================================================
 
+import importlib.util
 import os
 import subprocess
 import sys
@@ -13,24 +14,15 @@ import pytest
 
 from sg13layout import dnl
 
-ROOT   = Path(__file__).resolve().parents[1]
-SRC    = ROOT / "src"
-OFFSET = 2e-6    # A at code 0
-UNIT   = 3e-6    # A per code step
+ROOT = Path(__file__).resolve().parents[1]
+SRC  = ROOT / "src"
 
+CASES = ROOT / "tests" / "cases" / "dnl_sweeps.py"
+cases = importlib.util.spec_from_file_location("dnl_sweeps", CASES)
+sweeps = importlib.util.module_from_spec(cases)
+cases.loader.exec_module(sweeps)
 
-def staircase(steps=None):
-    """Currents of the 32 codes, each step one unit unless given in units by code."""
-    sizes = np.ones(31)
-    for code, size in (steps or {}).items():
-        sizes[code - 1] = size
-    return OFFSET + UNIT * np.concatenate(([0.0], np.cumsum(sizes)))
-
-
-def write(path, currents, header="code iout_a"):
-    lines = [header] + [f"{code} {current:.12e}" for code, current in enumerate(currents)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+staircase, write = sweeps.staircase, sweeps.write
 
 
 def limit(row):
@@ -99,6 +91,18 @@ def test_larger_of_two_errors(short_code, long_code):
     assert result["dnl"][short_code - 1] == pytest.approx(-9.45 / 31.15, abs=1e-9)
 
 
+# A step 0.45 short and another 0.3 long make 30.85 units, so the LSB is 30.85 / 31 units:
+#   short   0.55 * 31 / 30.85 - 1  = -13.8 / 30.85  = -0.447326
+#   long    1.3 * 31 / 30.85 - 1   =  9.45 / 30.85  =  0.306321
+@pytest.mark.parametrize("short_code, long_code", [(5, 20), (20, 5)], ids=["short-first", "long-first"])
+def test_larger_of_two_errors_is_short(short_code, long_code):
+    result = dnl.linearity(staircase({short_code: 0.55, long_code: 1.3}))
+
+    assert result["dnl_lsb"] == pytest.approx(13.8 / 30.85, abs=1e-9)
+    assert result["dnl_code"] == short_code
+    assert result["dnl"][long_code - 1] == pytest.approx(9.45 / 30.85, abs=1e-9)
+
+
 @pytest.mark.parametrize("size", [-0.2, 0.0], ids=["falling", "flat"])
 def test_step_that_does_not_rise(size):
     result = dnl.linearity(staircase({10: size}))
@@ -112,8 +116,7 @@ def test_step_that_does_not_rise(size):
 # 0.01 k (k - 31) / 3.31, whose largest magnitude is 2.4 / 3.31 = 0.725076 LSB. It is
 # equal at codes 15 and 16, so either can be reported.
 def test_bowed_staircase():
-    codes = np.arange(32)
-    result = dnl.linearity(staircase() + 0.01e-6 * codes ** 2)
+    result = dnl.linearity(sweeps.bowed())
 
     assert result["lsb_ua"] == pytest.approx(3.31)
     assert result["inl_lsb"] == pytest.approx(2.4 / 3.31, abs=1e-9)
@@ -123,15 +126,32 @@ def test_bowed_staircase():
     assert abs(result["inl"][0]) < 1e-12 and abs(result["inl"][31]) < 1e-12
 
 
+# Codes 0 and 31 are left alone, so the LSB stays 3 uA and each code reads its
+# own error. The two errors differ in size, and every order and sign is run.
+@pytest.mark.parametrize("errors, inl_lsb, inl_code", [
+    pytest.param({7: 0.3, 22: -0.5},  0.5, 22, id="positive-then-larger-negative"),
+    pytest.param({7: -0.5, 22: 0.3},  0.5, 7,  id="larger-negative-then-positive"),
+    pytest.param({7: -0.3, 22: 0.5},  0.5, 22, id="negative-then-larger-positive"),
+    pytest.param({7: 0.5, 22: -0.3},  0.5, 7,  id="larger-positive-then-negative"),
+])
+def test_larger_of_two_inl_errors(errors, inl_lsb, inl_code):
+    result = dnl.linearity(sweeps.with_inl(errors))
+
+    assert result["lsb_ua"] == pytest.approx(3)
+    assert result["inl_lsb"] == pytest.approx(inl_lsb, abs=1e-9)
+    assert result["inl_code"] == inl_code
+    assert result["inl"][7] == pytest.approx(errors[7], abs=1e-9)
+    assert result["inl"][22] == pytest.approx(errors[22], abs=1e-9)
+
+
 # Printed currents  I_0 = 4.1e-09, I_30 = 9.0312e-05, I_31 = 9.3297e-05 A
 #   LSB     = (93.297 - 0.0041) / 31 = 3.0094484 uA
 #   DNL_31  = (93.297 - 90.312) / 3.0094484 - 1 = -0.0081239
 # The codes are written in float notation (3.000000e+00), which is read as whole numbers.
 def test_dnl_against_printed_currents(tmp_path):
-    currents = staircase()
-    currents[[0, 30, 31]] = [4.1e-09, 9.0312e-05, 9.3297e-05]
     path = tmp_path / "dnl.txt"
-    path.write_text("code iout_a\n" + "".join(f"{code:e} {current:g}\n" for code, current in enumerate(currents)))
+    path.write_text("code iout_a\n" + "".join(f"{code:e} {current:g}\n"
+                                              for code, current in enumerate(sweeps.printed())))
 
     by_hand = (93.297 - 90.312) / ((93.297 - 0.0041) / 31) - 1
     result = dnl.linearity(dnl.read_codes(path))
@@ -183,8 +203,8 @@ def test_missing_file_refused(tmp_path):
 
 
 @pytest.mark.parametrize("currents, message", [
-    pytest.param(np.full(32, 5e-6), "end-point LSB is 0 uA", id="flat"),
-    pytest.param(staircase()[::-1], "end-point LSB is -3 uA", id="falling"),
+    pytest.param(sweeps.flat(), "end-point LSB is 0 uA", id="flat"),
+    pytest.param(sweeps.falling(), "end-point LSB is -3 uA", id="falling"),
     pytest.param(staircase()[:31], "shape", id="31-values"),
     pytest.param(np.where(np.arange(32) == 3, np.nan, staircase()), "NaN", id="nan"),
 ])
@@ -215,12 +235,22 @@ def test_command_line_prints_the_figures(tmp_path, command):
     assert figures["dnl_code"] == "16" and figures["monotonic"] == "1"
 
 
+def test_sweep_script_writes_the_sweeps(tmp_path):
+    result = run(CASES, tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    written = sorted(path.stem for path in tmp_path.glob("*.txt"))
+    assert written == sorted(sweeps.named())
+    assert dnl.read_codes(tmp_path / "inl_pair.txt") == pytest.approx(sweeps.with_inl({7: 0.3, 22: -0.5}), rel=1e-12)
+    assert dnl.figures(tmp_path / "msb_short.txt")["dnl_code"] == 16
+
+
 def test_command_line_failures(tmp_path):
     falling = run("-m", "sg13layout.dnl", write(tmp_path / "falling.txt", staircase({10: -0.2})))
     assert falling.returncode == 0, falling.stderr
     assert "monotonic = 0" in falling.stdout.splitlines()
 
-    flat = write(tmp_path / "flat.txt", np.full(32, 5e-6))
+    flat = write(tmp_path / "flat.txt", sweeps.flat())
     for path in (tmp_path / "absent.txt", flat):
         result = run("-m", "sg13layout.dnl", path)
         assert result.returncode != 0

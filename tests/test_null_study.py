@@ -14,19 +14,14 @@ spec = importlib.util.spec_from_file_location("null_study", SCRIPT)
 null_study = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(null_study)
 
-CURRENTS = [0, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100]
-QUADRATURE = 1e-4
+CASES = Path(__file__).resolve().parent / "cases" / "null_sweeps.py"
+cases = importlib.util.spec_from_file_location("null_sweeps", CASES)
+null_sweeps = importlib.util.module_from_spec(cases)
+cases.loader.exec_module(null_sweeps)
 
-
-def sweep(offset, slope, quadrature=QUADRATURE):
-    """Figures of a sweep whose signed IM2 is offset + slope * IREF."""
-    runs = {}
-    for current in CURRENTS:
-        signed = offset + slope * current
-        runs[current] = {"im2_signed": signed, "quadrature": quadrature,
-                         "im2_dbc": 20 * math.log10(math.hypot(signed, quadrature)),
-                         "im3_dbc": -57.0 - 0.01 * current, "d1_max_v": 0.58 + 0.001 * current}
-    return runs
+QUADRATURE = null_sweeps.QUADRATURE
+sweep, nominal, mismatch, write_runs = (null_sweeps.sweep, null_sweeps.nominal, null_sweeps.mismatch,
+                                        null_sweeps.write_runs)
 
 
 def dbc(value):
@@ -74,18 +69,6 @@ def test_short_sweep_has_no_range_figures():
 # DAC cover
 # ----------------------------------------------------------------------------
 
-def nominal():
-    # tt at 40 uA with 1e-4 per uA, ff_cold at 60 uA with half that slope
-    corners = {name: sweep(-4e-3, 1e-4) for name in null_study.CORNERS}
-    corners["ff_cold"] = sweep(-3e-3, 5e-5)
-    corners["ss_hot"] = sweep(-4e-3, 2e-4)
-    return corners
-
-
-def mismatch(corner, nulls, slope=1e-4):
-    return {f"{corner} sample {index}": sweep(-slope * null, slope) for index, null in enumerate(nulls, 1)}
-
-
 def test_cover_scales_the_tt_spread_with_each_slope():
     nulls = [38, 39, 40, 41, 42]
 
@@ -124,14 +107,6 @@ def test_cover_refused(samples, message):
 # Run folders
 # ----------------------------------------------------------------------------
 
-def write_runs(root, names, text="im2_signed = -0.003\nquadrature = 0.0001\nim2_dbc = -50.4\n"):
-    for name in names:
-        folder = root / "spec" / "buffer_null" / name
-        folder.mkdir(parents=True)
-        (folder / "post.log").write_text(text)
-    return root
-
-
 def test_runs_read_by_place(tmp_path):
     first = write_runs(tmp_path / "first", ["tt_iref_0.0", "tt_iref_10u", "ss_hot_iref_0.0", "ss_hot_iref_10u",
                                             "tt_iref_0.0_sample_3", "tt_iref_10u_sample_3"])
@@ -157,6 +132,18 @@ def test_bad_runs_refused(tmp_path, names, text, message):
 
     with pytest.raises(SystemExit, match=message):
         null_study.read_runs([root])
+
+
+def test_case_script_folders_read_back(tmp_path):
+    null_sweeps.main([str(tmp_path)])
+
+    runs = null_study.read_runs([tmp_path / "two"])
+    corners = {name: runs[name] for name in null_study.CORNERS}
+    cover = null_study.coverage(corners, null_study.samples_by_corner(runs))
+
+    assert sorted(runs["tt"]) == [float(current) for current in null_sweeps.CURRENTS]
+    assert runs["tt sample 2"][40.0]["im2_signed"] == pytest.approx(1e-4, rel=1e-5)
+    assert cover["corners"]["tt"]["sigma"] == pytest.approx(statistics.stdev([38, 39, 40, 41, 42]), rel=1e-4)
 
 
 def test_run_given_twice_refused(tmp_path):

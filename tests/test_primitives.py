@@ -206,13 +206,12 @@ def test_wide_fingers_keep_their_trunks_over_the_active(layout, w):
 # ----------------------------------------------------------------------------
 
 import importlib.util
-import re
-import subprocess
 import tomllib
 from pathlib import Path
 
 from sg13layout.primitives import Assembly, cascoded_mirror
 from sg13layout.tech import RuleError
+from standins import run_deck, wrapped
 
 ROOT = Path(__file__).resolve().parents[1]
 MIRROR = dict(w=4.0, l=0.5, nf=2)
@@ -460,26 +459,13 @@ def test_gallery_narrow_cells_match_their_schematics(gallery, name, ports):
 def stand_in(name, ratio, error_low, error_high):
     """A cell whose output is ratio x the reference, off by error_low % at 10 uA and
     error_high % at 90 uA, and in proportion between."""
-    slope = (error_high - error_low) / 80e-6
-    return (f".subckt {name} REF OUT VDD VSS\n"
-            f"vfeed VDD REF 0.6\n"
-            f"bout VDD OUT i = {ratio}*i(vfeed)*(1 + ({error_low} + {slope}*(i(vfeed) - 10e-6))/100)\n"
-            f".ends {name}\n")
+    return wrapped("mirror_standin", name, "REF OUT VDD VSS", ratio=ratio, low=error_low, high=error_high)
 
 
 def run_bench(tmp_path, cells, bench="mirror_ratio"):
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    deck = deck[:deck.rindex(".end")] + "".join(cells) + ".end\n"
-    path = tmp_path / "bench.sp"
-    path.write_text(deck)
-    run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path,
-                         timeout=120)
-    figures = {}
-    for line in run.stdout.splitlines():
-        match = re.fullmatch(r"(\w+_(?:pct|mv)) = (\S+)", line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
-    return run, figures
+    ran = run_deck(ROOT / "benches" / f"{bench}.sp", tmp_path, cells)
+    figures = {name: value for name, value in ran.figures.items() if name.endswith(("_pct", "_mv"))}
+    return ran, figures
 
 
 def at_40u(error_low, error_high):
@@ -554,18 +540,12 @@ def test_bench_without_a_cell_prints_no_figure(tmp_path):
 
 def pair_stand_in(name, offset_mv):
     """Two linear 1 mS devices, of which A needs offset_mv more gate drive."""
-    return (f".subckt {name} D1 D2 G1 G2 VSS\n"
-            f"ba D1 VSS i = 1m*(v(G1) - 0.5 - {offset_mv}m)\n"
-            f"bb D2 VSS i = 1m*(v(G2) - 0.5)\n"
-            f".ends {name}\n")
+    return wrapped("pair_standin", name, "D1 D2 G1 G2 VSS", offset_mv=offset_mv)
 
 
 def load_stand_in(name, ratio):
     """A mirror whose output is ratio x its reference, with the reference 0.6 V below VDD."""
-    return (f".subckt {name} D1 OUT VDD\n"
-            f"vfeed VDD D1 0.6\n"
-            f"bout VDD OUT i = {ratio}*i(vfeed)\n"
-            f".ends {name}\n")
+    return wrapped("load_standin", name, "D1 OUT VDD", ratio=ratio)
 
 
 @pytest.mark.parametrize("first, second", [(3.0, -1.5), (-1.5, 3.0)])

@@ -40,11 +40,13 @@ Two commands do all the work on a fresh machine:
     make          # builds every layout, netlist and view under build/
     make test     # unit tests, then `signoff run` on every configuration
 
-`make rings` checks on the GDS of buffer and buffer_core that the input pair and the load mirror each lie inside a closed, contacted guard ring tied to its supply (VSS and VDD), and `make test` runs it before sign-off.
+`make rings` checks on the GDS of buffer, buffer_core and dac5 that every ringed block (the input pair and the load mirror of the buffer, and the eleven blocks of dac5) lies inside a closed, contacted guard ring tied to its supply (VSS for p+, VDD for n+), and `make test` runs it before sign-off. An n+ ring must share its NWell with every PMOS inside it, a p+ ring must hold no gate in NWell, and the ring's tie is traced with p+ and n+ diffusion kept apart, so a butted p+/n+ junction never counts as a tie.
 
 The working point and headroom margins of buffer come from a schematic study configuration, analysis/buffer_headroom.toml, which is run with `signoff sim ... --schematic` and is not a sign-off configuration.
 
 The IM2 null of buffer against IREF comes from a second study configuration, analysis/buffer_null.toml, which runs the two-tone bench on the extracted netlist over an IREF sweep. analysis/null_study.py turns its runs into the plot and tables of doc/twotone.rst and needs matplotlib, which `pip install -e ".[study]"` adds.
+
+Test inputs that the project writes are kept in tests/cases: stand-in subcircuits as SPICE files, and scripts that write the synthetic two-tone records, DAC code sweeps, null-study runs and guard-ring layouts, each runnable on its own with an output folder. Files taken from elsewhere go in tests/fixtures.
 
 `.ci/run` does the same from a clean clone, installing what is missing first, and prints the pending list at the end. Before the tests it also builds every layout in a new virtual environment from a copy of the tracked files, so that an install step missing from the Makefile fails CI. Unit tests that fail are kept as listed misses (pytest xfail with the reason), which pytest prints and which do not fail CI.
 
@@ -56,17 +58,17 @@ The project is signed off by the `signoff` command, which the project needs but 
 
 Each cell has a schematic written directly as SPICE (blocks/NAME/NAME.spice, or gallery/NAME.spice for the gallery) and a layout script that calls only the library (blocks/NAME/layout.py, gallery/layout.py), so LVS compares two independent sources. Every port is labelled on metal in the top cell.
 
-| Module     | Contents                                                                          |
-|------------|-----------------------------------------------------------------------------------|
-| tech       | layer numbers and rule values, read from the kit's KLayout files                  |
-| devices    | SG13_dev PCell placement (MOS, taps, rppd, rhigh, cmim) with named terminals     |
-| arrays     | placement patterns as lists of unit slots, binary-weighted groups on one centroid |
-| route      | Metal1 to Metal4 wires, vias, trunks and straps, checked by net before drawing    |
+| Module     | Contents                                                                                                                               |
+|------------|----------------------------------------------------------------------------------------------------------------------------------------|
+| tech       | layer numbers and rule values, read from the kit's KLayout files                                                                       |
+| devices    | SG13_dev PCell placement (MOS, taps, rppd, rhigh, cmim) with named terminals                                                           |
+| arrays     | placement patterns as lists of unit slots, binary-weighted groups on one centroid                                                      |
+| route      | Metal1 to Metal4 wires, vias, trunks and straps, checked by net before drawing                                                         |
 | primitives | matched arrays, differential pair, load mirror, cascoded mirror, binary-weighted source array, passive blocks, guard ring and assembly |
-| views      | port labels                                                                       |
-| checks     | the guard-ring check, run as `python3 -m sg13layout.checks rings`                 |
-| dnl        | DNL, INL and monotonicity of a DAC code sweep, from end-point LSB                |
-| twotone    | coherent two-tone FFT of a bench record (IM2, IM3, signed IM2, V(D1) peak) and the IM2 null of an IREF sweep |
+| views      | port labels                                                                                                                            |
+| checks     | the guard-ring check, run as `python3 -m sg13layout.checks rings`, with the well of each ring                                          |
+| dnl        | DNL, INL and monotonicity of a DAC code sweep, from end-point LSB                                                                      |
+| twotone    | coherent two-tone FFT of a bench record (IM2, IM3, signed IM2, V(D1) peak) and the IM2 null of an IREF sweep                           |
 
 A binary-weighted source array (source_array) draws the cascoded unit sinks of a DAC as two arrays of one pattern, sinks and cascodes, each in a ring of dummies. The one-unit group sits at the centre and every other group on pairs of slots point-symmetric about it, so all groups share one centroid, and each group's cascodes drain into a Metal3 column of their own. In an assembly, `stretch` runs the columns of a short block up to the height of its row, so that its nets can join the taller blocks on Metal4.
 
