@@ -426,24 +426,13 @@ def holds(ring, count, diffusion, net):
     return f"ring {ring} holds: {count} transistors of {cell} inside a closed {diffusion} ring tied to {net}"
 
 
-def test_buffer_core_rings_hold():
-    code, out = built("buffer_core", "buffer_core_pair:p:VSS", "buffer_core_load:n:VDD")
+@pytest.mark.parametrize("name, pair, load", [("buffer_core", 12, 20), ("buffer", 22, 28)])
+def test_buffer_rings_hold(name, pair, load):
+    code, out = built(name, f"{name}_pair:p:VSS", f"{name}_load:n:VDD")
 
     assert code == 0, out
-    assert out.splitlines() == [
-        holds("buffer_core_pair:p:VSS", 12, "p+", "VSS"),
-        holds("buffer_core_load:n:VDD", 20, "n+", "VDD"),
-    ]
-
-
-def test_buffer_rings_hold():
-    code, out = built("buffer", "buffer_pair:p:VSS", "buffer_load:n:VDD")
-
-    assert code == 0, out
-    assert out.splitlines() == [
-        holds("buffer_pair:p:VSS", 22, "p+", "VSS"),
-        holds("buffer_load:n:VDD", 28, "n+", "VDD"),
-    ]
+    assert out.splitlines() == [holds(f"{name}_pair:p:VSS", pair, "p+", "VSS"),
+                                holds(f"{name}_load:n:VDD", load, "n+", "VDD")]
 
 
 # every ringed child of dac5 with its transistor count, ring kind and net
