@@ -31,11 +31,11 @@ def standin(case, **values):
 
 def run_deck(tmp_path, deck, cells):
     ran = standins.run_deck(BENCHES / deck, tmp_path, [cells])
-    return ran.figures, ran.output
+    return ran.figures, ran
 
 
-def failed(output):
-    return "Error" in output or "failed" in output
+def failed(ran):
+    return ran.returncode != 0 or "Error" in ran.output or "failed" in ran.output
 
 
 # ----------------------------------------------------------------------------
@@ -49,8 +49,8 @@ FALLING = standin("buffer_supply_standin", returned=3)
 
 
 def test_op_idd_larger_at_full_scale(tmp_path):
-    found, output = run_deck(tmp_path, "buffer_op.sp", RISING)
-    assert not failed(output), output
+    found, ran = run_deck(tmp_path, "buffer_op.sp", RISING)
+    assert not failed(ran), ran.output
     assert found["idd_idac0_ma"] == pytest.approx(1.62, rel=1e-3)
     assert found["idd_idac93_ma"] == pytest.approx(1.713, rel=1e-3)
     assert found["idd_ma"] == pytest.approx(1.713, rel=1e-3)
@@ -59,16 +59,16 @@ def test_op_idd_larger_at_full_scale(tmp_path):
 
 
 def test_op_idd_larger_at_zero(tmp_path):
-    found, output = run_deck(tmp_path, "buffer_op.sp", FALLING)
-    assert not failed(output), output
+    found, ran = run_deck(tmp_path, "buffer_op.sp", FALLING)
+    assert not failed(ran), ran.output
     assert found["idd_idac0_ma"] == pytest.approx(1.62, rel=1e-3)
     assert found["idd_idac93_ma"] == pytest.approx(1.434, rel=1e-3)
     assert found["idd_ma"] == pytest.approx(1.62, rel=1e-3)
 
 
 def test_op_missing_cell_fails(tmp_path):
-    found, output = run_deck(tmp_path, "buffer_op.sp", "")
-    assert failed(output), output
+    found, ran = run_deck(tmp_path, "buffer_op.sp", "")
+    assert failed(ran), ran.output
     assert "idd_ma" not in found
 
 
@@ -98,8 +98,8 @@ def expected(conductance):
 
 
 def test_ac_one_pole(tmp_path):
-    found, output = run_deck(tmp_path, "buffer_ac.sp", pole())
-    assert not failed(output), output
+    found, ran = run_deck(tmp_path, "buffer_ac.sp", pole())
+    assert not failed(ran), ran.output
 
     corner_mhz = 1 / (2 * math.pi * RLOAD * CLOAD) / 1e6
     gain_db, edge_mhz = expected(1 / RLOAD)
@@ -113,8 +113,8 @@ def test_ac_one_pole(tmp_path):
     pytest.param(1, -1, "idac0",  id="wider-at-zero"),
 ])
 def test_ac_picks_the_lesser(tmp_path, base, slope, wider):
-    found, output = run_deck(tmp_path, "buffer_ac.sp", pole(base, slope))
-    assert not failed(output), output
+    found, ran = run_deck(tmp_path, "buffer_ac.sp", pole(base, slope))
+    assert not failed(ran), ran.output
 
     narrower = "idac0" if wider == "idac93" else "idac93"
     gain_wide, edge_wide = expected(1 / RLOAD + GEXTRA)
@@ -126,7 +126,7 @@ def test_ac_picks_the_lesser(tmp_path, base, slope, wider):
 
 
 def test_ac_without_corner_fails(tmp_path):
-    found, output = run_deck(tmp_path, "buffer_ac.sp", standin("buffer_flat_standin"))
-    assert failed(output), output
+    found, ran = run_deck(tmp_path, "buffer_ac.sp", standin("buffer_flat_standin"))
+    assert failed(ran), ran.output
     assert "bw_mhz" not in found
     assert "bw_idac0_mhz" not in found
