@@ -74,8 +74,8 @@ def _read_table(path):
     if len(lines) < 2:
         raise TwoToneError(f"{path} holds a header and no samples")
 
-    # samples
-    rows = []
+    # samples and their written resolution
+    rows, steps = [], []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         if len(fields) != len(names):
@@ -84,16 +84,14 @@ def _read_table(path):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise TwoToneError(f"{path} line {number} does not parse as numbers: '{line.strip()}'") from None
+        steps.append([_half_step(field) for field in fields])
     table = np.array(rows)
 
     bad = np.argwhere(~np.isfinite(table))
     if len(bad):
         row, column = bad[0]
         raise TwoToneError(f"{path} line {row + 2}: {names[column]} is {table[row, column]}")
-
-    # written resolution
-    steps = np.array([[_half_step(field) for field in line.split()] for line in lines[1:]])
-    return names, table, steps
+    return names, table, np.array(steps)
 
 
 def read_record(path, settle=SETTLE, record=RECORD, points=POINTS):
