@@ -22,7 +22,7 @@ cload   out   0     {cload}
 vinp    inp   0     dc {vdd/2} ac 0.5
 vinn    inn   0     dc {vdd/2} ac 0.5 180
 
-xdut inp inn out ibias iref vdd 0 buffer
+xdut inp inn out ibias iref ibdac vdd 0 buffer
 
 * ----------------------------------------------------------------------------
 * Measurements

@@ -24,7 +24,7 @@ vinp    inp   0     {vdd/2}
 vinn    inn   0     {vdd/2}
 cload   out   0     {cload}
 
-xdut inp inn out ibias iref vdd 0 buffer
+xdut inp inn out ibias iref ibdac vdd 0 buffer
 
 * ----------------------------------------------------------------------------
 * Measurements

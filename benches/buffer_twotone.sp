@@ -28,7 +28,7 @@ vinp22  inp22 0     dc {vdd/2}  sin({vdd/2}  {tone}  22meg)
 vinn21  inn   inn22 dc 0        sin(0        {-tone} 21meg)
 vinn22  inn22 0     dc {vdd/2}  sin({vdd/2}  {-tone} 22meg)
 
-xdut inp inn out ibias iref vdd 0 buffer
+xdut inp inn out ibias iref ibdac vdd 0 buffer
 
 * ----------------------------------------------------------------------------
 * Transient

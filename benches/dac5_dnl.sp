@@ -35,7 +35,7 @@ vd3       d3        0          0
 vd4       d4        0          0
 
 xdac d0 d1 d2 d3 d4 iout ibias_dac vdd 0 dac5
-xbuf inp inn out ibias_buf iref vdd 0 buffer
+xbuf inp inn out ibias_buf iref ibdac vdd 0 buffer
 
 * ----------------------------------------------------------------------------
 * Code sweep

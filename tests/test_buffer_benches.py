@@ -22,7 +22,7 @@ CARRIER = 21e6       # reference frequency of the bandwidth
 # Each stand-in is a case file placed by a cell named buffer, which the deck's
 # instance xdut binds to.
 
-PORTS = "inp inn out ibias iref vdd vss"
+PORTS = "inp inn out ibias iref ibdac vdd vss"
 
 
 def standin(case, **values):

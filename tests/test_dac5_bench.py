@@ -85,7 +85,7 @@ def dac5(**values):
 
 
 def buffer():
-    return wrapped("buffer_iref_standin", "buffer", "inp inn out ibias iref vdd vss", rref=RREF)
+    return wrapped("buffer_iref_standin", "buffer", "inp inn out ibias iref ibdac vdd vss", rref=RREF)
 
 
 def limit(row):

@@ -1,6 +1,6 @@
 * buffer: floating-current IM2-cancelling buffer with IREF as an input
 
-.subckt buffer INP INN OUT IBIAS IREF VDD VSS
+.subckt buffer INP INN OUT IBIAS IREF IBDAC VDD VSS
 
 * input coupling, top plate on the gate side
 XC1  GP   INP  cap_cmim w=25.8u l=25.8u
@@ -25,11 +25,12 @@ XM4  OUT  D1   VDD  VDD  sg13_lv_pmos w=60u  l=0.5u ng=12
 XRU  VDD  OUT  VSS  rppd  w=1u l=6.75u
 XRD  OUT  VSS  VSS  rppd  w=1u l=8.25u
 
-* replica feed, 5 x IBIAS
+* replica feed, 5 x IBIAS, and the 1 x IBIAS feed of dac5 in im2buf
 XN0  IBIAS IBIAS VSS VSS  sg13_lv_nmos w=4u   l=2u   ng=2
 XN1  PB   IBIAS VSS  VSS  sg13_lv_nmos w=4u   l=2u   ng=2
 XP0  PB   PB   VDD  VDD  sg13_lv_pmos w=6u   l=2u   ng=1
 XP1  VB   PB   VDD  VDD  sg13_lv_pmos w=30u  l=2u   ng=5
+XP2  IBDAC PB  VDD  VDD  sg13_lv_pmos w=6u   l=2u   ng=1
 
 * floating-current reference, cascoded through VC
 XR   NR   IREF VDD  VDD  sg13_lv_pmos w=64u  l=0.5u ng=8

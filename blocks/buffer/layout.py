@@ -10,7 +10,7 @@ from sg13layout import arrays
 from sg13layout.primitives import Assembly, cascoded_mirror, matched_array, passive_block
 from sg13layout.views import label_ports
 
-PORTS = ["INP", "INN", "OUT", "IBIAS", "IREF", "VDD", "VSS"]
+PORTS = ["INP", "INN", "OUT", "IBIAS", "IREF", "IBDAC", "VDD", "VSS"]
 
 # ----------------------------------------------------------------------------
 # Sizes
@@ -30,9 +30,9 @@ PULL = dict(w=1.0, l=5.0, nf=1)
 # IBIAS diode N0 and its copy N1, 4 um / 2 um each as 2 units
 NBIAS = dict(w=2.0, l=2.0, nf=1)
 NBIAS_UNITS = {"N0": 2, "N1": 2}
-# replica feed P0 : P1 = 1 : 5, 6 um / 2 um a unit
+# replica feed P0 : P1 = 1 : 5 and the dac5 feed P2, 6 um / 2 um a unit
 PBIAS = dict(w=6.0, l=2.0, nf=1)
-PBIAS_UNITS = {"P0": 1, "P1": 5}
+PBIAS_UNITS = {"P0": 1, "P1": 5, "P2": 1}
 # passives
 CMIM_SIDE = 25.8
 RHIGH = dict(w=0.5, l=15.4)
@@ -91,7 +91,8 @@ def build(path):
     pbias = matched_array(layout, "buffer_pbias", "pmos", **PBIAS, pattern=_row(PBIAS_UNITS, "interdigitated"), nets={
         "P0": {"D": "PB", "G": "PB", "S": "VDD"},
         "P1": {"D": "VB", "G": "PB", "S": "VDD"},
-    }, bulk="VDD", right=["PB", "VB", "VDD"])
+        "P2": {"D": "IBDAC", "G": "PB", "S": "VDD"},
+    }, bulk="VDD", right=["PB", "VB", "IBDAC", "VDD"])
     load_divider = passive_block(layout, "buffer_divider", [
         dict(kind="rppd", **RPPD_UP, x=0, y=0, nets={"PLUS": "VDD", "MINUS": "OUT"}),
         dict(kind="rppd", **RPPD_DOWN, x=5.0, y=0, nets={"PLUS": "OUT", "MINUS": "VSS"}),

@@ -3,7 +3,7 @@
 * buffer_iref_standin.spice   IREF tied to VDD through rref
 * ============================================================================
 
-.subckt buffer_iref_standin INP INN OUT IBIAS IREF VDD VSS rref=5k
+.subckt buffer_iref_standin INP INN OUT IBIAS IREF IBDAC VDD VSS rref=5k
 rref   VDD   IREF  {rref}
 ribias IBIAS VSS   10k
 rout   OUT   VSS   10k

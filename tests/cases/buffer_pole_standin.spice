@@ -6,7 +6,7 @@
 * With the deck's 1 pF on OUT, gdrive into rload is one pole at
 * 1/(2 pi rload C). bextra adds gextra x (base + slope x I_DAC / 93 uA) to
 * the output conductance, with I_DAC read as the drop on rreference.
-.subckt buffer_pole_standin INP INN OUT IBIAS IREF VDD VSS gm=8m rload=250 gextra=4m base=0 slope=0
+.subckt buffer_pole_standin INP INN OUT IBIAS IREF IBDAC VDD VSS gm=8m rload=250 gextra=4m base=0 slope=0
 gdrive     VSS   OUT   INP  INN  {gm}
 rload      OUT   VSS   {rload}
 ribias     IBIAS VSS   10k

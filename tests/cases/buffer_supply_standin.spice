@@ -6,7 +6,7 @@
 * 1 mA quiescent, 20 uA of IBIAS, 0.6 mA in the OUT divider, and I_DAC drawn
 * from VDD through the reference. freturn sends returned x I_DAC from VSS
 * back into VDD.
-.subckt buffer_supply_standin INP INN OUT IBIAS IREF VDD VSS returned=0
+.subckt buffer_supply_standin INP INN OUT IBIAS IREF IBDAC VDD VSS returned=0
 iquiescent VDD   VSS   1m
 ribias     IBIAS VSS   10k
 rupper     VDD   OUT   1k
