@@ -34,7 +34,7 @@ $(INSTALLED): pyproject.toml
 # Layouts
 # ----------------------------------------------------------------------------
 
-layouts: $(GDS)/buffer_core.gds $(GDS)/buffer.gds $(GDS)/dac5.gds $(GALLERY:%=$(GDS)/%.gds)
+layouts: $(GDS)/buffer_core.gds $(GDS)/buffer.gds $(GDS)/dac5.gds $(GDS)/im2buf.gds $(GALLERY:%=$(GDS)/%.gds)
 
 $(GDS)/buffer_core.gds: blocks/buffer_core/layout.py $(LIBRARY) | $(INSTALLED)
 	@mkdir -p $(GDS)
@@ -47,6 +47,10 @@ $(GDS)/buffer.gds: blocks/buffer/layout.py $(LIBRARY) | $(INSTALLED)
 $(GDS)/dac5.gds: blocks/dac5/layout.py $(LIBRARY) | $(INSTALLED)
 	@mkdir -p $(GDS)
 	$(PYTHON) blocks/dac5/layout.py $@
+
+$(GDS)/im2buf.gds: blocks/im2buf/layout.py blocks/buffer/layout.py blocks/dac5/layout.py $(LIBRARY) | $(INSTALLED)
+	@mkdir -p $(GDS)
+	$(PYTHON) blocks/im2buf/layout.py $@
 
 $(GALLERY:%=$(GDS)/%.gds) &: gallery/layout.py $(LIBRARY) | $(INSTALLED)
 	@mkdir -p $(GDS)
@@ -61,14 +65,17 @@ test: unit rings signoff
 unit: layouts $(INSTALLED)
 	$(PYTHON) -m pytest -q -rxX tests
 
-rings: $(GDS)/buffer_core.gds $(GDS)/buffer.gds $(GDS)/dac5.gds $(INSTALLED)
-	$(PYTHON) -m sg13layout.checks rings $(GDS)/buffer.gds --top buffer --ring buffer_pair:p:VSS --ring buffer_load:n:VDD
+BUFFER_RINGS := --ring buffer_pair:p:VSS --ring buffer_load:n:VDD
+DAC_RINGS    := --ring dac5_units_sinks:p:VSS --ring dac5_units_cascodes:p:VSS --ring dac5_switches:p:VSS \
+                --ring dac5_drivers_n:p:VSS --ring dac5_drivers_p:n:VDD --ring dac5_railb:p:VSS \
+                --ring dac5_ref:p:VSS --ring dac5_copy:p:VSS --ring dac5_casc:p:VSS --ring dac5_cbias:p:VSS \
+                --ring dac5_pcopy:n:VDD
+
+rings: $(GDS)/buffer_core.gds $(GDS)/buffer.gds $(GDS)/dac5.gds $(GDS)/im2buf.gds $(INSTALLED)
+	$(PYTHON) -m sg13layout.checks rings $(GDS)/buffer.gds --top buffer $(BUFFER_RINGS)
 	$(PYTHON) -m sg13layout.checks rings $(GDS)/buffer_core.gds --top buffer_core --ring buffer_core_pair:p:VSS --ring buffer_core_load:n:VDD
-	$(PYTHON) -m sg13layout.checks rings $(GDS)/dac5.gds --top dac5 \
-	    --ring dac5_units_sinks:p:VSS --ring dac5_units_cascodes:p:VSS --ring dac5_switches:p:VSS \
-	    --ring dac5_drivers_n:p:VSS --ring dac5_drivers_p:n:VDD --ring dac5_railb:p:VSS \
-	    --ring dac5_ref:p:VSS --ring dac5_copy:p:VSS --ring dac5_casc:p:VSS --ring dac5_cbias:p:VSS \
-	    --ring dac5_pcopy:n:VDD
+	$(PYTHON) -m sg13layout.checks rings $(GDS)/dac5.gds --top dac5 $(DAC_RINGS)
+	$(PYTHON) -m sg13layout.checks rings $(GDS)/im2buf.gds --top im2buf $(BUFFER_RINGS) $(DAC_RINGS)
 
 signoff: layouts
 	signoff run signoff/library.toml

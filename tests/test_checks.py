@@ -458,6 +458,16 @@ def test_dac5_rings_hold():
     assert out.splitlines() == [holds(*row) for row in DAC5_RINGS]
 
 
+def test_im2buf_rings_hold():
+    buffer_rings = [("buffer_pair:p:VSS", 22, "p+", "VSS"), ("buffer_load:n:VDD", 28, "n+", "VDD")]
+    rings = buffer_rings + DAC5_RINGS
+
+    code, out = built("im2buf", *(ring for ring, *_ in rings))
+
+    assert code == 0, out
+    assert out.splitlines() == [holds(*row) for row in rings]
+
+
 def test_dac5_rings_cover_every_child_cell():
     layout = db.Layout()
     layout.read(str(gds("dac5")))
@@ -466,11 +476,21 @@ def test_dac5_rings_cover_every_child_cell():
     assert {ring.split(":")[0] for ring, *_ in DAC5_RINGS} == children
 
 
-def test_make_rings_checks_the_dac5_rings():
-    recipe = (ROOT / "Makefile").read_text().replace("\\\n", " ")
-    lines = [line for line in recipe.splitlines() if "$(GDS)/dac5.gds --top dac5" in line]
-    assert len(lines) == 1
+def rings_in_make(top):
+    """The --ring arguments that `make rings` passes for one top cell, as make expands them."""
+    ran = subprocess.run(["make", "-n", "rings"], cwd=ROOT, capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stderr
+    lines = [line for line in ran.stdout.splitlines() if f"--top {top} " in line + " "]
+    assert len(lines) == 1, ran.stdout
     words = lines[0].split()
-    listed = [words[index + 1] for index, word in enumerate(words) if word == "--ring"]
+    return [words[index + 1] for index, word in enumerate(words) if word == "--ring"]
 
-    assert sorted(listed) == sorted(ring for ring, *_ in DAC5_RINGS)
+
+def test_make_rings_checks_the_dac5_rings():
+    assert sorted(rings_in_make("dac5")) == sorted(ring for ring, *_ in DAC5_RINGS)
+
+
+def test_make_rings_checks_every_ring_of_im2buf():
+    expected = ["buffer_pair:p:VSS", "buffer_load:n:VDD"] + [ring for ring, *_ in DAC5_RINGS]
+
+    assert sorted(rings_in_make("im2buf")) == sorted(expected)

@@ -350,8 +350,8 @@ def test_upper_rules_values():
 def test_existing_tables_unchanged():
     kit = tech()
 
-    assert set(kit.metal) == {"Metal1", "Metal2", "Metal3", "Metal4"}
-    assert set(kit.via) == {"Via1", "Via2", "Via3"}
+    assert set(kit.metal) == {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5"}
+    assert set(kit.via) == {"Via1", "Via2", "Via3", "Via4"}
 
 
 @pytest.mark.parametrize("text, value", [("0.02u", 2e-8), ("1.5m", 1.5e-3), ("35e-6", 35e-6), ("40p", 4e-11),

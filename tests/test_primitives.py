@@ -342,6 +342,38 @@ def test_connect_refuses_a_blocked_route(layout):
     assert "Via3" not in top.router.shapes
 
 
+# ----------------------------------------------------------------------------
+# Whole cells placed beside each other
+# ----------------------------------------------------------------------------
+
+def test_placed_cells_keep_unlisted_nets_apart(layout):
+    left, right = two_pairs(layout, 0), Assembly(layout, "OTHER")
+    right.place(diff_pair(layout, "third", W, L, NF, UNITS), 0, 0)
+    top = Assembly(layout, "BLOCK")
+
+    top.place(left.as_block(), 0, 0, nets={"D1": "A"})
+    top.place(right.as_block(), left.cell.bbox().right + 2000, 0, nets={"D1": "B", "D2": "A"})
+
+    owners = {owner for entries in top.router.shapes.values() for _, owner in entries}
+    assert {"A", "B", "TOP/D2"} <= owners
+    assert not {"D1", "D2", "OTHER/D1", "OTHER/D2", "TOP/D1"} & owners
+    assert len(top.terminals("A")) == len(left.as_block().terminals["D1"]) + len(right.as_block().terminals["D2"])
+    assert top.terminals("B") and not top.terminals("D1")
+
+
+def test_placed_cells_join_only_through_a_listed_net(layout):
+    left, right = two_pairs(layout, 0), two_pairs(layout, 0)
+    top = Assembly(layout, "BLOCK")
+    top.place(left.as_block(), 0, 0, nets={"D1": "D1"})
+    trans = top.place(right.as_block(), left.cell.bbox().right + 2000, 0, nets={})
+    column = right.as_block().terminals["D1"][0][1].transformed(trans)
+    mine = left.as_block().terminals["D1"][0][1]
+
+    top.router.draw("D1", "Metal3", mine)
+    with pytest.raises(RouteError, match=r"would short net TOP\$1/D1"):
+        top.router.draw("D1", "Metal3", column)
+
+
 def test_connect_refuses_a_height_off_the_columns(layout):
     top = two_pairs(layout, 0)
 

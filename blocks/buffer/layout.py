@@ -55,9 +55,8 @@ def _placed_box(top, block):
     raise ValueError(f"block {block.name} is not placed")
 
 
-def build(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
+def draw(layout):
+    """Draw the cell into layout, unlabelled, and return its assembly."""
 
     # ------------------------------------------------------------------------
     # Blocks
@@ -149,6 +148,13 @@ def build(path):
         top.link(net, trunks, xs)
     top.router.check_areas()
 
+    return top
+
+
+def build(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = draw(layout)
     label_ports(top.cell, PORTS, top.terminals)
     layout.write(path)
     return top

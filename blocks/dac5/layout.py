@@ -82,9 +82,8 @@ def _nets(top, lower, upper):
     return found
 
 
-def build(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
+def draw(layout):
+    """Draw the cell into layout, unlabelled, and return its assembly."""
     bits = range(BITS)
 
     # ------------------------------------------------------------------------
@@ -180,6 +179,13 @@ def build(path):
             top.connect(net, blocks=in_upper)
     top.router.check_areas()
 
+    return top
+
+
+def build(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = draw(layout)
     label_ports(top.cell, PORTS, top.terminals)
     layout.write(path)
     return top

@@ -136,7 +136,7 @@ class Drawing:
     # ------------------------------------------------------------------------
 
     def _extract(self):
-        # flat db.LayoutToNetlist over Activ-Cont-Metal1-Via1-...-Metal4, GatPoly on Cont too
+        # flat db.LayoutToNetlist over Activ-Cont-Metal1-Via1-...-Metal5, GatPoly on Cont too
         # p+ and n+ Activ are separate conductors, each joined to Cont only, so that a butted
         # p+/n+ junction never ties a ring to a net.
         netlist = db.LayoutToNetlist(self.top.name, self.dbu)
@@ -165,7 +165,7 @@ class Drawing:
         return None if net is None else net.cluster_id
 
     def labels(self):
-        """Top-cell texts on the Metal1 to Metal4 label layers, as (text, metal, point)."""
+        """Top-cell texts on the label layers of the routing metals, as (text, metal, point)."""
         found = []
         for metal in ROUTING_LAYERS:
             for shape in self.top.shapes(self.layer(metal, "text")).each():

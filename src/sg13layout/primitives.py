@@ -474,20 +474,44 @@ class Assembly:
         self.cell = layout.create_cell(name)
         self.router = Router(self.cell)
         self.placed = []    # (block, trans)
+        self.renamed = {}   # id(block) -> {net inside: net here}
 
-    def place(self, block, x, y):
+    def place(self, block, x, y, nets=None):
+        """Place block with its lower left origin near (x, y), dbu. With nets, a dict from the
+        block's net names to names here, every net of the block that it does not list is kept
+        apart as BLOCK/NET, so that a whole cell can be placed beside another."""
         trans = db.Trans(x - x % 5, y - y % 5)
         self.cell.insert(db.CellInstArray(block.cell.cell_index(), trans))
-        self.router.import_from(block.router, trans)
+        rename = None
+        if nets is not None:
+            self.renamed[id(block)] = dict(nets)
+            rename = lambda net: self._outer(block, net)
+        self.router.import_from(block.router, trans, rename)
         self.placed.append((block, trans))
         return trans
+
+    def _outer(self, block, net):
+        nets = self.renamed.get(id(block))
+        if nets is None:
+            return net
+        return nets.get(net, f"{block.name}/{net}")
 
     def terminals(self, net):
         found = []
         for block, trans in self.placed:
-            for layer, box in block.terminals.get(net, []):
-                found.append((layer, box.transformed(trans)))
+            for inner, shapes in block.terminals.items():
+                if self._outer(block, inner) == net:
+                    found.extend((layer, box.transformed(trans)) for layer, box in shapes)
         return found
+
+    def as_block(self):
+        """This assembly as a block for a level above, its terminals under the names used here."""
+        terminals = {}
+        for block, trans in self.placed:
+            for inner, shapes in block.terminals.items():
+                terminals.setdefault(self._outer(block, inner), []).extend(
+                    (layer, box.transformed(trans)) for layer, box in shapes)
+        return Block(self.cell.name, self.cell, self.router, terminals)
 
     def stretch(self, block, bottom, top):
         """Lengthen every Metal3 column of a placed block to run from bottom to top (dbu, in the
@@ -538,7 +562,8 @@ class Assembly:
         else:
             chosen = [id(block) for block in blocks]
             columns = [box.transformed(trans) for block, trans in self.placed if id(block) in chosen
-                       for layer, box in block.terminals.get(net, []) if layer == "Metal3"]
+                       for inner, shapes in block.terminals.items() if self._outer(block, inner) == net
+                       for layer, box in shapes if layer == "Metal3"]
             if not columns:
                 raise RouteError(f"net {net}: no Metal3 column in the blocks given")
         rules = kit.via["Via3"]

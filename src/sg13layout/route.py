@@ -22,7 +22,7 @@ def _distance(a, b):
 
 
 class Router:
-    """Draws Manhattan wires and vias on Metal1 to Metal4 into one cell.
+    """Draws Manhattan wires and vias on Metal1 to Metal5 into one cell.
 
     Every shape is checked against the shapes already known, by net, before it is
     drawn; a route that cannot be made legally raises RouteError naming its net.
@@ -69,10 +69,12 @@ class Router:
         self._check_grid(net, box)
         self.shapes.setdefault(layer, []).append((db.Box(box), net))
 
-    def import_from(self, other, trans):
+    def import_from(self, other, trans, rename=None):
+        """Take the shapes of another router, moved by trans. rename maps a net's name there to
+        its name here, so that a placed cell's own nets keep apart from equal names elsewhere."""
         for layer, entries in other.shapes.items():
             for box, net in entries:
-                self.add(layer, box.transformed(trans), net)
+                self.add(layer, box.transformed(trans), rename(net) if rename else net)
 
     # ------------------------------------------------------------------------
     # Checks

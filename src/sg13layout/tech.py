@@ -83,8 +83,8 @@ def si_value(text):
 # Tech
 # ----------------------------------------------------------------------------
 
-ROUTING_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4")
-VIA_BELOW = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3"}
+ROUTING_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+VIA_BELOW = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
 
 
 @dataclass(frozen=True)
@@ -144,7 +144,7 @@ class Tech:
         self.via = {
             "Via1": ViaRules(self.rule("V1_a"), self.rule("V1_b"), self.rule("V1_c"), self.rule("V1_c1"), *upper),
         }
-        for name in ("Via2", "Via3"):
+        for name in ("Via2", "Via3", "Via4"):
             self.via[name] = ViaRules(self.rule("Vn_a"), self.rule("Vn_b"), self.rule("Vn_c"), self.rule("Vn_c1"),
                                       *upper)
 

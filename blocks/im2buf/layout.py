@@ -1,0 +1,210 @@
+# ============================================================================
+# layout.py   im2buf: buffer and dac5 side by side
+# ============================================================================
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from sg13layout.primitives import Assembly
+from sg13layout.route import RouteError
+from sg13layout.tech import tech
+from sg13layout.views import label_ports
+
+PORTS = ["INP", "INN", "OUT", "IBIAS", "D0", "D1", "D2", "D3", "D4", "VDD", "VSS"]
+BLOCKS = Path(__file__).resolve().parent.parent
+
+# cell net -> block net; every other net stays inside its cell
+BUFFER_NETS = {net: net for net in ("INP", "INN", "OUT", "IBIAS", "IREF", "IBDAC", "VDD", "VSS")}
+DAC_NETS = {**{f"D{bit}": f"D{bit}" for bit in range(5)},
+            "IOUT": "IREF", "IBIAS": "IBDAC", "VDD": "VDD", "VSS": "VSS"}
+
+CELL_GAP = 2.0       # um between the two cells
+SUPPLY_WIDTH = 2.0   # um of Metal5 for VDD and VSS
+VIA_PITCH = 1.0      # um between the Via4 cuts onto a supply trunk
+TRUNK_LENGTH = 10.0  # um, least length of a supply trunk to join
+
+
+def _cell_script(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_layout", BLOCKS / name / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ----------------------------------------------------------------------------
+# Shapes of a placed cell
+# ----------------------------------------------------------------------------
+
+def _trunks(top, net, inside):
+    """Metal4 trunks of net, longer than TRUNK_LENGTH, that lie within the box inside."""
+    least = tech().dbu_of(TRUNK_LENGTH)
+    return [box for box, owner in top.router.shapes.get("Metal4", []) if owner == net and box.width() > least
+            and inside.contains(box.p1) and inside.contains(box.p2)]
+
+
+def _column(block, net, trans):
+    """The longest Metal3 column of a cell's net, placed."""
+    columns = [box for layer, box in block.terminals.get(net, []) if layer == "Metal3"]
+    if not columns:
+        raise RouteError(f"net {net}: cell {block.name} has no Metal3 column for it")
+    return max(columns, key=lambda box: box.height()).transformed(trans)
+
+
+def _mim_metal5(top, cell, trans, name):
+    """The MIM plates and tabs of a placed cell drawn by the kit's PCell, known to the router."""
+    layer = top.layout.layer(*tech().layer("Metal5"))
+    region = db.Region(cell.begin_shapes_rec(layer)).merged()
+    for polygon in region.each():
+        top.router.add("Metal5", polygon.bbox().transformed(trans), f"{name}/mim")
+
+
+# ----------------------------------------------------------------------------
+# Routes on Metal5
+# ----------------------------------------------------------------------------
+
+def _snap(value):
+    return value - value % 5
+
+
+def _stack(top, x, y):
+    """Via shapes from Metal3 up to Metal5 at (x, y), the Metal3 pad long along its column and
+    the Metal4 landing grown along it to the layer's least area."""
+    kit = tech()
+    shapes = top.router.via_shapes("Metal3", "Metal4", x, y, lower_pad="y")
+    shapes += top.router.via_shapes("Metal4", "Metal5", x, y)
+    landing = [box for layer, box in shapes if layer == "Metal4"]
+    width = max(box.width() for box in landing)
+    length = -(-round(kit.metal["Metal4"].min_area / kit.dbu ** 2) // width)
+    length += (-length) % 10
+    shapes.append(("Metal4", db.Box(x - width // 2, y - length // 2, x - width // 2 + width, y - length // 2 + length)))
+    return shapes
+
+
+def _join(top, net, source, sink, heights):
+    """Join two Metal3 columns by a straight Metal5 wire at the first height, dbu, where both via
+    stacks and the wire are legal."""
+    width = top.router.width["Metal5"]
+    half = width // 2
+    x0, x1 = _snap(source.center().x), _snap(sink.center().x)
+    margin = 300
+    refusal = None
+    for y in heights:
+        y = _snap(y)
+        if not all(column.bottom + margin <= y <= column.top - margin for column in (source, sink)):
+            continue
+        wire = db.Box(min(x0, x1) - half, y - half, max(x0, x1) - half + width, y - half + width)
+        try:
+            top.router.draw_all(net, _stack(top, x0, y) + _stack(top, x1, y) + [("Metal5", wire)])
+            return wire
+        except RouteError as error:
+            refusal = error
+    raise RouteError(f"net {net}: no Metal5 wire joins its columns at x = {x0 / 1000} and {x1 / 1000} um; "
+                     f"last refusal: {refusal}")
+
+
+def _supply_taps(top, net, trunk, left, right, y):
+    """Via4 cuts every VIA_PITCH along a Metal4 trunk of net under a Metal5 supply wire."""
+    kit = tech()
+    pitch = kit.dbu_of(VIA_PITCH)
+    start = max(trunk.left, left) + pitch // 2
+    stop = min(trunk.right, right) - pitch // 2
+    taps = 0
+    for x in range(_snap(start), stop, pitch):
+        try:
+            top.router.draw_all(net, top.router.via_shapes("Metal4", "Metal5", _snap(x), y))
+            taps += 1
+        except RouteError:
+            continue
+    if not taps:
+        raise RouteError(f"net {net}: no Via4 fits along its trunk at y = {y / 1000} um")
+    return taps
+
+
+def _supply(top, net, lower, upper, y_wire):
+    """Join two Metal4 trunks of a supply with a wide Metal5 wire at y_wire and, where the
+    trunks lie at other heights, a wide Metal5 strap down to each."""
+    kit = tech()
+    width = kit.dbu_of(SUPPLY_WIDTH)
+    half = width // 2
+    shapes = []
+    ends = []
+    for trunk in (lower, upper):
+        y = _snap(trunk.center().y)
+        x = _snap(trunk.right - width if trunk is lower else trunk.left + width)
+        ends.append(x)
+        if abs(y - y_wire) > half:
+            shapes.append(("Metal5", db.Box(x - half, min(y, y_wire) - half, x + half, max(y, y_wire) + half)))
+    shapes.append(("Metal5", db.Box(ends[0] - half, y_wire - half, ends[1] + half, y_wire + half)))
+    top.router.draw_all(net, shapes)
+    for trunk, x in zip((lower, upper), ends):
+        y = _snap(trunk.center().y)
+        _supply_taps(top, net, trunk, x - half, x + half, y)
+    return shapes[-1][1]
+
+
+def draw(layout):
+    buffer_script = _cell_script("buffer")
+    dac_script = _cell_script("dac5")
+    buffer = buffer_script.draw(layout).as_block()
+    dac = dac_script.draw(layout).as_block()
+
+    # ------------------------------------------------------------------------
+    # Placement
+    # ------------------------------------------------------------------------
+
+    top = Assembly(layout, "im2buf")
+    left = buffer.bbox()
+    right = dac.bbox()
+    buffer_trans = top.place(buffer, -left.left, -left.bottom, nets=BUFFER_NETS)
+    x = buffer_trans.disp.x + left.right + tech().dbu_of(CELL_GAP) - right.left
+    dac_trans = top.place(dac, x, -right.bottom, nets=DAC_NETS)
+    _mim_metal5(top, buffer.cell, buffer_trans, buffer.name)
+    buffer_box = left.transformed(buffer_trans)
+    dac_box = right.transformed(dac_trans)
+
+    # ------------------------------------------------------------------------
+    # Nets between the cells
+    # ------------------------------------------------------------------------
+
+    # supplies first, on the lowest trunks of both cells
+    wires = {}
+    for net in ("VDD", "VSS"):
+        lower = min(_trunks(top, net, buffer_box), key=lambda box: (box.bottom, -box.width()))
+        upper = min(_trunks(top, net, dac_box), key=lambda box: (box.bottom, -box.width()))
+        height = lower.center().y if net == "VDD" else upper.center().y
+        wires[net] = _supply(top, net, lower, upper, _snap(height))
+
+    # dac5's bias from the buffer's third PMOS output, low across the gap
+    source = _column(buffer, "IBDAC", buffer_trans)
+    sink = _column(dac, "IBIAS", dac_trans)
+    _join(top, "IBDAC", source, sink, range(source.bottom, source.top, 50))
+
+    # the DAC output into IREF, high over both cells
+    source = _column(buffer, "IREF", buffer_trans)
+    sink = _column(dac, "IOUT", dac_trans)
+    _join(top, "IREF", source, sink, range(source.top, source.bottom, -250))
+    top.router.check_areas()
+
+    def terminals(net):
+        if net in wires:
+            return [("Metal5", wires[net])]
+        return top.terminals(net)
+
+    top.label_terminals = terminals
+    return top
+
+
+def build(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = draw(layout)
+    label_ports(top.cell, PORTS, top.label_terminals)
+    layout.write(path)
+    return top
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/im2buf.gds")
