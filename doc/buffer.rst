@@ -7,7 +7,7 @@ buffer cell datasheet
 
 The cell buffer is the differential-to-single-ended core of im2buf with its bias and its floating-current sources. The NMOS pair XM1 and XM2 has both sources on VSS and no tail source. XM3 is diode-connected at the drain of XM1 (node D1) and XM4 mirrors it into the drain of XM2, which is OUT. The rppd divider XRU and XRD holds OUT near 0.55·VDD and sets the gain and the output pole with the 1 pF load. The tap is placed above VDD/2 because there the untrimmed IM2 of the buffer is below zero at every corner, so the 2:1 floating current, which raises it, crosses a null inside the DAC range.
 
-The inputs are AC-coupled through the MIM capacitors XC1 and XC2 and biased through the rhigh resistors XRB1 and XRB2 from the replica diode XMR. XMR has two fingers of the same size as the eight fingers of XM1, and it is fed with five times IBIAS through XN0, XN1, XP0 and XP1, so the pair current is a fixed multiple of IBIAS.
+The inputs are AC-coupled through the MIM capacitors XC1 and XC2 and biased through the rhigh resistors XRB1 and XRB2 from the replica diode XMR. XMR has two fingers of the same size as the eight fingers of XM1, and it is fed with five times IBIAS through XN0, XN1, XP0 and XP1, so the pair current is a fixed multiple of IBIAS. XP2, a third output of the same PMOS mirror at one times IBIAS, feeds the bias of dac5 in im2buf through the port IBDAC. In the benches of this cell IBDAC is left open and XP2 carries no current.
 
 The DAC draws I_DAC out of IREF through the reference diode XR and its cascode XRC. XS1 with its cascode XS1C sources 2·I_DAC into D1, and XS2 with XS2C sources I_DAC into OUT. The cascode gate VC comes from a wide-swing branch. XT and XTC carry a quarter of I_DAC, which XNA and XNB mirror into the diode XMB. XNC copies IBIAS from XN0 and pulls a small fixed current from VC through XMB (2.35 µA at tt). It is there because at the lowest codes the quarter copy alone leaves VC so high that XR drops out of saturation (section 4.1).
 
@@ -22,6 +22,7 @@ The ports are listed below.
    OUT        output     single-ended output into 1 pF
    IBIAS      input      20 µA reference current sourced into the block
    IREF       input      floating-current reference, the DAC sinks I_DAC (0 to 93 µA) from it
+   IBDAC      output     20 µA bias current for dac5, sourced by a copy of the XP0 diode
    VDD, VSS   supply     1.2 V and ground
    =========  =========  ==================================================================
 
@@ -44,6 +45,7 @@ The transistors of the schematic are listed below. W is the total width over all
    XN1     sg13_lv_nmos  4       2       2        PB      IBIAS  VSS
    XP0     sg13_lv_pmos  6       2       1        PB      PB     VDD
    XP1     sg13_lv_pmos  30      2       5        VB      PB     VDD
+   XP2     sg13_lv_pmos  6       2       1        IBDAC   PB     VDD
    XR      sg13_lv_pmos  64      0.5     8        NR      IREF   VDD
    XRC     sg13_lv_pmos  64      0.5     8        IREF    VC     NR
    XS1     sg13_lv_pmos  128     0.5     16       N1      IREF   VDD
