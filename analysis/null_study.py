@@ -4,7 +4,8 @@
 
 """Reads the runs of `signoff sim analysis/buffer_null.toml buffer_null ...`
 for the drawn 2:1 buffer and for a scratch copy made 1:1, and prints the
-tables and writes the plot of the null study in doc/twotone.rst."""
+tables and writes the plot of the null study in doc/twotone.rst. With
+--sweep and --codes it compares the tt null of two extractions instead."""
 
 import argparse
 import math
@@ -24,6 +25,8 @@ LSB         = 3.0                  # uA
 FULL_SCALE  = 31 * LSB             # uA
 SIGMAS      = 4                    # mismatch cover of the DAC range
 IM2_LIMIT   = -55                  # dBc
+NULL_MOVE   = LSB                  # uA, rc against c
+IM2_MOVE    = 3.0                  # dB, rc against c
 RUN_NAME    = re.compile(r"^(?P<corner>[a-z_]+?)_iref_(?P<iref>[0-9.]+)(?P<unit>u?)(_sample_(?P<sample>[0-9]+))?$")
 
 
@@ -31,7 +34,7 @@ RUN_NAME    = re.compile(r"^(?P<corner>[a-z_]+?)_iref_(?P<iref>[0-9.]+)(?P<unit>
 # Runs
 # ----------------------------------------------------------------------------
 
-def read_runs(folders):
+def read_runs(folders, least=2):
     """Figures by place (corner, or corner and sample) and IREF in uA, from sim folders."""
     runs = {}
     for folder in folders:
@@ -53,9 +56,10 @@ def read_runs(folders):
             if current in sweep:
                 raise SystemExit(f"null_study: {place} at {current:g} uA is run twice ({path})")
             sweep[current] = figures
-    short = sorted(place for place, sweep in runs.items() if len(sweep) < 2)
+    short = sorted(place for place, sweep in runs.items() if len(sweep) < least)
     if short:
-        raise SystemExit(f"null_study: {', '.join(short)} hold fewer than two currents")
+        count = "two currents" if least == 2 else "one current"
+        raise SystemExit(f"null_study: {', '.join(short)} hold fewer than {count}")
     return runs
 
 
@@ -198,6 +202,71 @@ def cover_table(cover, samples):
 
 
 # ----------------------------------------------------------------------------
+# Extraction against extraction
+# ----------------------------------------------------------------------------
+
+def nearest_code(current):
+    """DAC code nearest a current, a tie going to the lower code."""
+    return min(max(math.ceil(current / LSB - 0.5), 0), round(FULL_SCALE / LSB))
+
+
+def at_null(sweep, codes):
+    """Null of a sweep, the sweep point and the DAC code nearest it, and the IM2 at both.
+
+    The IM2 at the code is taken from its own run in codes, because a
+    straight line between sweep points 10 uA apart misses the floor at the null."""
+    null = summary(sweep)["null"]
+    if null is None:
+        raise SystemExit("null_study: the sweep has no null")
+    point = min(sorted(sweep), key=lambda current: abs(current - null))
+    code = nearest_code(null)
+    runs = [current for current in codes if math.isclose(current, code * LSB)]
+    if not runs:
+        raise SystemExit(f"null_study: no run at code {code} ({code * LSB:g} uA)")
+    return {"null": null, "point": point, "point_dbc": sweep[point]["im2_dbc"],
+            "code": code, "code_dbc": codes[runs[0]]["im2_dbc"]}
+
+
+def moved(reference, other):
+    """Null move in uA and IM2 change in dB at the nearest code, and whether either is past its limit."""
+    null = other["null"] - reference["null"]
+    im2 = other["code_dbc"] - reference["code_dbc"]
+    return {"null": null, "im2": im2, "past": abs(null) > NULL_MOVE or abs(im2) > IM2_MOVE}
+
+
+def compare(sweeps, codes):
+    """Table of the nulls by extraction, and each extraction against the first."""
+    found = {name: at_null(sweeps[name]["tt"], codes[name]["tt"]) for name in sweeps}
+    rows = [[name, number(row["null"]), f"{row['point']:g}", number(row["point_dbc"]),
+             f"{row['code']} ({row['code'] * LSB:g} uA)", number(row["code_dbc"])]
+            for name, row in found.items()]
+    header = ["extraction", "null uA", "nearest point uA", "IM2 there dBc", "nearest code", "IM2 at code dBc"]
+    lines = [table("tt null by extraction", rows, header)]
+    first, *others = found
+    for name in others:
+        change = moved(found[first], found[name])
+        verdict = f"sign off with {name}" if change["past"] else f"{first} is enough"
+        lines.append(f"{name} against {first}: null {change['null']:+.2f} uA (limit {NULL_MOVE:g}), "
+                     f"IM2 at the nearest code {change['im2']:+.2f} dB (limit {IM2_MOVE:g}): {verdict}")
+    return "\n".join(lines)
+
+
+def named_folders(groups, what):
+    """{name: tt runs} from --sweep or --codes groups, each a name and its folders."""
+    found = {}
+    for name, *folders in groups:
+        if not folders:
+            raise SystemExit(f"null_study: {what} {name} names no folder")
+        if name in found:
+            raise SystemExit(f"null_study: {what} {name} is given twice")
+        runs = read_runs(folders, least=2 if what == "--sweep" else 1)
+        if "tt" not in runs:
+            raise SystemExit(f"null_study: {what} {name} holds no nominal tt run")
+        found[name] = runs
+    return found
+
+
+# ----------------------------------------------------------------------------
 # Plot
 # ----------------------------------------------------------------------------
 
@@ -238,10 +307,25 @@ def plot(path, corners, samples, ones):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--two", nargs="+", required=True, help="sim folders of the 2:1 buffer")
-    parser.add_argument("--one", nargs="+", required=True, help="sim folders of the 1:1 copy")
+    parser.add_argument("--two", nargs="+", help="sim folders of the 2:1 buffer")
+    parser.add_argument("--one", nargs="+", help="sim folders of the 1:1 copy")
     parser.add_argument("--plot", default="doc/null_study.png")
+    parser.add_argument("--sweep", nargs="+", action="append", metavar="NAME FOLDER",
+                        help="an extraction's name and the folders of its tt sweep; the first is the reference")
+    parser.add_argument("--codes", nargs="+", action="append", metavar="NAME FOLDER",
+                        help="an extraction's name and the folders of its runs at DAC codes")
     args = parser.parse_args()
+
+    if args.sweep or args.codes:
+        if args.two or args.one:
+            parser.error("--sweep and --codes go without --two and --one")
+        sweeps, codes = named_folders(args.sweep or [], "--sweep"), named_folders(args.codes or [], "--codes")
+        if len(sweeps) < 2 or sorted(sweeps) != sorted(codes):
+            parser.error("give --sweep and --codes for the same two or more extractions")
+        print(compare(sweeps, codes))
+        return
+    if not (args.two and args.one):
+        parser.error("--two and --one are both needed")
 
     runs, ones = read_runs(args.two), read_runs(args.one)
     corners = {place: sweep for place, sweep in runs.items() if " sample " not in place}
