@@ -168,6 +168,44 @@ The spread of the null over the mismatch samples is given below for each corner.
 
 The nulls of the five corners lie between 25.7 µA (ss_hot) and 60.9 µA (ff_cold). With four sigma of mismatch either side the DAC must cover 7.8 to 87.6 µA. The proposed DAC therefore has an LSB of 3 µA and a full scale of 93 µA (31 units), which leaves 7.8 µA below the lowest and 5.4 µA above the highest four-sigma null. A 2.5 µA LSB (77.5 µA full scale) would cover only 2.5 sigma above the ff_cold null. The code that the search picks lies within 1.5 µA of the null. At the steepest corner (ss_hot, 1.25·10⁻⁴ per µA) that leaves a signed IM2 of 1.9·10⁻⁴ (−74.5 dBc), and with the quadrature part of 2.1·10⁻⁴ the worst code is about −71 dBc. The headroom of the buffer at the 93 µA full scale is in section 4 of the buffer datasheet, where every margin stays positive.
 
+4.2 Wire resistance
+-------------------
+
+Every run above uses the capacitance-only extraction (parasitics "c"). Resistance in the ground and supply wiring shared by XM1 and XM2 can move an IM2 null, so the tt sweep was repeated with Magic's resistance extraction (parasitics "rc"). The study configuration takes the extraction from its variable parasitics, which is "c" unless the command sets it. The c runs are ``signoff sim analysis/buffer_null.toml buffer_null --corner tt --samples 0 --at iref=CURRENTS``, and the rc runs are the same command with ``-D parasitics=rc`` before the configuration. Each was run from the project root with ``--out`` to its own folder, at the currents given below. The c runs were repeated on the buffer with its IBDAC output, and their sweep reproduces every 2:1 figure of the tt row in section 4.
+
+.. table:: Runs of the wire resistance comparison
+
+   ===============  ================================================  ==========
+   Runs             Currents (``--at iref=``)                         Extraction
+   ===============  ================================================  ==========
+   sweep            ``0,10u,20u,30u,40u,50u,60u,70u,80u,90u,100u``    c and rc
+   codes 13 to 15   ``39u,42u,45u``                                   c and rc
+   ===============  ================================================  ==========
+
+``python3 analysis/null_study.py --sweep c FOLDER --sweep rc FOLDER --codes c FOLDER --codes rc FOLDER`` reads the four folders and prints the null, the sweep point and the DAC code nearest it, and the verdict. The null is found as in section 4, from the 10 µA sweep. The IM2 at the nearest code is read from its own run, because a straight line between sweep points 10 µA apart misses the floor that the quadrature part sets at the null. The rc netlist of the buffer holds 1212 wire resistors and 453 capacitors against 130 capacitors for c, with the same 159 devices. In it, the resistance from the VSS port to each source finger of XM1 and XM2, with the other fingers open, is 23 to 30 Ω. The results are given below.
+
+.. table:: tt null, capacitance only against wire resistance
+
+   ====================================  ================  ================  ==========
+   Figure                                c                 rc                rc − c
+   ====================================  ================  ================  ==========
+   null (µA)                             42.72             40.83             −1.89
+   sweep point nearest the null (µA)     40                40
+   IM2 at that point (dBc)               −72.14            −71.65            +0.50
+   DAC code nearest the null             14 (42 µA)        14 (42 µA)
+   IM2 at code 14 (dBc)                  −74.65            −71.12            +3.53
+   IM2 at codes 13 and 15 (dBc)          −70.56, −72.52    −70.47, −66.72
+   signed IM2 at code 14 (10⁻⁴)          −0.44             1.06
+   quadrature at code 14 (10⁻⁴)          1.80              2.57
+   slope (10⁻⁵/µA)                       6.58              9.70
+   IM2 at 0 (dBc)                        −50.20            −47.63            +2.57
+   IM3 at the null (dBc)                 −57.31            −54.36            +2.95
+   ====================================  ================  ================  ==========
+
+The IM2 at code 14 with rc is settled. A scratch configuration that includes signoff/im2buf.toml and sets parasitics to "rc" in its library ran ``signoff sim CONFIG buffer_record --corner tt --at iref=42u``, which gives −71.10 dBc over the 2 µs record, 0.016 dB from the 1 µs figure.
+
+im2buf must be signed off with the rc extraction if the null moves by more than one code (3 µA) or the IM2 at the nearest code by more than 3 dB. The null moves by 1.89 µA and both extractions pick code 14, but the IM2 at code 14 rises by 3.53 dB. im2buf must therefore be signed off with "rc". Most of the rise is the quadrature part, which grows by 3.1 dB and which no code can trim away. The signed IM2 is also 47% steeper in I_DAC, so a code half a step from the null leaves more of it. IM3 at the null rises by 2.95 dB to −54.4 dBc, still 9.4 dB below its −45 dBc limit. The other corners, the mismatch spread of section 4.1 and the 1:1 ratio of section 5 were not rerun with rc.
+
 5 The 1:1 ratio
 ===============
 
@@ -179,6 +217,8 @@ The 1:1 ratio misses the im2 limit of −55 dBc at tt (by 0.7 dB), ff_cold (2.1 
 ===============================
 
 One transient of buffer_twotone on the extracted buffer (1.6 µs, 158 devices and 126 parasitic capacitors, tt, 40 µA) took 16.4, 18.0 and 23.1 s of wall time in three runs of ngspice 45 on an idle core of this machine (AMD EPYC, 8 cores), and 21.5 s while other transients ran on the remaining cores. The 2.6 µs transient of buffer_record took 28.0 s idle. Each time was taken with ``/usr/bin/time`` on a copy of the run folder of the null study. The budget below takes 20 s for the buffer and 30 s for im2buf, whose DAC adds devices that do not switch during the transient. The rows of im2buf are not built yet, so their lines are an estimate.
+
+With wire resistance (section 4.2) the transient of buffer_twotone at 42 µA took 18.07, 18.29 and 18.59 s of CPU time (user and system), against 9.89, 10.04 and 9.51 s with capacitance only, so "rc" takes 1.86 times as long. The c and rc runs were made in pairs, each on a core of its own, under ``/usr/bin/time`` on copies of the run folders of section 4.2, and each repeat wrote the same record as the run it was copied from. The c times of this pair are about half of those above, so only the ratio is carried over to the budget. The extraction itself (``signoff extract``) took 2.1 s of wall time with "rc" and 1.2 s with "c".
 
 .. table:: CI budget of the two-tone rows
 
@@ -195,3 +235,5 @@ One transient of buffer_twotone on the extracted buffer (1.6 µs, 158 devices an
    =============================================  ==========  =============  ======  ===========
 
 The five lines add up to 160 CPU minutes at the worst, about 80 minutes of wall time on 2 cores and 20 minutes on 8. The dnl line is measured, not estimated: ``signoff sim signoff/im2buf.toml dnl`` took 6.4 CPU minutes for the five corners and 44.3 CPU minutes (7.8 minutes of wall time on 7 cores) for the 30 samples, because every operating point of the extracted dac5 and buffer starts with gmin stepping. With the five transients that a search needs when its first secant lands next to the null, the two im2buf lines fall to 37.5 CPU minutes each, and the total to 130 CPU minutes. ``signoff run signoff/im2buf.toml`` with the buffer rows and the dac5 rows took 10.3 minutes of wall time and 63.5 CPU minutes on this machine (8 cores). On 2 cores the worst case is over the 60 minute budget, and even the usual case is near it, while on the 8 cores of this machine the whole run stays near 25 minutes.
+
+Signed off with "rc", the buffer's two-tone rows take about 1.9 times the CPU time of the table. If the transients of im2buf grow by the same ratio, the four two-tone lines (109 CPU minutes) grow to about 203, and the worst case to about 254 CPU minutes. This is an estimate, because im2buf has not been run with "rc". The rc netlist of dac5, extracted through the scratch configuration of section 4.2, holds 3871 wire resistors and 1347 capacitors against 366 capacitors for c. Its dnl operating points were not timed with "rc".
