@@ -182,7 +182,7 @@ Every run above uses the capacitance-only extraction (parasitics "c"). Resistanc
    codes 13 to 15   ``39u,42u,45u``                                   c and rc
    ===============  ================================================  ==========
 
-``python3 analysis/null_study.py --sweep c FOLDER --sweep rc FOLDER --codes c FOLDER --codes rc FOLDER`` reads the four folders and prints the null, the sweep point and the DAC code nearest it, and the verdict. The null is found as in section 4, from the 10 µA sweep. The IM2 at the nearest code is read from its own run, because a straight line between sweep points 10 µA apart misses the floor that the quadrature part sets at the null. The rc netlist of the buffer holds 1212 wire resistors and 453 capacitors against 130 capacitors for c, with the same 159 devices. In it, the resistance from the VSS port to each source finger of XM1 and XM2, with the other fingers open, is 23 to 30 Ω. The results are given below.
+``python3 analysis/null_study.py --sweep c FOLDER --sweep rc FOLDER --codes c FOLDER --codes rc FOLDER`` reads the four folders and prints the null, the sweep point and the DAC code nearest it, and the verdict. The null is found as in section 4, from the 10 µA sweep. The IM2 at the nearest code is read from its own run, because a straight line between sweep points 10 µA apart misses the floor that the quadrature part sets at the null. The rc netlist of the buffer holds 1212 wire resistors and 453 capacitors against 130 capacitors for c, with the same 159 devices. The results are given below.
 
 .. table:: tt null, capacitance only against wire resistance
 
