@@ -23,13 +23,20 @@ cload   out   0     {cload}
 * ----------------------------------------------------------------------------
 
 * vcode is swept over the codes. Bit k is at VDD where floor(code / 2^k) is
-* odd. The half added to the code keeps floor clear of rounding at integers.
+* odd. Between two whole codes every bit moves in a straight line from its
+* level at one to its level at the next, so that each step of the sweep starts
+* next to the solution of the step before. A whole code in a single step sent
+* the extracted block through gmin stepping at every code, and at times to a
+* wrong point.
+.func bit(c, weight)   = floor(c/weight) - 2*floor(c/(2*weight))
+.func level(c, weight) = (1 - c + floor(c))*bit(floor(c), weight) + (c - floor(c))*bit(floor(c) + 1, weight)
+
 vcode   code  0     0
-bd0     d0    0     v = {vdd}*(floor((v(code)+0.5)/1)  - 2*floor((v(code)+0.5)/2))
-bd1     d1    0     v = {vdd}*(floor((v(code)+0.5)/2)  - 2*floor((v(code)+0.5)/4))
-bd2     d2    0     v = {vdd}*(floor((v(code)+0.5)/4)  - 2*floor((v(code)+0.5)/8))
-bd3     d3    0     v = {vdd}*(floor((v(code)+0.5)/8)  - 2*floor((v(code)+0.5)/16))
-bd4     d4    0     v = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+bd0     d0    0     v = {vdd}*level(v(code), 1)
+bd1     d1    0     v = {vdd}*level(v(code), 2)
+bd2     d2    0     v = {vdd}*level(v(code), 4)
+bd3     d3    0     v = {vdd}*level(v(code), 8)
+bd4     d4    0     v = {vdd}*level(v(code), 16)
 
 xdut inp inn out ibias d0 d1 d2 d3 d4 vdd 0 im2buf
 
@@ -37,41 +44,55 @@ xdut inp inn out ibias d0 d1 d2 d3 d4 vdd 0 im2buf
 * Code sweep
 * ----------------------------------------------------------------------------
 
+* The block is extracted with wire resistance. Its network of milliohm and
+* well resistors of up to 1e15 ohm is solved faster by KLU than by Sparse 1.3.
+.options klu
+
 .control
 set num_threads=1
 
 * A greater-of written as a sum keeps a nan, where an if would drop it.
 define larger(a, b) (a + b + abs(a - b))/2
 
-* A sweep that stops at a point that does not converge keeps the codes before
+* A sweep that stops at a point that does not converge keeps the steps before
 * it. A short sweep therefore prints no figure, and its reference to a vector
 * that does not exist is an ngspice error, which voids the run.
-dc vcode 0 31 1
+dc vcode 0 31 0.1
 let idd = -1000*i(vsupply)
-let codes = v(code)
+let steps = v(code)
+let last = length(steps) - 1
 
-if length(idd) <> 32
+if steps[last] < 30.99
   echo "the sweep ended before code 31"
   let undecided = sweep_did_not_reach_every_code
 else
 
-  * one line a code, then the largest and the first code that reaches it
+  * one line a whole code, then the largest and the first code that reaches it
   let peak = idd[0]
-  let peak_code = codes[0]
+  let peak_code = 0
+  let whole = 0
   let index = 0
-  while index < length(idd)
-    let code_now = codes[index]
-    let idd_now = idd[index]
-    echo "code $&code_now idd $&idd_now mA"
-    if idd_now > peak
-      let peak_code = code_now
+  while index <= last
+    let code_now = floor(steps[index] + 0.5)
+    if abs(steps[index] - code_now) < 0.01
+      let idd_now = idd[index]
+      echo "code $&code_now idd $&idd_now mA"
+      if idd_now > peak
+        let peak_code = code_now
+      end
+      let peak = larger(peak, idd_now)
+      let whole = whole + 1
     end
-    let peak = larger(peak, idd_now)
     let index = index + 1
   end
 
-  echo "idd_ma = $&peak"
-  echo "idd_code = $&peak_code"
+  if whole <> 32
+    echo "the sweep held $&whole whole codes, not 32"
+    let undecided = sweep_missed_a_code
+  else
+    echo "idd_ma = $&peak"
+    echo "idd_code = $&peak_code"
+  end
 end
 .endc
 
