@@ -59,7 +59,7 @@ XBN has 20/3 of a unit's width in fingers of 1.43 µm. Fingers of 2 µm, the nea
 3 Linearity
 ===========
 
-The bench dnl runs the cell with IOUT tied to IREF of the buffer cell, so every code sees the voltage that IREF takes in the block, and the buffer's own bias and load are in place. A zero-volt source between the two reads the DAC current. An ngspice control loop sets the five code inputs with ``alter`` and runs an operating point at each of the 32 codes, so one mismatch sample holds for the whole sweep. It writes the currents to dnl.txt, and the post step ``python3 src/sg13layout/dnl.py`` prints the figures below.
+The bench dnl runs the cell with IOUT tied to IREF of the buffer cell, so every code sees the voltage that IREF takes in the block, and the buffer's own bias and load are in place. A zero-volt source between the two reads the DAC current. One DC analysis sweeps a code source from 0 to 31 in steps of 1, and a behavioural source on each code input, placed only in the bench, sets bit k to VDD where floor(code / 2^k) is odd. One mismatch sample holds for the whole sweep. The bench writes the currents to dnl.txt, and the post step ``python3 src/sg13layout/dnl.py`` prints the figures below.
 
 .. table:: Figures of the bench dnl
 
@@ -74,24 +74,53 @@ The bench dnl runs the cell with IOUT tied to IREF of the buffer cell, so every 
    iout_drop_pct   fall of the code 31 current when IOUT is held 50 mV below IREF
    ==============  ==================================================================
 
-The results on the extracted netlist at the five corners are given below. They were printed by ``signoff sim signoff/im2buf.toml dnl --corner tt,ss_hot,ff_cold,sf,fs --samples 0``. Without mismatch the DNL and INL are set by the finite output resistance and are a few thousandths of an LSB at most.
+The results on the extracted netlist at the five corners are given below. They were printed by ``signoff sim signoff/im2buf.toml dnl``, which runs the rows dnl, monotonic and dac5_compliance. Without mismatch the DNL and INL are set by the finite output resistance and are a few thousandths of an LSB at most.
 
 .. table:: Linearity at the corners, extracted
 
-   =======  ========  ==========  ==========  =========  ==========
-   Corner   I_LSB     DNL (LSB)   INL (LSB)   Monotonic  V(IOUT)
-            (µA)                                         least (V)
-   =======  ========  ==========  ==========  =========  ==========
-   tt       3.0066    0.00018     0.00092     1          0.7116
-   ss_hot   3.0078    0.00028     0.00137     1          0.6915
-   ff_cold  3.0048    0.00011     0.00060     1          0.7375
-   sf       3.0095    0.00017     0.00084     1          0.7362
-   fs       3.0036    0.00018     0.00096     1          0.6880
-   =======  ========  ==========  ==========  =========  ==========
+   =======  ========  ==========  ==========  =========  ==========  ==========
+   Corner   I_LSB     DNL (LSB)   INL (LSB)   Monotonic  V(IOUT)     Drop at
+            (µA)                                         least (V)   code 31 (%)
+   =======  ========  ==========  ==========  =========  ==========  ==========
+   tt       3.0066    0.00018     0.00092     1          0.7116      0.0063
+   ss_hot   3.0078    0.00028     0.00137     1          0.6915      0.0087
+   ff_cold  3.0048    0.00011     0.00060     1          0.7375      0.0048
+   sf       3.0095    0.00017     0.00084     1          0.7362      0.0057
+   fs       3.0036    0.00018     0.00096     1          0.6880      0.0066
+   =======  ========  ==========  ==========  =========  ==========  ==========
 
-Over 30 mismatch samples at tt (``signoff sim signoff/im2buf.toml dnl --corner tt --samples 30``, extracted) the largest ``|DNL|`` is 0.128 LSB (sample 17) against the 0.5 LSB limit, the largest ``|INL|`` is 0.073 LSB, every sample is monotonic, and I_LSB lies between 2.973 and 3.033 µA. The largest ``|DNL|`` falls on the MSB step, where 16 units turn on and 15 turn off, in 15 of the 30 samples, and on the steps to codes 8 and 24 in 11 of the others.
+Over the 30 mismatch samples at tt of the same run the largest ``|DNL|`` is 0.128 LSB (sample 17) against the 0.5 LSB limit, the largest ``|INL|`` is 0.073 LSB, every sample is monotonic, and I_LSB lies between 2.973 and 3.033 µA. The largest ``|DNL|`` falls on the MSB step, where 16 units turn on and 15 turn off, in 16 of the 30 samples, and on the steps to codes 8 and 24 in 10 of the others.
 
 As a hand check of the post step, sample 17 of that run printed I_0 = 0.045 nA, I_15 = 44.7668 µA, I_16 = 48.1466 µA and I_31 = 92.9081 µA (its dnl.txt). The end-point LSB is (92.9081 − 0.0000449) / 31 = 2.99703 µA, and the MSB step of 3.3798 µA gives DNL_16 = 3.3798 / 2.99703 − 1 = 0.1277 LSB, as the module printed (0.127715 at code 16).
+
+3.1 Sweep and run time
+----------------------
+
+Every code step flips at least one bit, and at each flip Newton iteration from the solution of the previous code did not converge on the extracted cells. ngspice then falls back to a full operating point with gmin stepping, which it did at 1148 of the 1155 solves (32 codes and the compliance point in each of 35 runs). In trials on tt sample 1 this held with the bits ramped between codes in steps down to 0.75 mV and with the DC sweep iteration limit (itl2) raised to 1000. The deck therefore sets the option noopiter, so each fallback starts at gmin stepping and skips a plain Newton attempt that failed in 1153 of the 1155 operating points of the earlier bench. Without it the sweep took 42.4 s of CPU time for tt sample 1, against 33.2 s for the earlier bench.
+
+The earlier bench, an ngspice control loop that runs a separate operating point at each code, is kept as the study deck analysis/dac5_dnl_points.sp with the configuration analysis/dac5_dnl_points.toml. The two benches are compared over the 30 samples at tt by the commands below. The last one pairs the runs by name and exits with 1 when any step of any sample differs by more than 0.01 LSB.
+
+::
+
+   signoff sim analysis/dac5_dnl_points.toml dnl_points --corner tt --samples 30
+   signoff sim signoff/im2buf.toml dnl --corner tt --samples 30
+   python3 analysis/dnl_compare.py build/signoff/dac5_dnl_points.sim.dnl_points/spec/dnl_points build/signoff/im2buf.sim.dnl/spec/dnl
+
+In sample 17 the largest ``|DNL|`` falls on the MSB step in both benches, 0.127715 LSB, and the two differ by 1.1e-11 LSB. Over all 30 samples and 31 steps the largest difference is 9.5e-9 LSB (sample 7, code 1), because both benches print the same currents to their six significant digits except at code 0. One unit in the sixth digit of the full scale is 3e-5 LSB, which bounds the agreement that this comparison can show.
+
+The CPU time of the 35 runs that the rows dnl, monotonic and dac5_compliance need (the five corners, and 30 samples at tt, on the extracted cells) is given below for both benches. It is the sum over the runs of the user and system time of ngspice, taken with /usr/bin/time around each ngspice call, with two runs at a time on two cores. The earlier bench was run as ``signoff sim analysis/dac5_dnl_points.toml dnl_points --corner tt,ss_hot,ff_cold,sf,fs --samples 0`` and ``--corner tt --samples 30``, and the DC sweep as ``signoff sim signoff/im2buf.toml dnl``.
+
+.. table:: CPU time of the dnl rows
+
+   ====================  ===========  ===========  ===========  ============
+   Bench                 5 corners    30 samples   Total        Mean per
+                         (min)        (min)        (min)        run (s)
+   ====================  ===========  ===========  ===========  ============
+   operating points      2.65         15.32        17.97        30.8
+   DC sweep, noopiter    2.50         15.15        17.65        30.3
+   ====================  ===========  ===========  ===========  ============
+
+The two 30-sample runs of the comparison above took 15.18 min for the operating points and 15.43 min for the DC sweep, so the two benches cost the same within the spread between repeated runs. The whole ``signoff sim`` commands, with extraction and post steps, took 18.2 min and 17.8 min of CPU time for the runs of the table.
 
 4 Unit spread
 =============

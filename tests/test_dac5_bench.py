@@ -12,7 +12,8 @@ from sg13layout import dnl
 from standins import run_deck, wrapped
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "dac5_dnl.sp"
+DECK   = ROOT / "benches" / "dac5_dnl.sp"
+POINTS = ROOT / "analysis" / "dac5_dnl_points.sp"
 
 
 # ----------------------------------------------------------------------------
@@ -31,6 +32,11 @@ VDD    = 1.2       # V
 MARGIN = 0.05      # V
 UNIT   = 3e-6      # A
 RREF   = 5e3       # ohm
+
+# The spelling stand-in sinks 10^k units of SPELLED_UNIT for bit k, so code 22
+# (bits 1, 2 and 4) draws 10110 nA.
+SPELLED_UNIT = 1e-9                                                  # A
+SPELLED      = {0: 0, 1: 1, 2: 10, 5: 101, 8: 1000, 15: 1111, 16: 10000, 22: 10110, 31: 11111}
 
 
 class Case(NamedTuple):
@@ -88,6 +94,10 @@ def buffer():
     return wrapped("buffer_iref_standin", "buffer", "inp inn out ibias iref ibdac vdd vss", rref=RREF)
 
 
+def spelling_dac5():
+    return wrapped("dac5_code_standin", "dac5", "d0 d1 d2 d3 d4 iout ibias vdd vss", unit=SPELLED_UNIT)
+
+
 def limit(row):
     config = tomllib.loads((ROOT / "signoff" / "im2buf.toml").read_text())
     return next(spec["max"] for spec in config["spec"] if spec["name"] == row)
@@ -97,8 +107,8 @@ def limit(row):
 # Running the deck
 # ----------------------------------------------------------------------------
 
-def run_bench(folder, cells):
-    ran = run_deck(DECK, folder, cells)
+def run_bench(folder, cells, deck=DECK):
+    ran = run_deck(deck, folder, cells)
     ran.sweep = folder / "dnl.txt"
     return ran
 
@@ -116,6 +126,31 @@ def ran_clean(ran):
 
 
 # ----------------------------------------------------------------------------
+# Code inputs of the sweep
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def spelled(tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("spelled"), [spelling_dac5(), buffer()])
+
+
+def test_sweep_sets_the_bits_of_every_code(spelled):
+    assert ran_clean(spelled), spelled.output
+    units = dnl.read_codes(spelled.sweep) / SPELLED_UNIT
+
+    for code, by_hand in SPELLED.items():
+        assert units[code] == pytest.approx(by_hand, abs=1e-3), f"code {code}"
+    for code in range(32):
+        assert units[code] == pytest.approx(int(format(code, "b")), abs=1e-3), f"code {code}"
+
+
+def test_sweep_lowest_iout_is_at_code_31(spelled):
+    assert ran_clean(spelled), spelled.output
+    assert spelled.figures["iout_min_v"] == pytest.approx(VDD - RREF * 11111 * SPELLED_UNIT, rel=1e-5)
+    assert spelled.figures["iout_drop_pct"] == pytest.approx(0, abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
 # Figures against the hand calculation
 # ----------------------------------------------------------------------------
 
@@ -129,8 +164,6 @@ def test_current_of_every_code(bench):
         assert currents[code] == pytest.approx(current(code, bench.case), rel=1e-5), f"code {code}"
 
 
-# The deck keeps the code 31 current to six digits for the drop, so the drop
-# is compared to 1e-3 of itself.
 def test_compliance(bench):
     assert ran_clean(bench), bench.output
     case = bench.case
@@ -139,8 +172,8 @@ def test_compliance(bench):
 
     assert bench.figures["iout_min_v"] == pytest.approx(case.iout_min_v, rel=1e-5)
     assert bench.figures["iout_min_v"] == pytest.approx(lowest, rel=1e-5)
-    assert bench.figures["iout_drop_pct"] == pytest.approx(case.drop_pct, rel=1e-3)
-    assert bench.figures["iout_drop_pct"] == pytest.approx(drop, rel=1e-3)
+    assert bench.figures["iout_drop_pct"] == pytest.approx(case.drop_pct, rel=1e-5)
+    assert bench.figures["iout_drop_pct"] == pytest.approx(drop, rel=1e-5)
     assert (bench.figures["iout_drop_pct"] <= limit("dac5_compliance")) == case.compliant
 
 
@@ -153,6 +186,29 @@ def test_dnl_at_the_planted_bit(bench):
     assert dnl.linearity(dnl.read_codes(bench.sweep))["dnl"][15] == pytest.approx(bench.case.dnl_16, abs=1e-4)
     assert found["lsb_ua"] == pytest.approx(bench.case.lsb_ua, rel=1e-5)
     assert found["monotonic"] == bench.case.monotonic
+
+
+# ----------------------------------------------------------------------------
+# Study deck of one operating point per code
+# ----------------------------------------------------------------------------
+
+# The study deck prints the code 31 current to six digits before it takes the
+# drop, so the drops are compared to 1e-3 of themselves.
+@pytest.mark.parametrize("cells", [
+    pytest.param(lambda: [spelling_dac5(), buffer()], id="spelled"),
+    pytest.param(lambda: [dac5(msb=15.5, rout=620e3), buffer()], id="msb-short"),
+])
+def test_points_deck_matches_the_sweep(tmp_path, cells):
+    (tmp_path / "sweep").mkdir()
+    (tmp_path / "points").mkdir()
+    sweep = run_bench(tmp_path / "sweep", cells())
+    points = run_bench(tmp_path / "points", cells(), POINTS)
+    assert ran_clean(sweep), sweep.output
+    assert ran_clean(points), points.output
+
+    assert dnl.read_codes(points.sweep) == pytest.approx(dnl.read_codes(sweep.sweep), rel=1e-5, abs=1e-15)
+    assert points.figures["iout_min_v"] == pytest.approx(sweep.figures["iout_min_v"], rel=1e-5)
+    assert points.figures["iout_drop_pct"] == pytest.approx(sweep.figures["iout_drop_pct"], rel=1e-3, abs=1e-9)
 
 
 # ----------------------------------------------------------------------------

@@ -46,6 +46,8 @@ The working point and headroom margins of buffer come from a schematic study con
 
 The IM2 null of buffer against IREF comes from a second study configuration, analysis/buffer_null.toml, which runs the two-tone bench on the extracted netlist over an IREF sweep. analysis/null_study.py turns its runs into the plot and tables of doc/twotone.rst and needs matplotlib, which `pip install -e ".[study]"` adds.
 
+A third study configuration, analysis/dac5_dnl_points.toml, runs the earlier form of the dac5 DNL bench, a separate operating point for each code, and analysis/dnl_compare.py compares its DNL run by run with that of the bench dnl (dac5 datasheet, section 3.1).
+
 Test inputs that the project writes are kept in tests/cases: stand-in subcircuits as SPICE files, and scripts that write the synthetic two-tone records, DAC code sweeps, null-study runs and guard-ring layouts, each runnable on its own with an output folder. Files taken from elsewhere go in tests/fixtures.
 
 `.ci/run` does the same from a clean clone, installing what is missing first, and prints the pending list at the end. Before the tests it also builds every layout in a new virtual environment from a copy of the tracked files, so that an install step missing from the Makefile fails CI. Unit tests that fail are kept as listed misses (pytest xfail with the reason), which pytest prints and which do not fail CI.
