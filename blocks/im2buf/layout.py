@@ -25,6 +25,8 @@ CELL_GAP = 2.0       # um between the two cells
 SUPPLY_WIDTH = 2.0   # um of Metal5 for VDD and VSS
 VIA_PITCH = 1.0      # um between the Via4 cuts onto a supply trunk
 TRUNK_LENGTH = 10.0  # um, least length of a supply trunk to join
+IREF_HEIGHT = 5.0    # um above the foot of the buffer's IREF column
+RAIL_HEIGHT = 43.5   # um, the VDD rail over the upper rows, above the IREF column
 
 
 def _cell_script(name):
@@ -42,6 +44,13 @@ def _trunks(top, net, inside):
     """Metal4 trunks of net, longer than TRUNK_LENGTH, that lie within the box inside."""
     least = tech().dbu_of(TRUNK_LENGTH)
     return [box for box, owner in top.router.shapes.get("Metal4", []) if owner == net and box.width() > least
+            and inside.contains(box.p1) and inside.contains(box.p2)]
+
+
+def _columns(top, net, inside):
+    """Metal3 columns of net, longer than TRUNK_LENGTH, that lie within the box inside."""
+    least = tech().dbu_of(TRUNK_LENGTH)
+    return [box for box, owner in top.router.shapes.get("Metal3", []) if owner == net and box.height() > least
             and inside.contains(box.p1) and inside.contains(box.p2)]
 
 
@@ -145,6 +154,49 @@ def _supply(top, net, lower, upper, y_wire):
     return shapes[-1][1]
 
 
+def _strap(top, net, wire, trunk, x):
+    """A wide Metal5 strap at x from a supply wire to a Metal4 trunk of the same net, with the
+    wire lengthened to x where it stops short, and Via4 cuts along the trunk under the strap."""
+    kit = tech()
+    width = kit.dbu_of(SUPPLY_WIDTH)
+    half = width // 2
+    x = _snap(x)
+    y = _snap(trunk.center().y)
+    shapes = [("Metal5", db.Box(x - half, min(y, wire.bottom), x + half, max(y + half, wire.top)))]
+    if not wire.left <= x <= wire.right:
+        shapes.append(("Metal5", db.Box(min(x - half, wire.left), wire.bottom, max(x + half, wire.right), wire.top)))
+    top.router.draw_all(net, shapes)
+    _supply_taps(top, net, trunk, x - half, x + half, y)
+
+
+def _rail(top, net, columns, y):
+    """A wide Metal5 rail at y over Metal3 columns of net, each joined to it by a via stack at
+    the rail where the column crosses it, or else by a strap down to a stack near its top."""
+    kit = tech()
+    width = kit.dbu_of(SUPPLY_WIDTH)
+    half = width // 2
+    xs = [_snap(column.center().x) for column in columns]
+    rail = db.Box(min(xs) - half, y - half, max(xs) + half, y + half)
+    top.router.draw_all(net, [("Metal5", rail)])
+    for column, x in zip(columns, xs):
+        if column.bottom + 300 <= y <= column.top - 300:
+            top.router.draw_all(net, _stack(top, x, y))
+            continue
+        refusal = None
+        for stop in range(column.top - 300, column.bottom + 300, -250):
+            stop = _snap(stop)
+            strap = db.Box(x - half, min(stop, y) - half, x + half, max(stop, y) + half)
+            try:
+                top.router.draw_all(net, _stack(top, x, stop) + [("Metal5", strap)])
+                break
+            except RouteError as error:
+                refusal = error
+        else:
+            raise RouteError(f"net {net}: the column at x = {x / 1000} um does not reach the rail; "
+                             f"last refusal: {refusal}")
+    return rail
+
+
 def draw(layout):
     buffer_script = _cell_script("buffer")
     dac_script = _cell_script("dac5")
@@ -182,10 +234,21 @@ def draw(layout):
     sink = _column(dac, "IBIAS", dac_trans)
     _join(top, "IBDAC", source, sink, range(source.bottom, source.top, 50))
 
-    # the DAC output into IREF, high over both cells
+    # the DAC output into IREF, across the middle of both cells
     source = _column(buffer, "IREF", buffer_trans)
     sink = _column(dac, "IOUT", dac_trans)
-    _join(top, "IREF", source, sink, range(source.top, source.bottom, -250))
+    _join(top, "IREF", source, sink, range(source.bottom + tech().dbu_of(IREF_HEIGHT), source.bottom, -250))
+
+    # The wiring of each cell between its supply trunks and its devices adds tens of ohms, so
+    # the supplies are tapped again next to the pair, under the upper row of the buffer, and on
+    # a VDD rail over the floating-current mirror and the DAC.
+    width = tech().dbu_of(SUPPLY_WIDTH)
+    trunks = sorted(_trunks(top, "VSS", buffer_box), key=lambda box: box.bottom)
+    _strap(top, "VSS", wires["VSS"], trunks[0], trunks[0].left + width)
+    _strap(top, "VSS", wires["VSS"], trunks[-1], trunks[-1].right - width)
+    columns = [box for box in _columns(top, "VDD", buffer_box) + _columns(top, "VDD", dac_box)
+               if box.top > tech().dbu_of(RAIL_HEIGHT) - 10000]
+    _rail(top, "VDD", columns, tech().dbu_of(RAIL_HEIGHT))
     top.router.check_areas()
 
     def terminals(net):
