@@ -37,9 +37,8 @@ xdut inp inn out ibias d0 d1 d2 d3 d4 vdd 0 im2buf
 * Measurements
 * ----------------------------------------------------------------------------
 
-* The block is extracted with wire resistance. Its network of milliohm and
-* well resistors of up to 1e15 ohm sends Sparse 1.3 to a wrong point in some
-* steps of the code sweep, and KLU solves it about ten times faster.
+* The block is extracted with wire resistance, and KLU solves its network
+* of milliohm to 1e15 ohm resistors faster than Sparse 1.3.
 .options klu
 
 .control

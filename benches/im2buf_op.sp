@@ -6,6 +6,7 @@ im2buf_op: supply current of the block im2buf over all 32 DAC codes
 .param vdd       = 1.2
 .param ibias     = 20u
 .param cload     = 1p
+.csparam vhigh   = {vdd}
 
 * ----------------------------------------------------------------------------
 * Supply, reference and load
@@ -19,80 +20,66 @@ vinn    inn   0     {vdd/2}
 cload   out   0     {cload}
 
 * ----------------------------------------------------------------------------
-* Code inputs
+* Code inputs and block
 * ----------------------------------------------------------------------------
 
-* vcode is swept over the codes. Bit k is at VDD where floor(code / 2^k) is
-* odd. Between two whole codes every bit moves in a straight line from its
-* level at one to its level at the next, so that each step of the sweep starts
-* next to the solution of the step before. A whole code in a single step sent
-* the extracted block through gmin stepping at every code, and at times to a
-* wrong point.
-.func bit(c, weight)   = floor(c/weight) - 2*floor(c/(2*weight))
-.func level(c, weight) = (1 - c + floor(c))*bit(floor(c), weight) + (c - floor(c))*bit(floor(c) + 1, weight)
-
-vcode   code  0     0
-bd0     d0    0     v = {vdd}*level(v(code), 1)
-bd1     d1    0     v = {vdd}*level(v(code), 2)
-bd2     d2    0     v = {vdd}*level(v(code), 4)
-bd3     d3    0     v = {vdd}*level(v(code), 8)
-bd4     d4    0     v = {vdd}*level(v(code), 16)
+vd0     d0    0     0
+vd1     d1    0     0
+vd2     d2    0     0
+vd3     d3    0     0
+vd4     d4    0     0
 
 xdut inp inn out ibias d0 d1 d2 d3 d4 vdd 0 im2buf
 
 * ----------------------------------------------------------------------------
-* Code sweep
+* Operating point at every code
 * ----------------------------------------------------------------------------
 
-* The block is extracted with wire resistance. Its network of milliohm and
-* well resistors of up to 1e15 ohm is solved faster by KLU than by Sparse 1.3.
+* One operating point a code. A DC sweep of the code on the block extracted
+* with wire resistance fell back to source stepping and transient op at some
+* steps, which left single codes 16 uA off or ran for more than ten minutes.
+* A separate operating point solved every code without a fallback.
 .options klu
 
 .control
 set num_threads=1
 
-* A greater-of written as a sum keeps a nan, where an if would drop it.
-define larger(a, b) (a + b + abs(a - b))/2
+* Each op opens a plot of its own, so the results are kept in variables. An op
+* that fails leaves no supply current, and the run then prints no figure.
+set solved = 0
+set peak = -1e30
+set peak_code = -1
 
-* A sweep that stops at a point that does not converge keeps the steps before
-* it. A short sweep therefore prints no figure, and its reference to a vector
-* that does not exist is an ngspice error, which voids the run.
-dc vcode 0 31 0.1
-let idd = -1000*i(vsupply)
-let steps = v(code)
-let last = length(steps) - 1
-
-if steps[last] < 30.99
-  echo "the sweep ended before code 31"
-  let undecided = sweep_did_not_reach_every_code
-else
-
-  * one line a whole code, then the largest and the first code that reaches it
-  let peak = idd[0]
-  let peak_code = 0
-  let whole = 0
-  let index = 0
-  while index <= last
-    let code_now = floor(steps[index] + 0.5)
-    if abs(steps[index] - code_now) < 0.01
-      let idd_now = idd[index]
-      echo "code $&code_now idd $&idd_now mA"
-      if idd_now > peak
-        let peak_code = code_now
-      end
-      let peak = larger(peak, idd_now)
-      let whole = whole + 1
-    end
-    let index = index + 1
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let rest = $code
+  foreach bit 0 1 2 3 4
+    let level = vhigh*(rest - 2*floor(rest/2))
+    let rest = floor(rest/2)
+    alter vd{$bit} dc = $&level
   end
-
-  if whole <> 32
-    echo "the sweep held $&whole whole codes, not 32"
-    let undecided = sweep_missed_a_code
+  op
+  let idd = -1000*i(vsupply)
+  set idd_text = "$&idd"
+  strcmp missing "$idd_text" ""
+  if $missing = 0
+    echo "code $code has no operating point"
   else
-    echo "idd_ma = $&peak"
-    echo "idd_code = $&peak_code"
+    echo "code $code idd $idd_text mA"
+    let count = $solved + 1
+    set solved = "$&count"
+    if $idd_text > $peak
+      set peak = "$idd_text"
+      set peak_code = "$code"
+    end
   end
+end
+
+if $solved = 32
+  echo "idd_ma = $peak"
+  echo "idd_code = $peak_code"
+else
+  echo "only $solved of the 32 codes have an operating point"
+  let undecided = code_without_operating_point
 end
 .endc
 

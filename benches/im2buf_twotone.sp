@@ -40,9 +40,8 @@ xdut inp inn out ibias d0 d1 d2 d3 d4 vdd 0 im2buf
 * ----------------------------------------------------------------------------
 
 * the record and settle of the buffer's own two-tone bench
-* The block is extracted with wire resistance. Its network of milliohm and
-* well resistors of up to 1e15 ohm sends Sparse 1.3 to a wrong point in some
-* steps of the code sweep, and KLU solves it about ten times faster.
+* The block is extracted with wire resistance. KLU runs this transient in
+* about half the time of Sparse 1.3.
 .options klu
 
 .control

@@ -5,7 +5,7 @@ im2buf design review
 1 Findings
 ==========
 
-The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries eight review findings, R1 to R8 (R6 to R8 come from the second review of the fixed plan). Each is listed below with the case that fails without its fix, and with the test or run that covers it in this project. A finding whose part is not built yet names the step of the plan's order of work that adds its cover.
+The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries twelve review findings. R1 to R5 come from the first review of the plan, R6 to R8 from the second review of the fixed plan, and S1 to S4 from the review of step 5 (im2buf, its bias branch, the trim search and the CI budget). Each is listed below with the case that fails without its fix, and with the test or run that covers it in this project. A finding whose part is not built yet names the step of the plan's order of work that adds its cover.
 
 .. list-table:: Review findings and their cover
    :header-rows: 1

@@ -109,15 +109,16 @@ def test_op_missing_cell_fails(tmp_path):
     assert "idd_code" not in ran.figures
 
 
-# The sweep stops at code 16, and the 16 codes before it must not give a figure.
-def test_op_short_sweep_fails(tmp_path):
+# Codes 16 to 31 have no operating point, and the 16 codes before them must
+# not give a figure.
+def test_op_code_without_operating_point_fails(tmp_path):
     ran = run_deck(tmp_path, "im2buf_op.sp", buffer("buffer_supply_standin"),
                    dac5(case="dac5_diverge_standin"))
     assert failed(ran), ran.output
-    assert "sweep ended before code 31" in ran.output
+    assert "only 16 of the 32 codes have an operating point" in ran.output
     assert "idd_ma" not in ran.figures
     assert "idd_code" not in ran.figures
-    assert sweep(ran) == []
+    assert [code for code, _ in sweep(ran)] == list(range(16))
 
 
 # ----------------------------------------------------------------------------
