@@ -1,0 +1,208 @@
+======================
+im2buf block datasheet
+======================
+
+1 Circuit
+=========
+
+The block im2buf is the IM2-cancelling differential-to-single-ended buffer of the 21 MHz body-channel transmitter, together with the 5-bit DAC that sets its floating current. It holds two cells, each with a datasheet of its own: buffer, the input pair, load mirror, output divider, coupling network and 2:1 floating-current sources, and dac5, the binary-weighted current-steering DAC. The IOUT port of dac5 is tied to the IREF port of the buffer inside the block, so the code sets I_DAC = code × 3 µA, from 0 to 93 µA, and the buffer injects 2·I_DAC into D1 and I_DAC into OUT.
+
+The ports of the block are listed below.
+
+.. table:: Ports
+
+   =========  =========  ==================================================
+   Port       Direction  Description
+   =========  =========  ==================================================
+   INP, INN   input      differential signal, AC-coupled on chip
+   OUT        output     single-ended output into 1 pF
+   IBIAS      input      20 µA reference current sourced into the block
+   D0 to D4   input      DAC code, static CMOS levels, D4 the MSB
+   VDD, VSS   supply     1.2 V and ground
+   =========  =========  ==================================================
+
+The schematic is blocks/im2buf/im2buf.spice. It instantiates the two cells and nothing else, so every device of the block is a device of one of the cells.
+
+2 Bias branch
+=============
+
+Both cells take 20 µA sourced into their own IBIAS pin, and the block has one IBIAS port. The block's IBIAS goes straight to the buffer, where XN0 sinks it and XN1 copies it into the PMOS diode XP0. XP1, five units of XP0, feeds the replica of the input pair. XP2, one unit of XP0 in the same interdigitated array, sources the 20 µA of dac5 through the buffer port IBDAC. A current sourced into the block is sunk by an NMOS diode, so any copy sourced into a cell needs a PMOS leg. Taking dac5's bias from the buffer's own PMOS mirror costs only that 20 µA, where a separate branch would carry the block's IBIAS, both feeds and a leg of its own. The I_LSB of the DAC and the pair current are then both fixed multiples of IBIAS, so the code of the IM2 null does not move when IBIAS moves.
+
+The copy ratio I(IBDAC)/IBIAS of the buffer schematic at tt is 0.9946, 0.9958 and 0.9934 with IBDAC held at 0.46, 0.42 and 0.50 V (``signoff sim tests/cases/bias_copy.toml bias_copy --corner tt --schematic``, run by tests/test_im2buf_benches.py). The hand value from the printed working points is 0.9946. The loss of about 0.5 % comes from channel-length modulation, because XN1 sits 21 mV below XN0 and XP2 10 mV below XP0. In the extracted block, IBDAC sits at 0.458 V at tt (section 5).
+
+3 Supply and bandwidth
+======================
+
+The supply current is the VDD current with IBIAS fed from VDD, so it includes the 20 µA reference. The bench op (benches/im2buf_op.sp) runs an operating point at each of the 32 codes and prints the largest current as idd_ma. dac5 draws its full scale at every code, through IREF or through its VDD-side switches, so the supply rises only slowly with the code, and it is largest at code 31 at every corner. The bench ac (benches/im2buf_ac.sp) runs an AC analysis from the differential input to OUT with 1 pF on OUT at codes 0, 16 and 31. It prints bw_mhz, the least of the three upper −3 dB frequencies against the gain at 21 MHz, and gain_db, the least of the three gains at 21 MHz.
+
+The figures after extraction with wire resistance are given below, from the spec table of ``signoff run signoff/im2buf.toml`` in .ci/run on a clean clone of the commit of this datasheet. The limits are 1.5 mA and 60 MHz.
+
+.. table:: Supply and bandwidth after extraction with wire resistance
+
+   =======  ========  ==========  =======  =====================  =========  ===========
+   Corner   Supply    Margin      Code of  Bandwidth at codes     Bandwidth  Gain at
+            (mA)      (µA)        peak     0 / 16 / 31 (MHz)      (MHz)      21 MHz (dB)
+   =======  ========  ==========  =======  =====================  =========  ===========
+   tt       1.3353    164.7       31       142.9 / 140.5 / 137.4  137.4      2.00
+   ss_hot   1.2645    235.5       31       129.9 / 127.9 / 125.4  125.4      0.94
+   ff_cold  1.4159    84.1        31       159.9 / 157.2 / 153.8  153.8      3.06
+   sf       1.3349    165.1       31       142.8 / 140.4 / 137.2  137.2      1.96
+   fs       1.3355    164.5       31       143.0 / 140.7 / 137.6  137.6      2.03
+   =======  ========  ==========  =======  =====================  =========  ===========
+
+The supply row is the block's thinnest. Its least margin is 84.1 µA (5.6 %) at ff_cold, where the pair and the divider carry the most current. The bandwidth is least at ss_hot and at code 31, where the floating current has taken the most current from XM3 and XM4, and it stays more than twice the limit.
+
+The op bench does not sweep the code in one DC analysis. On the block extracted with wire resistance, a DC sweep of the code fell back from gmin stepping to source stepping and transient op at a few steps of every corner. At tt and sf it left single codes about 16 µA above their neighbours, and at ff_cold one run ran for more than ten minutes before it was stopped. Ramping the bits between codes in steps of a tenth of a code and solving with KLU removed the wrong codes in one layout, but not in the next. A separate operating point at each code solved all 32 codes at all five corners with no fallback, in 31 to 41 s a corner, and its currents follow the code smoothly. The cell dac5, extracted with capacitance only, keeps its DC sweep (dac5 datasheet, section 3.1).
+
+4 Headroom
+==========
+
+Five headroom conditions must hold on the schematic of im2buf at every corner and every code, and at the pair current of a sample three standard deviations low. In the block the floating current is the current of dac5 itself, which its switches XW0 to XW4 draw from IREF of the buffer, and dac5 takes its 20 µA bias from XP2 of the buffer. The conditions are listed below. A margin is positive when its condition is met.
+
+.. table:: Headroom conditions of im2buf
+
+   =========  =====================================================  ================================================================
+   Condition  Devices                                                Margin
+   =========  =====================================================  ================================================================
+   a          XR, XRC, XS1, XS1C, XS2, XS2C of buffer                VDS − VDSS, least over the devices that carry 1 µA or more
+   b          XS1 and XS1C against XM3 of buffer                     VTH(XM3) − 50 mV − (VGS − VTH)(XS1) − (VGS − VTH)(XS1C)
+   c          XM1 of buffer                                          0.895·I_M1 − 2·I_DAC − (1.25 × 2·gm1 × 25 mV + 20 µA)
+   d          XM1, XM2, XMR, XM3, XM4, XP1, XS1C, XS2C of buffer     VDS − VDSS, least over the devices, XS1C and XS2C at 1 µA or more
+   e          XSk, XCk and the conducting switch of bit k of dac5    VDS − VDSS, least over the five bits
+   =========  =====================================================  ================================================================
+
+PMOS values are magnitudes, and VDSS is the saturation voltage of the PSP model. I_DAC is the sum of the drain currents of XW0 to XW4. The conducting switch of bit k is XWk when the bit is set and XVk when it is not, so at code 31 condition e covers the unit sinks, the unit cascodes and the IOUT switches of all five bits. The factor 0.895 in condition c is a pair current three standard deviations low at the sigma bound of 3.5 %. Condition c is also given at the sigma measured on im2buf (section 4.2), 1.50 %, where the factor is 0.955. Code 0 decides neither a nor b, because there the floating-current devices carry no current.
+
+The bench im2buf_headroom of analysis/im2buf_headroom.toml feeds IBIAS with 20 µA from VDD, holds both inputs at VDD/2, loads OUT with 1 pF and holds D0 to D4 at DC levels of 0 or VDD. It runs the operating point at each of the 32 codes. Its device probes name the schematic's instances through the hierarchy (``@n.xdut.xbuf.xm1.nsg13_lv_nmos[ids]``), so it runs with ``--schematic`` only. A probe of a device that the schematic does not hold is an ngspice error, and a condition that no operating point decides stops the run with an error that names it. Either one fails the run.
+
+4.1 Margins at the corners
+--------------------------
+
+The least margins at each corner are given below, with the device and the code where each is least. They were printed by ``signoff sim analysis/im2buf_headroom.toml im2buf_headroom --corner CORNER --schematic`` for each of the five corners. Every margin is positive, so all five conditions hold at every corner and code.
+
+.. table:: Least headroom margins of im2buf
+
+   =======  ======  ============  ======  =========  =========  ======  =============  ======  ===========
+   Corner   a (mV)  a at          b (mV)  c (µA)     c (µA)     d (mV)  d at           e (mV)  e at
+                                          σ 3.5 %    σ 1.50 %
+   =======  ======  ============  ======  =========  =========  ======  =============  ======  ===========
+   tt         35.7  XR, code 3      64.7       32.0       55.6   148.5  XS1C, code 31    51.5  XC, code 31
+   ss_hot      9.1  XRC, code 1     60.7       43.2       65.7    89.0  XP1              43.1  XC, code 31
+   ff_cold    33.9  XR, code 3      68.3       11.7       36.5   171.0  XS1C, code 31    63.2  XC, code 31
+   sf         32.8  XRC, code 1     43.3       32.8       56.4   124.5  XS1C, code 31    54.6  XC, code 31
+   fs         37.0  XR, code 3      85.4       31.4       54.9   171.9  XS1C, code 31    48.5  XC, code 31
+   =======  ======  ============  ======  =========  =========  ======  =============  ======  ===========
+
+The least margin of each condition over the five corners is given below.
+
+.. table:: Least margin of each condition over the corners
+
+   ===================  ==========  =======  ====  ======
+   Condition            Least       Corner   Code  Device
+   ===================  ==========  =======  ====  ======
+   a                    9.1 mV      ss_hot   1     XRC
+   b                    43.3 mV     sf       31    XS1, XS1C
+   c at σ 3.5 %         11.7 µA     ff_cold  31    XM1
+   c at σ 1.50 %        36.5 µA     ff_cold  31    XM1
+   d                    89.0 mV     ss_hot   any   XP1
+   e                    43.1 mV     ss_hot   31    XC
+   ===================  ==========  =======  ====  ======
+
+Conditions b, c and e are least at code 31 at every corner. Condition a is least at one to three LSB, where the reference runs in weak inversion. At ss_hot code 1 gives 2.92 µA, and XRC keeps 9.1 mV. The cell study of the buffer cell datasheet (section 4) gave 10.5 mV at an ideal 3 µA at the same corner. Condition d is least on XS1C at code 31 at four corners, where XM3 carries the least current and V(D1) is highest. At ss_hot it is least on XP1, whose margin of 89.0 mV does not depend on the code, so the code that the bench names for it (25) is a matter of rounding. In condition e the five unit sinks, the five unit cascodes and the five IOUT switches each sit within 0.1 mV of one another at code 31, because every bit runs at one current density. The bench names XC4 at every corner, which is also a matter of rounding.
+
+The DAC current, the voltage of IOUT and the margin of each device type of condition e at code 31 are given below, from the same runs (idac_code31_ua, iout_code31_v and the working point at code 31).
+
+.. table:: Condition e at code 31
+
+   =======  ==========  ============  ========  ========  ========
+   Corner   I_DAC (µA)  V(IOUT) (mV)  XS (mV)   XC (mV)   XW (mV)
+   =======  ==========  ============  ========  ========  ========
+   tt           92.71         712.0      83.5      51.5      89.2
+   ss_hot       90.60         694.0      47.5      43.1      45.2
+   ff_cold      95.49         735.8     126.4      63.2     141.9
+   sf           92.91         736.6     106.5      54.6      92.2
+   fs           92.53         688.5      62.0      48.5      89.8
+   =======  ==========  ============  ========  ========  ========
+
+V(IOUT) is lowest at fs, with the slow PMOS. The least margin of condition e is at ss_hot, where the slow NMOS devices have the highest VDSS.
+
+As a hand check of condition c, the tt run printed for XM1 at code 31 an I_D of 392.727 µA and a gm of 1.82422 mS, and the five IOUT switches carry 92.7148 µA in all. The rule gives 0.895 × 392.727 − 2 × 92.7148 − (1.25 × 2 × 1.82422 mS × 25 mV + 20 µA) = 351.491 − 185.430 − 134.014 = 32.047 µA, against the printed 32.048 µA, the difference being rounding. For condition e the unit cascodes have a VDS of 175.378 mV and a VDSS of 123.904 mV, which gives the printed 51.474 mV.
+
+4.2 Mismatch at tt
+------------------
+
+The pair current sigma and the margins under mismatch were measured by ``signoff sim analysis/im2buf_headroom.toml im2buf_headroom --corner tt --samples 30 --schematic``, which runs the kit's mismatch models with signoff's fixed seeds. The figure i_m1_ua, the current of XM1 at code 31, has a mean of 394.87 µA and a sample standard deviation of 5.91 µA (1.50 %) over the 30 samples, between 380.06 and 406.21 µA. The margins over the same samples are given below. The sigma is the sample standard deviation (n − 1), and the sample numbers are those of the run folders.
+
+.. table:: Margins over 30 mismatch samples at tt
+
+   ==============  ===========  =============  ======  =========
+   Condition       Nominal      Least          Sample  Sigma
+   ==============  ===========  =============  ======  =========
+   a               35.7 mV      32.1 mV        13      1.77 mV
+   b               64.7 mV      59.1 mV        11      2.76 mV
+   c at σ 3.5 %    32.0 µA      25.9 µA        29      3.05 µA
+   c at σ 1.50 %   55.6 µA      49.0 µA        29      3.35 µA
+   d               148.5 mV     142.9 mV       8       3.71 mV
+   e               51.5 mV      31.3 mV        22      6.35 mV
+   ==============  ===========  =============  ======  =========
+
+Every margin is positive in every sample, and each is least at the same code as without mismatch. Condition e spreads the most. Its mean over the samples is 44.4 mV, below the nominal 51.5 mV, because each sample takes the least of five bits whose cascodes no longer match. In sample 22 it is least on XC0.
+
+4.3 Bias devices of dac5
+------------------------
+
+Two bias devices of dac5 that none of the five conditions covers run close to the edge of saturation in the same corner runs. Their margins, VDS − VDSS, are the same at codes 0, 1 and 31, and are given below.
+
+.. table:: Bias devices of dac5 (mV)
+
+   =======  ==========  ==========
+   Corner   XBC         XP2
+   =======  ==========  ==========
+   tt            20.0        83.9
+   ss_hot        34.7        22.1
+   ff_cold        5.1       135.5
+   sf            17.5        25.4
+   fs            22.3       141.2
+   =======  ==========  ==========
+
+XBC is the cascode of the reference XBN, and XP2 of dac5 feeds the switch rail VSW. XP2 of the buffer, which feeds the 20 µA bias of dac5, keeps at least 332.8 mV (ss_hot).
+
+5 Wire resistance
+=================
+
+The block is signed off on the netlist that Magic extracts with wire resistance (parasitics "rc" in signoff/im2buf.toml), because the tt null study of the buffer moved the IM2 at the nearest code by 3.5 dB with it (two-tone study, section 4.2). In that netlist each cell's own wiring, the 0.26 µm Metal4 trunks, Metal3 columns and single-cut vias between the supply ports and the devices, adds tens of ohms. The bias points of the block with both extractions are given below. They were printed by ``signoff sim analysis/im2buf_study.toml im2buf_bias --corner CORNER --at code=CODE``, with ``-D parasitics=c`` before the configuration for the capacitance-only netlist.
+
+.. table:: Bias point with capacitance only (c) and with wire resistance (rc)
+
+   =======  ====  ===============  ==============  ==============  ===============
+   Corner   Code  Supply (µA)      V(OUT) (mV)     V(VB) (mV)      V(IREF) (mV)
+                  c / rc           c / rc          c / rc          c / rc
+   =======  ====  ===============  ==============  ==============  ===============
+   tt       0     1349.5 / 1320.5  648.1 / 623.5   664.4 / 694.4   1187.0 / 1173.2
+   tt       31    1360.7 / 1335.3  571.9 / 550.3   664.4 / 694.5   712.0 / 669.9
+   ss_hot   0     1279.5 / 1248.0  644.8 / 620.0   741.5 / 768.6   1198.4 / 1185.1
+   ss_hot   31    1291.2 / 1264.5  563.6 / 543.4   741.5 / 768.8   694.0 / 653.5
+   fs       0     1349.3 / 1320.1  645.7 / 620.7   640.0 / 670.1   1175.1 / 1161.5
+   fs       31    1360.9 / 1335.5  570.1 / 548.3   640.0 / 670.2   688.5 / 646.5
+   =======  ====  ===============  ==============  ==============  ===============
+
+With wire resistance the supply current falls by 25 to 32 µA, OUT by 20 to 25 mV, and the replica gate VB rises by 27 to 30 mV, because the ground under the replica and the pair lies above the VSS port. V(IREF) at code 31 falls by 40 to 42 mV, because the floating-current reference XR sits at the far end of the buffer's VDD wiring. At code 31 IREF is the voltage that IOUT of dac5 takes. At ss_hot it is 653.5 mV in the extracted block against 694.0 mV in the schematic, where condition e of section 4 kept 43.1 mV, so the DAC keeps much less headroom in the extracted block than the schematic study shows. No row measures the DAC current inside the extracted block yet.
+
+The extra supply taps of section 6 recovered part of the drop. On the layout without them (commit dcfe827), the same command gave V(IREF) at code 31 of 641.2 mV at tt and 617.7 mV at fs, and a supply current of 1310.0 µA at tt and code 0. The remaining drop lies in the wiring inside the cells, and wider supply trunks there are the next step.
+
+6 Layout
+========
+
+The layout is built by blocks/im2buf/layout.py, which draws buffer and dac5 with their own layout scripts into one layout and places them side by side, 2 µm apart, with their bottoms aligned. Each cell keeps its own net names, and only the nets that the schematic joins (IREF and IOUT, IBDAC and the IBIAS of dac5, VDD and VSS) are connected. The connections run on Metal5, which neither cell uses except for the plates of the coupling capacitors at the left of the buffer.
+
+- VDD and VSS are 2 µm Metal5 wires from the lowest supply trunks of the buffer to those of dac5, with a Via4 every 1 µm along each trunk under them. VSS is tapped again at the pair end of the buffer's lower trunk and at the end of its upper trunk. A 2 µm VDD rail at 43.5 µm crosses the block over the floating-current mirror and the DAC, with a via stack onto the top of each VDD column that reaches it.
+- IBDAC runs low across the gap between the cells, from the IBDAC column of the buffer to the IBIAS column of dac5.
+- IREF runs across the middle of both cells from the IREF column of the buffer to the IOUT column of dac5.
+
+The floorplan is shown below, rendered from build/gds/im2buf.gds by ``python3 analysis/floorplan.py build/gds/im2buf.gds doc/im2buf_floorplan.png --top im2buf`` (Activ, NWell and the metals only). The buffer is on the left, with its coupling capacitors at the left edge, and dac5 on the right.
+
+.. figure:: im2buf_floorplan.png
+
+   Floorplan of im2buf, 379.91 µm × 64.21 µm.
+
+The bounding box is 379.91 µm × 64.21 µm, or 24,394 µm² (im2buf.area_um2 of ``signoff run signoff/im2buf.toml``), 5,606 µm² under the 30,000 µm² limit. In ``signoff run signoff/im2buf.toml`` the block passes DRC, LVS and extraction. LVS compares the flattened layout with the schematic device by device, with no cell of the block treated as a black box, and netgen matches 89 devices on 50 nets after merging parallel devices. ``make rings`` checks the thirteen guard rings of the block (the pair and load rings of the buffer and the eleven rings of dac5) in the flattened block as in the cells.
