@@ -56,6 +56,26 @@ The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries twelve rev
      - medium
      - The DNL bench loads IOUT with a copy of the floating-current reference branch, and a fifth headroom condition holds the DAC in saturation there.
      - The bench dnl runs dac5 with IOUT tied to IREF of the buffer cell itself, extracted, so each code sees the voltage that IREF takes in the block, and prints iout_min_v (least 688 mV at fs). The same run holds IOUT 50 mV below IREF at code 31 and prints the fall of the current, iout_drop_pct, which the row dac5_compliance keeps small at every corner, so the sinks, cascodes and switches keep that much margin at the lowest IOUT (dac5 datasheet, section 3).
+   * - S1
+     - The CI table took 30 s for one transient of the extracted im2buf, which had not been timed, and four transients a run. With six transients a run and two a fault run, CI on 2 cores comes to about 13 + 64·T minutes for a transient of T minutes, and passes 60 minutes at 44 s a transient.
+     - high
+     - One transient of the extracted im2buf is timed on 2 cores at the block issue, and above 40 s each transient is shortened before the trim search lands.
+     - Timed at the block issue (two-tone study, section 6). With the block extracted with wire resistance, two 1.6 µs transients at codes 14 and 16 at tt, run at once on two cores, took 59 and 64 s, so the transients must be shortened before the search lands. The trim search step (step 5) adds the shortened transient, the record rows at tt and ss_hot that compare it with the 2 µs record, and CI timed on 2 cores with the search.
+   * - S2
+     - A separate bias branch with a 20 µA PMOS leg puts the block at 1.470 mA at ff_cold and code 31, close to the 1.5 mA supply row.
+     - medium
+     - dac5 takes its 20 µA from a third output of the buffer's own PMOS bias mirror, the cheapest branch.
+     - XP2 of the buffer sources the 20 µA of dac5 through the port IBDAC (im2buf datasheet, section 2). The row supply_current is met at the five corners after extraction with wire resistance, least margin 84.1 µA at ff_cold (1.4159 mA at code 31), and its figures per corner are in section 3 of the im2buf datasheet. The bias copy ratio is held to the hand value at tt by tests/test_im2buf_benches.py.
+   * - S3
+     - The row buffer_d1_max holds V(D1) below the least threshold of XM3 over the corners, so at fs M3 can fall below its own threshold at the envelope peak while the row passes.
+     - medium
+     - The twotone bench of im2buf prints m3_margin, the least V_SG3 over the record less the V_SG of a bench-side PMOS of M3's size at 20 µA, and a row holds it at zero or above at code 31 and at the best code.
+     - Not built yet. The trim search step (step 5) adds the twotone bench of im2buf with m3_margin and its row.
+   * - S4
+     - Stacked, buffer and dac5 leave an 18 µm strip for the bias branch, its ring and the routing.
+     - low
+     - The cells are placed side by side, about 378 µm × 65 µm.
+     - The block is drawn side by side (im2buf datasheet, section 6). The row area is met at 24,394 µm² (379.91 µm × 64.21 µm), 5,606 µm² under the limit, in ``signoff run signoff/im2buf.toml``.
 
 2 Two-tone probe of the floating-current ratio
 ==============================================

@@ -204,7 +204,7 @@ Every run above uses the capacitance-only extraction (parasitics "c"). Resistanc
 
 The IM2 at code 14 with rc is settled. A scratch configuration that includes signoff/im2buf.toml and sets parasitics to "rc" in its library ran ``signoff sim CONFIG buffer_record --corner tt --at iref=42u``, which gives −71.10 dBc over the 2 µs record, 0.016 dB from the 1 µs figure.
 
-im2buf must be signed off with the rc extraction if the null moves by more than one code (3 µA) or the IM2 at the nearest code by more than 3 dB. The null moves by 1.89 µA and both extractions pick code 14, but the IM2 at code 14 rises by 3.53 dB. im2buf must therefore be signed off with "rc". Most of the rise is the quadrature part, which grows by 3.1 dB and which no code can trim away. The signed IM2 is also 47% steeper in I_DAC, so a code half a step from the null leaves more of it. IM3 at the null rises by 2.95 dB to −54.4 dBc, still 9.4 dB below its −45 dBc limit. The other corners, the mismatch spread of section 4.1 and the 1:1 ratio of section 5 were not rerun with rc.
+im2buf must be signed off with the rc extraction if the null moves by more than one code (3 µA) or the IM2 at the nearest code by more than 3 dB. The null moves by 1.89 µA and both extractions pick code 14, but the IM2 at code 14 rises by 3.53 dB. im2buf must therefore be signed off with "rc". signoff/im2buf.toml therefore extracts im2buf with wire resistance, and the CI budget of section 6 is measured with it. The cells buffer and dac5 keep their capacitance-only rows. Most of the rise is the quadrature part, which grows by 3.1 dB and which no code can trim away. The signed IM2 is also 47% steeper in I_DAC, so a code half a step from the null leaves more of it. IM3 at the null rises by 2.95 dB to −54.4 dBc, still 9.4 dB below its −45 dBc limit. The other corners, the mismatch spread of section 4.1 and the 1:1 ratio of section 5 were not rerun with rc.
 
 5 The 1:1 ratio
 ===============
@@ -216,24 +216,50 @@ The 1:1 ratio misses the im2 limit of −55 dBc at tt (by 0.7 dB), ff_cold (2.1 
 6 Simulation time and CI budget
 ===============================
 
-One transient of buffer_twotone on the extracted buffer (1.6 µs, 158 devices and 126 parasitic capacitors, tt, 40 µA) took 16.4, 18.0 and 23.1 s of wall time in three runs of ngspice 45 on an idle core of this machine (AMD EPYC, 8 cores), and 21.5 s while other transients ran on the remaining cores. The 2.6 µs transient of buffer_record took 28.0 s idle. Each time was taken with ``/usr/bin/time`` on a copy of the run folder of the null study. The budget below takes 20 s for the buffer and 30 s for im2buf, whose DAC adds devices that do not switch during the transient. The rows of im2buf are not built yet, so their lines are an estimate.
+6.1 One transient
+-----------------
 
-With wire resistance (section 4.2) the transient of buffer_twotone at 42 µA took 18.07, 18.29 and 18.59 s of CPU time (user and system), against 9.89, 10.04 and 9.51 s with capacitance only, so "rc" takes 1.86 times as long. The c and rc runs were made in pairs, each on a core of its own, under ``/usr/bin/time`` on copies of the run folders of section 4.2, and each repeat wrote the same record as the run it was copied from. The c times of this pair are about half of those above, so only the ratio is carried over to the budget. The extraction itself (``signoff extract``) took 2.1 s of wall time with "rc" and 1.2 s with "c".
+One transient of buffer_twotone on the extracted buffer (1.6 µs, 158 devices and 126 parasitic capacitors, tt, 40 µA) took 16.4, 18.0 and 23.1 s of wall time in three runs of ngspice 45 on an idle core of this machine (AMD EPYC, 8 cores), and 21.5 s while other transients ran on the remaining cores. The 2.6 µs transient of buffer_record took 28.0 s idle. Each time was taken with ``/usr/bin/time`` on a copy of the run folder of the null study.
 
-.. table:: CI budget of the two-tone rows
+With wire resistance (section 4.2) the transient of buffer_twotone at 42 µA took 18.07, 18.29 and 18.59 s of CPU time (user and system), against 9.89, 10.04 and 9.51 s with capacitance only, so "rc" takes 1.86 times as long. The c and rc runs were made in pairs, each on a core of its own, under ``/usr/bin/time`` on copies of the run folders of section 4.2, and each repeat wrote the same record as the run it was copied from. The extraction itself (``signoff extract``) took 2.1 s of wall time with "rc" and 1.2 s with "c".
 
-   =============================================  ==========  =============  ======  ===========
-   Item                                           Runs        Transients     CPU     Wall on
-                                                              each           (min)   2 / 8 cores
-                                                                                     (min)
-   =============================================  ==========  =============  ======  ===========
-   buffer_twotone rows (this cell)                10          1              3.3     1.7 / 0.4
-   buffer_record rows (this cell)                 2           1 (2.6 µs)     0.9     0.5 / 0.5
-   im2, im3 and im2_stretch of im2buf             15          at most 7      52.5    26.3 / 6.6
-   fault mirror_ratio_1to1 (im2 row alone)        15          at most 7      52.5    26.3 / 6.6
-   dnl, monotonic, dac5_compliance (dac5)         35          33 op points   50.7    25.4 / 6.3
-   =============================================  ==========  =============  ======  ===========
+The block im2buf is signed off with wire resistance, and one 1.6 µs transient of it, with the stimulus of buffer_twotone and a fixed code, took 59 s at code 14 and 64 s at code 16 at tt, with the two running at once on two cores. The command was ``taskset -c 0,1 signoff sim analysis/im2buf_study.toml im2buf_twotone --corner tt --samples 0 --at code=14,16``, and each time is that of its run folder, from the deck written to the log closed. The whole command, with the extraction, took 68.6 s of wall time and 126.8 s of CPU time. The bench solves with KLU. On the layout before the extra supply taps of the im2buf datasheet (section 6), the transient at code 14 took 130 s with Sparse 1.3 and 60 s with KLU, the two run side by side on two cores. With capacitance only, on the first layout of the block and with Sparse 1.3, the pair took 35 s each. The IM2 was −70.4 dBc at code 14 and −63.2 dBc at code 16, and the IM3 −52.0 and −51.8 dBc.
 
-The five lines add up to 160 CPU minutes at the worst, about 80 minutes of wall time on 2 cores and 20 minutes on 8. The dnl line is measured, not estimated: ``signoff sim signoff/im2buf.toml dnl`` took 6.4 CPU minutes for the five corners and 44.3 CPU minutes (7.8 minutes of wall time on 7 cores) for the 30 samples, because every operating point of the extracted dac5 and buffer starts with gmin stepping. With the five transients that a search needs when its first secant lands next to the null, the two im2buf lines fall to 37.5 CPU minutes each, and the total to 130 CPU minutes. ``signoff run signoff/im2buf.toml`` with the buffer rows and the dac5 rows took 10.3 minutes of wall time and 63.5 CPU minutes on this machine (8 cores). On 2 cores the worst case is over the 60 minute budget, and even the usual case is near it, while on the 8 cores of this machine the whole run stays near 25 minutes.
+A transient of about one minute is above the 40 s at which finding S1 of the design review has the transients shortened before the trim search lands. The search rows run 15 searches of up to six transients, and the fault mirror_ratio_1to1 15 runs of two, about 120 transients. On 2 cores, two at a time, that is 60 transient times, or about 62 minutes at this length, on top of the 19.6 minutes that CI takes now (section 6.2). The 60 minute budget leaves about 40 minutes for them, so each transient must take at most about 40 s on two cores, about two thirds of its length now, or the searches must use fewer transients.
 
-Signed off with "rc", the buffer's two-tone rows take about 1.9 times the CPU time of the table. If the transients of im2buf grow by the same ratio, the four two-tone lines (109 CPU minutes) grow to about 203, and the worst case to about 254 CPU minutes. This is an estimate, because im2buf has not been run with "rc". The rc netlist of dac5, extracted through the scratch configuration of section 4.2, holds 3871 wire resistors and 1347 capacitors against 366 capacitors for c. Its dnl operating points were not timed with "rc".
+6.2 CI run
+----------
+
+.ci/run was timed on a clean clone of the commit of this section, with an empty HOME, once on all 8 cores of this machine and once under ``taskset -c 0,1``. Both ended with library SIGNOFF PASS and im2buf SIGNOFF OPEN, with only pending rows open. The wall times of each step, as .ci/run and signoff print them, are given below. The CPU time is that of ``/usr/bin/time`` around the whole run.
+
+.. table:: Time of .ci/run
+
+   ==================================================  =================  =================
+   Step                                                8 cores            2 cores
+   ==================================================  =================  =================
+   unit tests (716 and one listed miss)                44 s               76 s
+   library: DRC, LVS and extraction                    7 s                27 s
+   library: rows                                       7 s                32 s
+   im2buf: DRC, LVS and extraction                     15 s               29 s
+   im2buf: rows                                        189 s              979 s
+   im2buf: fault guard_ring_open                       11 s               18 s
+   whole run, wall                                     4 min 43 s         19 min 37 s
+   whole run, CPU (user and system)                    25.8 min           35.9 min
+   ==================================================  =================  =================
+
+The CPU minutes of each group of rows are given below. Every run of a bench is one ngspice process on one thread, so its CPU time is close to the time from its deck to its log, and the table sums those times over the runs of the 8-core run, where each run had a core of its own. On 2 cores the same sums are longer, because there the runs share their cores with the rest of signoff.
+
+.. table:: CPU minutes of the groups of rows
+
+   ===============================================  ====  ===========
+   Group                                            Runs  CPU (min)
+   ===============================================  ====  ===========
+   library rows (gallery characterisation)          125   0.9
+   buffer_op, buffer_ac (buffer)                    10    0.1
+   buffer_twotone, buffer_record (buffer)           12    2.0
+   dnl, monotonic, dac5_compliance (dac5)           35    16.2
+   supply_current (im2buf, op)                      5     3.3
+   bandwidth (im2buf, ac)                           5     1.1
+   ===============================================  ====  ===========
+
+The dnl rows remain the largest group, because every operating point of the extracted dac5 and buffer falls back to gmin stepping (dac5 datasheet, section 3.1). The supply row of im2buf runs one operating point a code on the block extracted with wire resistance, 31 to 41 s a corner (im2buf datasheet, section 3). The whole run takes 19.6 minutes on 2 cores, within the 25 minutes that this step of the plan allows, and leaves about 40 minutes for the trim search.
