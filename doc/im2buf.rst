@@ -35,7 +35,7 @@ The copy ratio I(IBDAC)/IBIAS of the buffer schematic at tt is 0.9946, 0.9958 an
 
 The supply current is the VDD current with IBIAS fed from VDD, so it includes the 20 µA reference. The bench op (benches/im2buf_op.sp) runs an operating point at each of the 32 codes and prints the largest current as idd_ma. dac5 draws its full scale at every code, through IREF or through its VDD-side switches, so the supply rises only slowly with the code, and it is largest at code 31 at every corner. The bench ac (benches/im2buf_ac.sp) runs an AC analysis from the differential input to OUT with 1 pF on OUT at codes 0, 16 and 31. It prints bw_mhz, the least of the three upper −3 dB frequencies against the gain at 21 MHz, and gain_db, the least of the three gains at 21 MHz.
 
-The figures after extraction with wire resistance are given below, from the spec table of ``signoff run signoff/im2buf.toml`` in .ci/run on a clean clone of the commit of this datasheet. The limits are 1.5 mA and 60 MHz.
+The figures after extraction with wire resistance are given below, from the spec table of ``signoff run signoff/im2buf.toml`` in .ci/run on a clean clone of commit 3d6e700, whose code, benches and layouts are those of this datasheet. The limits are 1.5 mA and 60 MHz.
 
 .. table:: Supply and bandwidth after extraction with wire resistance
 

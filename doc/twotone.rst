@@ -230,7 +230,7 @@ A transient of about one minute is above the 40 s at which finding S1 of the des
 6.2 CI run
 ----------
 
-.ci/run was timed on a clean clone of the commit of this section, with an empty HOME, once on all 8 cores of this machine and once under ``taskset -c 0,1``. Both ended with library SIGNOFF PASS and im2buf SIGNOFF OPEN, with only pending rows open. The wall times of each step, as .ci/run and signoff print them, are given below. The CPU time is that of ``/usr/bin/time`` around the whole run.
+.ci/run was timed on clean clones with an empty HOME, once on all 8 cores of this machine (commit 3d6e700) and once under ``taskset -c 0,1`` (commit 71a05c3). The two commits differ only in documents, and their code, benches and layouts are those of the commit of this section. Both ended with library SIGNOFF PASS and im2buf SIGNOFF OPEN, with only pending rows open. The wall times of each step, as .ci/run and signoff print them, are given below. The CPU time is that of ``/usr/bin/time`` around the whole run.
 
 .. table:: Time of .ci/run
 
