@@ -2,6 +2,7 @@
 # standins.py   benches run on stand-in cells from tests/cases
 # ============================================================================
 
+import math
 import re
 import shutil
 import subprocess
@@ -52,3 +53,13 @@ def run_deck(deck, folder, cells):
     result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
     output = result.stdout + result.stderr
     return SimpleNamespace(returncode=result.returncode, output=output, figures=figures(output))
+
+
+def one_pole(transconductance, conductance, cload, carrier):
+    """Gain at the carrier (dB) and the frequency 3.000 dB below it (MHz) of a transconductance
+    into a conductance and a load capacitance."""
+    corner = conductance / (2 * math.pi * cload)
+    gain = transconductance / conductance / math.sqrt(1 + (carrier / corner) ** 2)
+    drop = 10 ** 0.3
+    edge = corner * math.sqrt(drop * (1 + (carrier / corner) ** 2) - 1)
+    return 20 * math.log10(gain), edge / 1e6

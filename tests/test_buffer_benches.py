@@ -90,11 +90,7 @@ def pole(base=0, slope=0):
 
 def expected(conductance):
     """Gain at 21 MHz and the frequency 3.000 dB below it, for one pole."""
-    corner = conductance / (2 * math.pi * CLOAD)
-    gain = TRANSCONDUCTANCE / conductance / math.sqrt(1 + (CARRIER / corner) ** 2)
-    drop = 10 ** 0.3
-    edge = corner * math.sqrt(drop * (1 + (CARRIER / corner) ** 2) - 1)
-    return 20 * math.log10(gain), edge / 1e6
+    return standins.one_pole(TRANSCONDUCTANCE, conductance, CLOAD, CARRIER)
 
 
 def test_ac_one_pole(tmp_path):

@@ -145,11 +145,7 @@ def conductance(code, weights, base, slope, gextra=GEXTRA):
 
 def expected(conductance):
     """Gain at 21 MHz and the frequency 3.000 dB below it, for one pole."""
-    corner = conductance / (2 * math.pi * CLOAD)
-    gain = TRANSCONDUCTANCE / conductance / math.sqrt(1 + (CARRIER / corner) ** 2)
-    drop = 10 ** 0.3
-    edge = corner * math.sqrt(drop * (1 + (CARRIER / corner) ** 2) - 1)
-    return 20 * math.log10(gain), edge / 1e6
+    return standins.one_pole(TRANSCONDUCTANCE, conductance, CLOAD, CARRIER)
 
 
 # With no extra conductance every code has the pole at 1/(2 pi 250 ohm 1 pF)
