@@ -24,9 +24,10 @@ DAC_NETS = {**{f"D{bit}": f"D{bit}" for bit in range(5)},
 CELL_GAP = 2.0       # um between the two cells
 SUPPLY_WIDTH = 2.0   # um of Metal5 for VDD and VSS
 VIA_PITCH = 1.0      # um between the Via4 cuts onto a supply trunk
-TRUNK_LENGTH = 10.0  # um, least length of a supply trunk to join
+TRUNK_LENGTH = 10.0  # um, least length of a supply trunk or column to join
 IREF_HEIGHT = 5.0    # um above the foot of the buffer's IREF column
 RAIL_HEIGHT = 43.5   # um, the VDD rail over the upper rows, above the IREF column
+RAIL_REACH = 10.0    # um, columns whose top lies this far below the rail are strapped up to it
 
 
 def _cell_script(name):
@@ -40,18 +41,12 @@ def _cell_script(name):
 # Shapes of a placed cell
 # ----------------------------------------------------------------------------
 
-def _trunks(top, net, inside):
-    """Metal4 trunks of net, longer than TRUNK_LENGTH, that lie within the box inside."""
+def _long(top, net, layer, inside):
+    """Shapes of net on layer, longer than TRUNK_LENGTH, that lie within the box inside: the
+    Metal4 trunks and Metal3 columns of a placed cell."""
     least = tech().dbu_of(TRUNK_LENGTH)
-    return [box for box, owner in top.router.shapes.get("Metal4", []) if owner == net and box.width() > least
-            and inside.contains(box.p1) and inside.contains(box.p2)]
-
-
-def _columns(top, net, inside):
-    """Metal3 columns of net, longer than TRUNK_LENGTH, that lie within the box inside."""
-    least = tech().dbu_of(TRUNK_LENGTH)
-    return [box for box, owner in top.router.shapes.get("Metal3", []) if owner == net and box.height() > least
-            and inside.contains(box.p1) and inside.contains(box.p2)]
+    return [box for box, owner in top.router.shapes.get(layer, []) if owner == net
+            and max(box.width(), box.height()) > least and inside.contains(box.p1) and inside.contains(box.p2)]
 
 
 def _column(block, net, trans):
@@ -198,6 +193,8 @@ def _rail(top, net, columns, y):
 
 
 def draw(layout):
+    """Draw the block into layout, unlabelled. Returns its assembly and a function that gives the
+    metal to label for each port."""
     buffer_script = _cell_script("buffer")
     dac_script = _cell_script("dac5")
     buffer = buffer_script.draw(layout).as_block()
@@ -224,8 +221,8 @@ def draw(layout):
     # supplies first, on the lowest trunks of both cells
     wires = {}
     for net in ("VDD", "VSS"):
-        lower = min(_trunks(top, net, buffer_box), key=lambda box: (box.bottom, -box.width()))
-        upper = min(_trunks(top, net, dac_box), key=lambda box: (box.bottom, -box.width()))
+        lower = min(_long(top, net, "Metal4", buffer_box), key=lambda box: (box.bottom, -box.width()))
+        upper = min(_long(top, net, "Metal4", dac_box), key=lambda box: (box.bottom, -box.width()))
         height = lower.center().y if net == "VDD" else upper.center().y
         wires[net] = _supply(top, net, lower, upper, _snap(height))
 
@@ -243,28 +240,28 @@ def draw(layout):
     # the supplies are tapped again next to the pair, under the upper row of the buffer, and on
     # a VDD rail over the floating-current mirror and the DAC.
     width = tech().dbu_of(SUPPLY_WIDTH)
-    trunks = sorted(_trunks(top, "VSS", buffer_box), key=lambda box: box.bottom)
+    trunks = sorted(_long(top, "VSS", "Metal4", buffer_box), key=lambda box: box.bottom)
     _strap(top, "VSS", wires["VSS"], trunks[0], trunks[0].left + width)
     _strap(top, "VSS", wires["VSS"], trunks[-1], trunks[-1].right - width)
-    columns = [box for box in _columns(top, "VDD", buffer_box) + _columns(top, "VDD", dac_box)
-               if box.top > tech().dbu_of(RAIL_HEIGHT) - 10000]
+    columns = [box for box in _long(top, "VDD", "Metal3", buffer_box) + _long(top, "VDD", "Metal3", dac_box)
+               if box.top > tech().dbu_of(RAIL_HEIGHT - RAIL_REACH)]
     _rail(top, "VDD", columns, tech().dbu_of(RAIL_HEIGHT))
     top.router.check_areas()
 
+    # the supplies are labelled on their Metal5 wires in the top cell
     def terminals(net):
         if net in wires:
             return [("Metal5", wires[net])]
         return top.terminals(net)
 
-    top.label_terminals = terminals
-    return top
+    return top, terminals
 
 
 def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
-    top = draw(layout)
-    label_ports(top.cell, PORTS, top.label_terminals)
+    top, terminals = draw(layout)
+    label_ports(top.cell, PORTS, terminals)
     layout.write(path)
     return top
 
