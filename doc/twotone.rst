@@ -247,7 +247,7 @@ A transient of about one minute is above the 40 s at which finding S1 of the des
    whole run, CPU (user and system)                    25.8 min           35.9 min
    ==================================================  =================  =================
 
-The CPU minutes of each group of rows are given below. Every run of a bench is one ngspice process on one thread, so its CPU time is close to the time from its deck to its log, and the table sums those times over the runs of the 8-core run, where each run had a core of its own. On 2 cores the same sums are longer, because there the runs share their cores with the rest of signoff.
+The CPU minutes of each group of rows are given below. Every run of a bench is one ngspice process on one thread, so its CPU time is close to the time from its deck to its log, and the table sums those times over the runs of the 8-core run, where each run had a core of its own. On 2 cores the same sums are longer, because there the runs share their cores with the rest of signoff. The CPU time of DRC, LVS, extraction, the build and the unit tests was not taken apart, and makes up the rest of the 25.8 minutes.
 
 .. table:: CPU minutes of the groups of rows
 
