@@ -63,3 +63,11 @@ def one_pole(transconductance, conductance, cload, carrier):
     drop = 10 ** 0.3
     edge = corner * math.sqrt(drop * (1 + (carrier / corner) ** 2) - 1)
     return 20 * math.log10(gain), edge / 1e6
+
+
+def schematic_run(config, bench, name):
+    """signoff sim of one bench at tt on the schematic, from the project root. Returns the finished
+    process and the run log, whose folder is named after the configuration's name."""
+    result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", "tt", "--schematic"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=900)
+    return result, ROOT / f"build/signoff/{name}.sim.{bench}/spec/{bench}/tt/run.log"

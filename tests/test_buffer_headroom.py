@@ -3,14 +3,12 @@
 # ============================================================================
 
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+import standins
+
 CONFIG = "analysis/buffer_headroom.toml"
-LOG = ROOT / "build/signoff/buffer_headroom.sim.buffer_headroom/spec/buffer_headroom/tt/run.log"
 FULL_SCALE = 93.0   # uA, the largest I_DAC that the bench runs
 
 
@@ -36,10 +34,9 @@ def parse_working_point(text, level):
 
 @pytest.fixture(scope="module")
 def headroom():
-    result = subprocess.run(["signoff", "sim", CONFIG, "buffer_headroom", "--corner", "tt", "--schematic"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=900)
+    result, log = standins.schematic_run(CONFIG, "buffer_headroom", "buffer_headroom")
     assert result.returncode == 0, result.stdout + result.stderr
-    log = LOG.read_text()
+    log = log.read_text()
     return parse_figures(log), parse_working_point(log, int(FULL_SCALE))
 
 

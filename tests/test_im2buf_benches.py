@@ -4,7 +4,6 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -262,7 +261,6 @@ def test_ac_missing_cell_fails(tmp_path):
 # further 0.24 %. The tolerance of 2 % covers that error almost four times
 # over, and still fails a copy that is a quarter out, let alone 0.5 or 5.
 COPY_CONFIG = "tests/cases/bias_copy.toml"
-COPY_LOG    = ROOT / "build/signoff/bias_copy.sim.bias_copy/spec/bias_copy/tt/run.log"
 COPY_TOL    = 0.02
 POINT       = re.compile(r"^working point: (x\w+) (\S+) (\S+) (\S+)\s*$", re.M)
 
@@ -295,10 +293,9 @@ def copy_by_hand(points):
 
 @pytest.fixture(scope="module")
 def bias_copy():
-    result = subprocess.run(["signoff", "sim", COPY_CONFIG, "bias_copy", "--corner", "tt", "--schematic"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=900)
+    result, log = standins.schematic_run(COPY_CONFIG, "bias_copy", "bias_copy")
     assert result.returncode == 0, result.stdout + result.stderr
-    return parse_copy(COPY_LOG.read_text())
+    return parse_copy(log.read_text())
 
 
 def test_bias_copy_is_one_to_one(bias_copy):

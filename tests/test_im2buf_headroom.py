@@ -3,10 +3,11 @@
 # ============================================================================
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import standins
 
 ROOT   = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "analysis/im2buf_headroom.toml"
@@ -73,10 +74,7 @@ def parse_code_lines(text, label, convert):
 # ----------------------------------------------------------------------------
 
 def simulate(config, name):
-    result = subprocess.run(["signoff", "sim", str(config), "im2buf_headroom", "--corner", "tt", "--schematic"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=900)
-    log = ROOT / f"build/signoff/{name}.sim.im2buf_headroom/spec/im2buf_headroom/tt/run.log"
-    return result, log
+    return standins.schematic_run(config, "im2buf_headroom", name)
 
 
 def run_variant(folder, name, edits):
