@@ -225,26 +225,26 @@ With wire resistance (section 4.2) the transient of buffer_twotone at 42 µA too
 
 The block im2buf is signed off with wire resistance, and one 1.6 µs transient of it, with the stimulus of buffer_twotone and a fixed code, took 59 s at code 14 and 64 s at code 16 at tt, with the two running at once on two cores. The command was ``taskset -c 0,1 signoff sim analysis/im2buf_study.toml im2buf_twotone --corner tt --samples 0 --at code=14,16``, and each time is that of its run folder, from the deck written to the log closed. The whole command, with the extraction, took 68.6 s of wall time and 126.8 s of CPU time. The bench solves with KLU. On the layout before the extra supply taps of the im2buf datasheet (section 6), the transient at code 14 took 130 s with Sparse 1.3 and 60 s with KLU, the two run side by side on two cores. With capacitance only, on the first layout of the block and with Sparse 1.3, the pair took 35 s each. The IM2 was −70.4 dBc at code 14 and −63.2 dBc at code 16, and the IM3 −52.0 and −51.8 dBc.
 
-A transient of about one minute is above the 40 s at which finding S1 of the design review has the transients shortened before the trim search lands. The search rows run 15 searches of up to six transients, and the fault mirror_ratio_1to1 15 runs of two, about 120 transients. On 2 cores, two at a time, that is 60 transient times, or about 62 minutes at this length, on top of the 19.6 minutes that CI takes now (section 6.2). The 60 minute budget leaves about 40 minutes for them, so each transient must take at most about 40 s on two cores, about two thirds of its length now, or the searches must use fewer transients.
+A transient of about one minute is above the 40 s at which finding S1 of the design review has the transients shortened before the trim search lands. The search rows run 15 searches of up to six transients, and the fault mirror_ratio_1to1 15 runs of two, about 120 transients. On 2 cores, two at a time, that is 60 transient times, or about 62 minutes at this length, on top of the 20 to 23 minutes that CI takes now (section 6.2). The 60 minute budget leaves about 37 to 40 minutes for them, so each transient must take at most about 37 to 40 s on two cores, about two thirds of its length now, or the searches must use fewer transients.
 
 6.2 CI run
 ----------
 
-.ci/run was timed on clean clones with an empty HOME, once on all 8 cores of this machine (commit 3d6e700) and once under ``taskset -c 0,1`` (commit 71a05c3). The two commits differ only in documents, and their code, benches and layouts are those of the commit of this section. Both ended with library SIGNOFF PASS and im2buf SIGNOFF OPEN, with only pending rows open. The wall times of each step, as .ci/run and signoff print them, are given below. The CPU time is that of ``/usr/bin/time`` around the whole run.
+.ci/run was timed on clean clones with an empty HOME, on all 8 cores of this machine at commit 3d6e700 and under ``taskset -c 0,1`` at commit ef85fe1. Between the two commits only the documents, the reasons of the pending list, the test helpers and the code of the im2buf layout script changed, and the layout of im2buf is the same shape for shape. The commit of this section changes only this document. Both ended with library SIGNOFF PASS and im2buf SIGNOFF OPEN, with only pending rows open. The wall times of each step, as .ci/run and signoff print them, are given below. The CPU time is that of ``/usr/bin/time`` around the whole run. An earlier run under ``taskset -c 0,1``, at commit 71a05c3 with the same benches and layouts, took 19 min 37 s and 35.9 CPU minutes, with 979 s for the rows of im2buf, so repeated runs on two cores differ by a few minutes.
 
 .. table:: Time of .ci/run
 
    ==================================================  =================  =================
    Step                                                8 cores            2 cores
    ==================================================  =================  =================
-   unit tests (716 and one listed miss)                44 s               76 s
-   library: DRC, LVS and extraction                    7 s                27 s
+   unit tests (716 and one listed miss)                44 s               61 s
+   library: DRC, LVS and extraction                    7 s                29 s
    library: rows                                       7 s                32 s
-   im2buf: DRC, LVS and extraction                     15 s               29 s
-   im2buf: rows                                        189 s              979 s
-   im2buf: fault guard_ring_open                       11 s               18 s
-   whole run, wall                                     4 min 43 s         19 min 37 s
-   whole run, CPU (user and system)                    25.8 min           35.9 min
+   im2buf: DRC, LVS and extraction                     15 s               31 s
+   im2buf: rows                                        189 s              1210 s
+   im2buf: fault guard_ring_open                       11 s               16 s
+   whole run, wall                                     4 min 43 s         22 min 47 s
+   whole run, CPU (user and system)                    25.8 min           42.8 min
    ==================================================  =================  =================
 
 The CPU minutes of each group of rows are given below. Every run of a bench is one ngspice process on one thread, so its CPU time is close to the time from its deck to its log, and the table sums those times over the runs of the 8-core run, where each run had a core of its own. On 2 cores the same sums are longer, because there the runs share their cores with the rest of signoff. The CPU time of DRC, LVS, extraction, the build and the unit tests was not taken apart, and makes up the rest of the 25.8 minutes.
@@ -262,4 +262,4 @@ The CPU minutes of each group of rows are given below. Every run of a bench is o
    bandwidth (im2buf, ac)                           5     1.1
    ===============================================  ====  ===========
 
-The dnl rows remain the largest group, because every operating point of the extracted dac5 and buffer falls back to gmin stepping (dac5 datasheet, section 3.1). The supply row of im2buf runs one operating point a code on the block extracted with wire resistance, 31 to 41 s a corner (im2buf datasheet, section 3). The whole run takes 19.6 minutes on 2 cores, within the 25 minutes that this step of the plan allows, and leaves about 40 minutes for the trim search.
+The dnl rows remain the largest group, because every operating point of the extracted dac5 and buffer falls back to gmin stepping (dac5 datasheet, section 3.1). The supply row of im2buf runs one operating point a code on the block extracted with wire resistance, 31 to 41 s a corner (im2buf datasheet, section 3). The whole run takes 20 to 23 minutes on 2 cores, within the 25 minutes that this step of the plan allows, and leaves about 37 to 40 minutes for the trim search.
