@@ -73,10 +73,6 @@ def parse_code_lines(text, label, convert):
 # Runs
 # ----------------------------------------------------------------------------
 
-def simulate(config, name):
-    return standins.schematic_run(config, "im2buf_headroom", name)
-
-
 def run_variant(folder, name, edits):
     """The bench with each (old, new) edit made once, run at tt from a copy of the configuration."""
     deck = BENCH.read_text()
@@ -89,13 +85,13 @@ def run_variant(folder, name, edits):
     config = config.replace('name = "im2buf_headroom"', f'name = "{name}"', 1)
     config = config.replace('deck = "benches/im2buf_headroom.sp"', f'deck = "{folder / "im2buf_headroom.sp"}"')
     (folder / f"{name}.toml").write_text(config)
-    result, log = simulate(folder / f"{name}.toml", name)
+    result, log = standins.schematic_run(folder / f"{name}.toml", "im2buf_headroom", name)
     return result, result.stdout + result.stderr, log
 
 
 @pytest.fixture(scope="module")
 def headroom():
-    result, log = simulate(CONFIG, "im2buf_headroom")
+    result, log = standins.schematic_run(CONFIG, "im2buf_headroom", "im2buf_headroom")
     assert result.returncode == 0, result.stdout + result.stderr
     return log.read_text()
 
