@@ -375,6 +375,41 @@ def test_command_line_compares_two_records(tmp_path):
         assert run(*arguments).returncode != 0
 
 
+# The long record of the block bench starts 0.5 us after the short one. A 1 MHz
+# term switched on 2 us after the settle time lies outside the short record and
+# fills a quarter of the long one, so only the right window shows it.
+def test_long_record_starts_at_its_own_time(tmp_path):
+    settle, count = 0.3e-6, 5 * POINTS // 2 + 1
+    im2 = records.Record().phasors()["im2"]
+    late = records.Record(settle=settle, count=count, added=(records.Added(1e6, abs(im2), 0.0, 2e-6),))
+    steady = records.Record(settle=settle, count=count)
+    options = ("--settle", "3e-7", "--compare", "2e-6", "--compare-settle", "8e-7")
+
+    found = printed(run(late.write(tmp_path / "late.txt"), *options))
+    assert found["record_im2_db"] == pytest.approx(20 * math.log10(1.25), abs=0.01)
+    assert found["im2_long_dbc"] > found["im2_dbc"]
+    assert found["record_im3_db"] < 0.01
+
+    found = printed(run(steady.write(tmp_path / "steady.txt"), *options))
+    assert found["record_im2_db"] < 0.01 and found["record_im3_db"] < 0.01
+
+
+@pytest.mark.parametrize("options, message", [
+    (("--compare", "2e-6", "--compare-settle", "6e-7"), "cannot start at 6e-07 s"),
+    (("--compare", "2e-6", "--compare-settle", "2e-7"), "cannot start at 2e-07 s"),
+    (("--compare-settle", "8e-7",), "needs --compare"),
+])
+def test_long_record_off_the_axis_is_refused(tmp_path, options, message):
+    record = records.Record(settle=0.3e-6, count=5 * POINTS // 2 + 1)
+    refused(run(record.write(tmp_path / "r.txt"), "--settle", "3e-7", *options), message)
+
+
+def test_long_record_past_the_end_is_refused(tmp_path):
+    record = records.Record(settle=0.3e-6, count=2 * POINTS + 1)
+    refused(run(record.write(tmp_path / "r.txt"), "--settle", "3e-7", "--compare", "2e-6",
+                "--compare-settle", "8e-7"), "truncated")
+
+
 # record_*_db is |1 us minus 2 us|, positive whichever record is the larger
 @pytest.mark.parametrize("name", ["im2-rise-1dB", "im2-fall-1dB", "im3-rise-1dB", "im3-fall-1dB"])
 def test_command_line_prints_record_differences(tmp_path, name):

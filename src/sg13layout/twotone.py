@@ -291,13 +291,20 @@ class _Parser(argparse.ArgumentParser):
         self.exit(2, f"twotone: {message}\n")
 
 
-def figures(path, settle, record, points, signal, peak=None, quadrature=False, compare=None):
-    span, count = record, points
+def figures(path, settle, record, points, signal, peak=None, quadrature=False, compare=None, compare_settle=None):
+    span, count, offset = record, points, 0
     if compare is not None:
-        count = round(points * compare / record)
-        if compare <= record or abs(count * record - points * compare) > BIN_TOLERANCE * points * compare:
+        length = round(points * compare / record)
+        if compare <= record or abs(length * record - points * compare) > BIN_TOLERANCE * points * compare:
             raise TwoToneError(f"a {compare:g} s record does not hold the {record:g} s record a whole number of times")
-        span = compare
+        start = settle if compare_settle is None else compare_settle
+        offset = round((start - settle) * points / record)
+        if start < settle or abs(offset * record - (start - settle) * points) > STEP_TOLERANCE * record:
+            raise TwoToneError(f"the long record cannot start at {start:g} s on the axis from {settle:g} s")
+        count = max(points, offset + length)
+        span = count * record / points
+    elif compare_settle is not None:
+        raise TwoToneError("a start of the long record needs --compare")
     _, columns, resolution = read_record(path, settle, span, count)
     for name in (signal, peak):
         if name is not None and name not in columns:
@@ -312,7 +319,7 @@ def figures(path, settle, record, points, signal, peak=None, quadrature=False, c
 
     # long record
     if compare is not None:
-        long = analyse(columns[signal], compare, resolution=resolution[signal])
+        long = analyse(columns[signal][offset:offset + length], compare, resolution=resolution[signal])
         difference = compare_records(result, long)
         found["im2_long_dbc"] = long["im2_dbc"]
         found["im3_long_dbc"] = long["im3_dbc"]
@@ -330,12 +337,13 @@ def main(argv=None):
     parser.add_argument("--signal", default="v(out)", help="column of the buffer output")
     parser.add_argument("--peak", help="column whose largest value is printed as d1_max_v")
     parser.add_argument("--quadrature", action="store_true", help="fail when the quadrature check fails")
-    parser.add_argument("--compare", type=float, help="longer record from the same settle time, s")
+    parser.add_argument("--compare", type=float, help="longer record, s")
+    parser.add_argument("--compare-settle", type=float, help="start of the longer record, s (the settle time)")
     args = parser.parse_args(argv)
 
     try:
         found = figures(args.file, args.settle, args.record, args.points, args.signal, args.peak,
-                        args.quadrature, args.compare)
+                        args.quadrature, args.compare, args.compare_settle)
     except TwoToneError as error:
         print(f"twotone: {error}", file=sys.stderr)
         return 1
