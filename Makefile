@@ -7,7 +7,7 @@ GDS    := build/gds
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # The checks and measurements draw nothing, so they are left out of the layouts' inputs.
-MEASURES := $(addprefix src/sg13layout/,checks.py dnl.py twotone.py)
+MEASURES := $(addprefix src/sg13layout/,checks.py dnl.py search.py twotone.py)
 LIBRARY  := $(filter-out $(MEASURES),$(wildcard src/sg13layout/*.py))
 GALLERY := pair_small pair_large pair_w05 pair_w10 load_w05 load_w10 mirror_1to1 mirror_2to1 \
            dac3_array dac5_array

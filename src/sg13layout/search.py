@@ -1,0 +1,295 @@
+# ============================================================================
+# search.py   trim search of the im2buf code by two-tone transients
+# ============================================================================
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+if __package__:
+    from . import twotone
+else:
+    import twotone
+
+FIRST_CODE      = 0
+LAST_CODE       = 31
+MOST_TRANSIENTS = 7
+SETTLE          = 0.3e-6          # s, first sample of the record
+OUTPUT          = "v(out)"
+DRAIN           = "v(xdut.xbuf_d1)"
+SUPPLY          = "v(vdd)"
+PROBE           = "v(m3ref)"
+RECORD_FILE     = "twotone.txt"
+CODE_LINE       = re.compile(r"^\s*\.param\s+code\s*=", re.IGNORECASE | re.MULTILINE)
+END_LINE        = re.compile(r"^\s*\.end\s*$", re.IGNORECASE | re.MULTILINE)
+ERROR_LINE      = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)
+
+
+class SearchError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def _nearest_pair(zero, low, high):
+    """The code nearest a zero and its neighbour on the zero's other side, both within low..high."""
+    nearest = min(max(math.floor(zero + 0.5), low), high)
+    across = None
+    if zero > nearest:
+        across = nearest + 1
+    elif zero < nearest:
+        across = nearest - 1
+    if across is not None and not low <= across <= high:
+        across = None
+    return nearest, across
+
+
+def _secant(first, second, results):
+    """Zero of the line through two simulated codes, or None where the line is flat."""
+    value_first = results[first]["im2_signed"]
+    value_second = results[second]["im2_signed"]
+    if value_first == value_second:
+        return None
+    return first - value_first * (second - first) / (value_second - value_first)
+
+
+def _bracket(results):
+    """The closest pair of simulated codes between which the signed IM2 changes sign."""
+    codes = sorted(results)
+    for code in codes:
+        if results[code]["im2_signed"] == 0:
+            return code, code
+    pairs = [(low, high) for low, high in zip(codes, codes[1:])
+             if results[low]["im2_signed"] * results[high]["im2_signed"] < 0]
+    if not pairs:
+        return None
+    return min(pairs, key=lambda pair: pair[1] - pair[0])
+
+
+def trim_search(measure, first=FIRST_CODE, last=LAST_CODE, most=MOST_TRANSIENTS):
+    """Code of the smallest IM2 found by a secant search on the signed IM2.
+
+    measure(code) runs one transient and returns its figures, at least im2_signed and
+    im2_dbc. Codes first and last are simulated, then the code nearest the secant zero
+    and its neighbour across the zero, then once more from a corrected zero if that
+    pair does not bracket it. Without a sign change the better end is returned."""
+    if not first < last:
+        raise SearchError(f"codes {first} to {last} are not a range")
+    results = {}
+
+    def simulate(code):
+        if code in results:
+            return
+        if len(results) >= most:
+            raise SearchError(f"the search needs more than {most} transients")
+        found = measure(code)
+        if not isinstance(found, dict):
+            raise SearchError(f"code {code} gave no figures")
+        for name in ("im2_signed", "im2_dbc"):
+            value = found.get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SearchError(f"code {code} gave no finite {name} (got {value!r})")
+        results[code] = found
+
+    simulate(first)
+    simulate(last)
+    crossing = results[first]["im2_signed"] * results[last]["im2_signed"] <= 0
+
+    if crossing:
+        low, high = first, last
+        pair = ()
+        for step in ("secant", "correction"):
+            if high - low <= 1:
+                break
+            zero = None
+            if step == "secant":
+                zero = _secant(low, high, results)
+            elif len(pair) == 2:
+                zero = _secant(*pair, results)
+            if zero is None or not low < zero < high:
+                zero = (low + high) / 2
+            nearest, across = _nearest_pair(zero, low, high)
+            simulate(nearest)
+            pair = (nearest,)
+            if across is not None and results[nearest]["im2_signed"] != 0:
+                simulate(across)
+                pair = (nearest, across)
+            low, high = _bracket(results)
+
+    best = min(results, key=lambda code: (results[code]["im2_dbc"], code))
+    return {
+        "best_code": best,
+        "crossing": int(crossing),
+        "transients": len(results),
+        "results": results,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Transient of one code
+# ----------------------------------------------------------------------------
+
+def deck_text(template, header, netlist, code, vdd):
+    """A runnable deck: the template's title, the corner header and cells, the template,
+    and the corner's supply and the code set after it."""
+    lines = template.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith((".", "*")):
+        raise SearchError("the deck has no title line")
+    body = "\n".join(lines[1:])
+    if len(CODE_LINE.findall(body)) != 1:
+        raise SearchError("the deck must set the code on exactly one .param code line")
+    ends = list(END_LINE.finditer(body))
+    if len(ends) != 1:
+        raise SearchError("the deck must close with exactly one .end line")
+    body = body[:ends[0].start()]
+    return (f"{lines[0]}\n"
+            f".include {header}\n"
+            f".include {netlist}\n"
+            f"{body}\n"
+            f".param vdd = {vdd}\n"
+            f".param code = {code}\n"
+            f".end\n")
+
+
+def measure_record(path, settle=SETTLE):
+    """Figures of one two-tone record: the FFT of OUT, the highest V(D1), and the least
+    V_SG of XM3 against the V_SG of the bench's PMOS probe."""
+    _, columns, resolution = twotone.read_record(path, settle=settle)
+    missing = [name for name in (OUTPUT, DRAIN, SUPPLY, PROBE) if name not in columns]
+    if missing:
+        raise SearchError(f"{path} has no column {', '.join(missing)} (it holds {', '.join(columns)})")
+
+    found = twotone.analyse(columns[OUTPUT], resolution=resolution[OUTPUT])
+    source_gate = columns[SUPPLY] - columns[DRAIN]
+    probe = columns[SUPPLY] - columns[PROBE]
+    if not (probe > 0).all():
+        raise SearchError(f"{path}: the probe PMOS has no positive V_SG")
+    found["d1_max_v"] = float(np.max(columns[DRAIN]))
+    found["vsg3_min_v"] = float(np.min(source_gate))
+    found["vsg_probe_v"] = float(np.mean(probe))
+    found["m3_margin"] = found["vsg3_min_v"] - found["vsg_probe_v"]
+    return found
+
+
+def run_code(code, template, header, netlist, folder, vdd):
+    """Run the deck at one code in folder/code_NN and return its figures."""
+    where = Path(folder) / f"code_{code:02d}"
+    where.mkdir(parents=True, exist_ok=True)
+    (where / "run.sp").write_text(deck_text(template, header, netlist, code, vdd))
+    (where / RECORD_FILE).unlink(missing_ok=True)
+    try:
+        with open(where / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
+                                  stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise SearchError("ngspice is not on the path") from None
+    if done.returncode:
+        raise SearchError(f"ngspice stopped with exit {done.returncode} at code {code} ({where / 'run.log'})")
+    error = ERROR_LINE.search((where / "run.log").read_text(errors="replace"))
+    if error:
+        line = (where / "run.log").read_text(errors="replace")[error.start():].splitlines()[0]
+        raise SearchError(f"ngspice reported '{line.strip()}' at code {code}")
+    return measure_record(where / RECORD_FILE)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"search: {message}\n")
+
+
+def _code(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not (value.is_integer() and FIRST_CODE <= value <= LAST_CODE):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a code from {FIRST_CODE} to {LAST_CODE}")
+    return int(value)
+
+
+def _table(results, path):
+    names = ("im2_signed", "quadrature", "im2_dbc", "im3_dbc", "d1_max_v", "vsg3_min_v", "vsg_probe_v", "m3_margin")
+    lines = ["code " + " ".join(names)]
+    for code in sorted(results):
+        lines.append(f"{code} " + " ".join(f"{results[code][name]:.9g}" for name in names))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def search_figures(search):
+    """Printed figures of a search: those of the best code, and the worst of the highest
+    code and the best for the drain peak and the M3 margin."""
+    results, best = search["results"], search["best_code"]
+    ends = [results[code] for code in {best, max(results)}]
+    return {
+        "im2_dbc": results[best]["im2_dbc"],
+        "im3_dbc": results[best]["im3_dbc"],
+        "im2_signed": results[best]["im2_signed"],
+        "quadrature": results[best]["quadrature"],
+        "best_code": best,
+        "crossing": search["crossing"],
+        "transients": search["transients"],
+        "d1_max_v": max(found["d1_max_v"] for found in ends),
+        "m3_margin": min(found["m3_margin"] for found in ends),
+    }
+
+
+def main(argv=None):
+    parser = _Parser(prog="python3 src/sg13layout/search.py")
+    parser.add_argument("deck", help="two-tone deck with one .param code line")
+    parser.add_argument("--code", type=_code, help="run this one code instead of the search")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (SIGNOFF_DIR)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="corner header (SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="cells (SIGNOFF_NETLIST)")
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), help="supply, V (SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+
+    try:
+        for name in ("folder", "header", "netlist", "vdd"):
+            if getattr(args, name) is None:
+                raise SearchError(f"no {name}: give --{name} or run under signoff")
+        try:
+            template = Path(args.deck).read_text()
+            cells = Path(args.netlist).read_text()
+            Path(args.header).read_text()
+        except OSError as error:
+            raise SearchError(f"cannot read {error.filename}: {error.strerror}") from None
+        if DRAIN[2:-1].split(".")[-1] not in cells:
+            raise SearchError(f"{args.netlist} has no net {DRAIN[2:-1].split('.')[-1]} to probe")
+
+        def measure(code):
+            found = run_code(code, template, args.header, args.netlist, args.folder, args.vdd)
+            if args.code is None and code in (FIRST_CODE, LAST_CODE):
+                twotone.check_quadrature(found)
+            return found
+
+        if args.code is not None:
+            results = {args.code: measure(args.code)}
+            found = dict(results[args.code], code=args.code)
+        else:
+            search = trim_search(measure)
+            results = search["results"]
+            found = search_figures(search)
+        _table(results, Path(args.folder) / "search.txt")
+    except (SearchError, twotone.TwoToneError) as error:
+        print(f"search: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

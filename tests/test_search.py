@@ -1,0 +1,398 @@
+# ============================================================================
+# test_search.py   trim search on synthetic curves and stand-in runs
+# ============================================================================
+
+import importlib.util
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sg13layout import search
+from standins import ROOT, figures
+
+CASES    = ROOT / "tests" / "cases"
+DECK     = ROOT / "benches" / "im2buf_twotone.sp"
+QUAD     = 2e-4                    # quadrature part of the synthetic IM2
+STEP_UA  = 3.0                     # uA, one code
+
+
+def load(path):
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+records = load(CASES / "twotone_records.py")
+
+
+# ----------------------------------------------------------------------------
+# Synthetic curves
+# ----------------------------------------------------------------------------
+
+class Curve:
+    """Signed IM2 against the code, with a fixed quadrature part, counting its calls."""
+
+    def __init__(self, signed, quadrature=QUAD):
+        self.signed = signed
+        self.quadrature = quadrature
+        self.calls = []
+
+    def __call__(self, code):
+        self.calls.append(code)
+        value = self.signed(code)
+        return {"im2_signed": value, "im2_dbc": 20 * math.log10(math.hypot(value, self.quadrature))}
+
+    def brute(self):
+        """Code of the smallest IM2 over all 32 codes, the lower one on a tie."""
+        return min(range(32), key=lambda code: (math.hypot(self.signed(code), self.quadrature), code))
+
+
+def line(zero, slope=1e-4):
+    return Curve(lambda code: slope * (code - zero))
+
+
+def bowed(zero, bow, slope=1e-4):
+    """Signed IM2 with a zero at `zero` whose straight line through codes 0 and 31
+    misses that zero by about `bow` codes."""
+    # s = slope (c - z)(1 + g c); the end-point secant lands at 31 z / (z + (31 - z)(1 + 31 g))
+    target = zero - bow
+    gain = (31 * zero / target - zero) / (31 - zero)
+    curvature = (gain - 1) / 31
+    return Curve(lambda code: slope * (code - zero) * (1 + curvature * code))
+
+
+@pytest.mark.parametrize("zero, best", [(0.4, 0), (0.6, 1), (30.4, 30), (30.6, 31)])
+@pytest.mark.parametrize("slope", [1e-4, -1e-4])
+def test_zero_next_to_either_end(zero, best, slope):
+    curve = line(zero, slope)
+    found = search.trim_search(curve)
+    assert found["best_code"] == best == curve.brute()
+    assert found["crossing"] == 1
+    assert found["transients"] == 3
+    assert curve.calls[:2] == [0, 31]
+
+
+def test_zero_exactly_on_a_code_takes_three_transients():
+    curve = line(12.0)
+    found = search.trim_search(curve)
+    assert found["best_code"] == 12
+    assert curve.calls == [0, 31, 12]
+    assert found["results"][12]["im2_signed"] == 0
+
+
+@pytest.mark.parametrize("slope", [2e-4, -2e-4])
+def test_zero_between_two_codes(slope):
+    curve = line(17.3, slope)
+    found = search.trim_search(curve)
+    assert found["best_code"] == 17
+    assert curve.calls == [0, 31, 17, 18]
+    assert found["transients"] == 4
+
+
+def test_every_straight_line_is_trimmed_to_its_nearest_code():
+    for tenth in range(1, 310):
+        curve = line(tenth / 10 + 0.01)
+        found = search.trim_search(curve)
+        assert found["best_code"] == curve.brute(), tenth
+        assert found["transients"] <= 4
+
+
+@pytest.mark.parametrize("ends, best", [((3e-4, 9e-4), 0), ((9e-4, 3e-4), 31),
+                                        ((-3e-4, -9e-4), 0), ((-9e-4, -3e-4), 31)])
+def test_no_crossing_reports_the_better_end(ends, best):
+    first, last = ends
+    curve = Curve(lambda code: first + (last - first) * code / 31)
+    found = search.trim_search(curve)
+    assert found == {"best_code": best, "crossing": 0, "transients": 2, "results": found["results"]}
+    assert curve.calls == [0, 31]
+
+
+# The null study found the signed IM2 up to 5 uA off a straight line in I_DAC.
+@pytest.mark.parametrize("bow", [5 / STEP_UA, -5 / STEP_UA])
+def test_curve_bowed_by_five_microamps_needs_the_correction(bow):
+    curve = bowed(14.2, bow)
+    secant = 31 * 14.2 / (14.2 + curve.signed(31) / 1e-4)
+    assert abs(secant - (14.2 - bow)) < 1e-9
+    found = search.trim_search(curve)
+    assert found["best_code"] == 14 == curve.brute()
+    assert found["transients"] in (5, 6)
+    first_pair = sorted(curve.calls[2:4])
+    assert curve.signed(first_pair[0]) * curve.signed(first_pair[1]) > 0
+
+
+def test_seven_transients_are_the_most():
+    assert search.MOST_TRANSIENTS == 7
+    curve = bowed(14.2, 5 / STEP_UA)
+    assert search.trim_search(curve, most=6)["transients"] == 6
+    with pytest.raises(search.SearchError, match="more than 5 transients"):
+        search.trim_search(bowed(14.2, 5 / STEP_UA), most=5)
+
+
+def test_flat_pair_falls_back_to_bisection():
+    # flat up to code 20, so the first pair (3 and 2) gives no secant
+    curve = Curve(lambda code: -1e-4 if code <= 20 else 1e-4 * (code - 20.5))
+    found = search.trim_search(curve)
+    assert curve.calls == [0, 31, 3, 2, 17]
+    assert found["crossing"] == 1
+    assert found["best_code"] == 0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_best_is_the_least_im2_in_either_order(order):
+    values = {0: -4e-4, 31: 6e-4}
+    picked = {order[0]: 1e-5, order[1]: -3e-5}
+    codes = {}
+
+    def signed(code):
+        if code in values:
+            return values[code]
+        if code not in codes:
+            codes[code] = picked[len(codes)] if len(codes) < 2 else 5e-4
+        return codes[code]
+
+    found = search.trim_search(Curve(signed))
+    best = min(codes, key=lambda code: abs(codes[code]))
+    assert found["best_code"] == best
+    assert abs(found["results"][best]["im2_signed"]) == 1e-5
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "-60", True])
+def test_a_measure_without_a_finite_signed_im2_fails(bad):
+    with pytest.raises(search.SearchError, match="no finite im2_signed"):
+        search.trim_search(lambda code: {"im2_signed": bad, "im2_dbc": -60.0})
+
+
+def test_a_measure_without_figures_fails():
+    with pytest.raises(search.SearchError, match="gave no figures"):
+        search.trim_search(lambda code: None)
+    with pytest.raises(search.SearchError, match="no finite im2_dbc"):
+        search.trim_search(lambda code: {"im2_signed": 1e-4})
+
+
+@pytest.mark.parametrize("top, best", [((0.65, 0.15), (0.60, 0.20)), ((0.60, 0.20), (0.65, 0.15))])
+def test_drain_peak_and_margin_are_the_worse_of_code_31_and_the_best(top, best):
+    def row(drain, margin, signed):
+        return {"im2_signed": signed, "im2_dbc": 20 * math.log10(abs(signed)), "im3_dbc": -50.0,
+                "quadrature": 1e-5, "d1_max_v": drain, "m3_margin": margin}
+
+    results = {0: row(0.5, 0.3, -1e-3), 14: row(*best, 1e-5), 31: row(*top, 2e-3)}
+    found = search.search_figures({"results": results, "best_code": 14, "crossing": 1, "transients": 3})
+    assert found["d1_max_v"] == 0.65 and found["m3_margin"] == 0.15
+    assert found["im2_dbc"] == pytest.approx(-100.0) and found["best_code"] == 14
+
+
+@pytest.mark.parametrize("code", ["32", "-1", "14.5", "x", ""])
+def test_code_outside_the_dac_is_refused(tmp_path, code):
+    result = command(tmp_path, None, "--code", code)
+    assert result.returncode == 2 and "is not a code" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Deck and record
+# ----------------------------------------------------------------------------
+
+def test_deck_sets_supply_and_code_after_the_template():
+    text = search.deck_text(DECK.read_text(), "/h/header.spice", "/h/cells.spice", 9, 1.2)
+    lines = text.splitlines()
+    assert lines[0].startswith("im2buf_twotone:")
+    assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
+    assert lines[-3:] == [".param vdd = 1.2", ".param code = 9", ".end"]
+    assert sum(line.strip().lower() == ".end" for line in lines) == 1
+
+
+@pytest.mark.parametrize("template, message", [
+    ("title\n.param vdd = 1.2\n.end\n", "exactly one .param code"),
+    ("title\n.param code = 1\n.param code = 2\n.end\n", "exactly one .param code"),
+    ("title\n.param code = 1\n", "exactly one .end"),
+    (".param code = 1\n.end\n", "no title line"),
+    ("", "no title line"),
+])
+def test_garbled_deck_is_refused(template, message):
+    with pytest.raises(search.SearchError, match=message):
+        search.deck_text(template, "h", "c", 0, 1.2)
+
+
+def test_probe_of_the_deck_has_the_size_of_xm3():
+    schematic = (ROOT / "blocks" / "buffer" / "buffer.spice").read_text()
+    m3 = re.search(r"^XM3\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_pmos\s+(.*)$", schematic, re.M).group(1)
+    probe = re.search(r"^xprobe\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_pmos\s+(.*)$", DECK.read_text(), re.M).group(1)
+    assert m3.split() == probe.split()
+
+
+def write_record(path, drain_level=0.65, drain_swing=0.03, probe=0.8, supply=1.2, names=None):
+    base = records.Record(settle=search.SETTLE, square=0.02, count=records.POINTS + 1)
+    times = base.times()
+    drain = drain_level + drain_swing * np.cos(2 * np.pi * 1e6 * (times - search.SETTLE))
+    columns = {"v(out)": base.output(), search.DRAIN: drain,
+               search.SUPPLY: np.full_like(times, supply), search.PROBE: np.full_like(times, probe)}
+    names = names or list(columns)
+    rows = [" ".join(["time", *names])]
+    rows += [" ".join(f"{value:.10e}" for value in (time, *(columns[name][index] for name in names)))
+             for index, time in enumerate(times)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_margin_of_m3_by_hand(tmp_path):
+    # least V_SG3 = 1.2 - (0.65 + 0.03) = 0.52 V, probe V_SG = 1.2 - 0.8 = 0.4 V
+    found = search.measure_record(write_record(tmp_path / "r.txt"))
+    assert found["d1_max_v"] == pytest.approx(0.68, abs=1e-9)
+    assert found["vsg3_min_v"] == pytest.approx(0.52, abs=1e-9)
+    assert found["vsg_probe_v"] == pytest.approx(0.4, abs=1e-12)
+    assert found["m3_margin"] == pytest.approx(0.12, abs=1e-9)
+
+
+@pytest.mark.parametrize("probe, margin", [(0.679, -0.001), (0.681, 0.001)])
+def test_margin_of_m3_either_side_of_zero(tmp_path, probe, margin):
+    found = search.measure_record(write_record(tmp_path / "r.txt", probe=probe))
+    assert found["m3_margin"] == pytest.approx(margin, abs=1e-9)
+
+
+def test_record_without_a_column_fails(tmp_path):
+    path = write_record(tmp_path / "r.txt", names=["v(out)", search.DRAIN, search.SUPPLY])
+    with pytest.raises(search.SearchError, match=re.escape("no column v(m3ref)")):
+        search.measure_record(path)
+
+
+def test_probe_without_current_fails(tmp_path):
+    with pytest.raises(search.SearchError, match="no positive V_SG"):
+        search.measure_record(write_record(tmp_path / "r.txt", probe=1.2))
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+HEADER = """* tt
+.lib {models}/cornerMOSlv.lib mos_tt{mismatch}
+.option seed={seed}
+.temp 27
+.param vdd=1.2
+"""
+
+
+def fake_ngspice(tmp_path, script):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    return dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def command(tmp_path, environment=None, *extra):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.format(models="/nokit", mismatch="", seed=1))
+    arguments = [sys.executable, str(ROOT / "src" / "sg13layout" / "search.py"), str(DECK),
+                 "--folder", str(tmp_path / "run"), "--header", str(header),
+                 "--netlist", str(CASES / "im2buf_search_standin.spice"), "--vdd", "1.2", *extra]
+    return subprocess.run(arguments, capture_output=True, text=True, timeout=120, env=environment)
+
+
+@pytest.mark.parametrize("script, message", [
+    ("exit 3\n", "exit 3 at code 0"),
+    ("echo 'Error: no such vector v(m3ref)'\n", "ngspice reported 'Error: no such vector"),
+    ("echo 'time v(out)' > twotone.txt; echo '3e-7 garbage' >> twotone.txt\n", "does not parse as numbers"),
+    ("echo 'time v(out)' > twotone.txt; echo '3e-7 0.6' >> twotone.txt\n", "truncated"),
+    ("true\n", "cannot read"),
+])
+def test_failed_or_garbled_simulation_fails_the_run(tmp_path, script, message):
+    result = command(tmp_path, fake_ngspice(tmp_path, script))
+    assert result.returncode == 1
+    assert "=" not in result.stdout
+    assert result.stderr.startswith("search: ") and message in result.stderr
+
+
+def test_missing_ngspice_fails_the_run(tmp_path):
+    result = command(tmp_path, dict(os.environ, PATH=str(tmp_path)))
+    assert result.returncode == 1 and "ngspice is not on the path" in result.stderr
+
+
+def test_missing_signoff_inputs_fail_the_run(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "src" / "sg13layout" / "search.py"), str(DECK)],
+                            capture_output=True, text=True, timeout=60, env=environment)
+    assert result.returncode == 1 and "no folder" in result.stderr
+
+
+def test_netlist_without_the_drain_net_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text((CASES / "im2buf_search_standin.spice").read_text().replace("xbuf_d1", "xbuf_dx"))
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    result = subprocess.run([sys.executable, str(ROOT / "src" / "sg13layout" / "search.py"), str(DECK),
+                             "--folder", str(tmp_path), "--header", str(header), "--netlist", str(cells),
+                             "--vdd", "1.2"], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1 and "no net xbuf_d1" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Stand-in runs through signoff
+# ----------------------------------------------------------------------------
+
+def table(path):
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    return {int(row.split()[0]): dict(zip(names[1:], map(float, row.split()[1:]))) for row in lines[1:]}
+
+
+def standin_sim(*options):
+    result = subprocess.run(["signoff", "sim", "tests/cases/search_standin.toml", "twotone", "--schematic",
+                             "--corner", "tt", *options],
+                            cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return ROOT / "build/signoff/search_standin.sim.twotone"
+
+
+@pytest.fixture(scope="module")
+def standin_runs():
+    folder = standin_sim("--samples", "2") / "spec" / "twotone"
+    return {name: folder / name for name in ("tt_sample_1", "tt_sample_2")}
+
+
+# A second simulation of the probe alone: an operating point of the same PMOS
+# at 20 uA at tt. D1 of the stand-in peaks at 0.65 + 0.3 x 0.1 = 0.68 V.
+def test_margin_of_m3_against_a_second_simulation(tmp_path):
+    run = standin_sim("--samples", "0")
+    found = figures((run / "spec" / "twotone" / "tt" / "command.log").read_text())
+    deck = tmp_path / "probe.sp"
+    deck.write_text("probe of m3_margin\n"
+                    ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
+                    ".temp 27\n"
+                    "xprobe m3ref m3ref vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12\n"
+                    "iprobe m3ref 0 20u\nvdd vdd 0 1.2\n"
+                    ".control\nop\nlet vsg = 1.2 - v(m3ref)\necho \"vsg = $&vsg\"\n.endc\n.end\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(run / "spice"))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120, env=environment)
+    vsg = figures(result.stdout)["vsg"]
+    assert 0.2 < vsg < 0.6
+    assert found["d1_max_v"] == pytest.approx(0.68, abs=2e-4)
+    assert found["m3_margin"] == pytest.approx(1.2 - 0.68 - vsg, abs=2e-4)
+
+
+def test_search_finds_the_standin_null(standin_runs):
+    for folder in standin_runs.values():
+        found = figures((folder / "command.log").read_text())
+        assert found["best_code"] == 17
+        assert found["crossing"] == 1
+        assert found["transients"] == 4
+        # signed IM2 by hand: 0.02 (c - 17.3) x 50 mV / 1.5
+        assert found["im2_signed"] == pytest.approx(0.02 * (17 - 17.3) * 0.05 / 1.5, rel=0.02)
+
+
+def test_every_code_of_a_sample_carries_its_draw(standin_runs):
+    first, second = (table(folder / "search.txt") for folder in standin_runs.values())
+    assert sorted(first) == [0, 17, 18, 31]
+    probes = {code: row["vsg_probe_v"] for code, row in first.items()}
+    assert len(set(probes.values())) == 1, probes
+    assert len({row["vsg_probe_v"] for row in second.values()}) == 1
+    assert first[0]["vsg_probe_v"] != second[0]["vsg_probe_v"]
