@@ -20,22 +20,22 @@ The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries twelve rev
      - The IM2 phasor referred to the 21 MHz tone alone lies 90 degrees off its axis when the sources are sines or the record starts at half a period, so the trim search follows noise and can miss the im2 row by up to 4 dB.
      - high
      - The sign is taken as ``s = Re{X1·X21·conj(X22)} / (|X21|²·|X22|)``, and the bench fails a run where the quadrature part is not below a third of the real part at the codes that start the search.
-     - The two-tone measurement takes s as in the fix (section 1 of the two-tone study). Unit tests on synthetic records of a1·x + a2·x² + a3·x³ with sine and cosine sources, record starts of 0.3 and 0.5125 µs, both signs of a2 and a phase offset on one tone give s with the sign of a2 and IM2 and IM3 within 0.01 dB of the hand calculation. Another test shows the plain ratio X1/X21 near zero or of the wrong sign in three of those cases. The bench buffer_twotone applies the quadrature check at I_DAC 0 and at the 93 µA full scale at every corner in ``signoff run signoff/im2buf.toml``. The trim search that starts from those codes is not built yet (step 5).
+     - The two-tone measurement takes s as in the fix (section 1 of the two-tone study). Unit tests on synthetic records of a1·x + a2·x² + a3·x³ with sine and cosine sources, record starts of 0.3 and 0.5125 µs, both signs of a2 and a phase offset on one tone give s with the sign of a2 and IM2 and IM3 within 0.01 dB of the hand calculation. Another test shows the plain ratio X1/X21 near zero or of the wrong sign in three of those cases. The bench buffer_twotone applies the quadrature check at I_DAC 0 and at the 93 µA full scale at every corner in ``signoff run signoff/im2buf.toml``, and the trim search of im2buf applies it at codes 0 and 31, where it starts, in every corner and sample (two-tone study, section 7).
    * - R2
      - With the 1:1 mirror fault, codes 0 and 31 give IM2 of the same sign, and a search that has no branch for this crashes, which signoff does not count as a catch.
      - high
      - With no sign change the search reports the better end code with its figures, prints crossing = 0 and exits normally.
-     - Not built yet. Step 5 (im2buf and the trim search) adds a unit test of the no-crossing branch with the end values in both orders, and the mirror_ratio_1to1 fault run.
+     - The trim search of im2buf reports the better end with crossing = 0 after two transients, and the unit test test_no_crossing_reports_the_better_end covers both orders and both signs of the end values. Under the fault mirror_ratio_1to1 every tt sample took this branch, ended at code 31 and missed the im2 limit by 3.2 to 6.3 dB (two-tone study, section 7.3).
    * - R3
      - Five corners and ten samples of twotone at ten transients of 2.5 µs each exceed the 60 minute CI budget, and the sample count is locked.
      - high
      - At most seven transients of 0.3 µs settling and a 1 µs record, used only after a 2 µs record agrees within 0.5 dB.
-     - One transient of the extracted buffer was timed and the CI budget was redone from it (section 6 of the two-tone study). The settle time is 0.6 µs and not 0.3 µs, because a 0.3 µs settle left the 1 µs record 2.7 dB away from the 2 µs record next to the null. The rows buffer_record_im2 and buffer_record_im3 hold the agreement within 0.5 dB at tt, at I_DAC 0 and at 42 µA next to the tt null.
+     - One transient of the extracted buffer was timed and the CI budget was redone from it (section 6 of the two-tone study). The settle time is 0.6 µs and not 0.3 µs, because a 0.3 µs settle left the 1 µs record 2.7 dB away from the 2 µs record next to the null. The rows buffer_record_im2 and buffer_record_im3 hold the agreement within 0.5 dB at tt, at I_DAC 0 and at 42 µA next to the tt null. The trim search of im2buf runs a shorter transient, with the tones ramped in over 0.15 µs and a 0.3 µs settle, at most six transients a run (4.4 on average over the fifteen runs), and the rows record_im2, record_im3, record_im2_ss_hot and record_im3_ss_hot hold it within 0.5 dB of a 2 µs record at tt and ss_hot (two-tone study, section 2.1). CI on 2 cores is timed in section 6.2 of the two-tone study.
    * - R4
      - At code 31 with 220 µA per input device, M3 keeps 65 µA at DC and is cut off at each two-tone envelope peak from about code 28, and earlier for a sample whose pair current is low.
      - medium
      - I_M1 − 2·I_FS ≥ 1.25 × 2·gm1·25 mV + 20 µA at every corner and at −3σ of the pair current, a replica of at least two M1 fingers fed from 5·IBIAS, and larger M1 to M4 or a higher pair current.
-     - The cell buffer is sized to the rule at five corners, at I_DAC up to the 93 µA full scale and with the pair current 3σ low, and its working point and margins are in the buffer datasheet, sections 3 and 4. Its replica is one unit of two M1 fingers, fed from 5·IBIAS. The row buffer_d1_max holds the highest V(D1) of the two-tone record at the 93 µA full scale below VDD less 0.341 V, the least threshold magnitude of XM3 over the corners, at every corner. The row at the best code comes with the trim search of im2buf (step 5). buffer_core keeps the plan's starting sizes.
+     - The cell buffer is sized to the rule at five corners, at I_DAC up to the 93 µA full scale and with the pair current 3σ low, and its working point and margins are in the buffer datasheet, sections 3 and 4. Its replica is one unit of two M1 fingers, fed from 5·IBIAS. The row buffer_d1_max holds the highest V(D1) of the two-tone record at the 93 µA full scale below VDD less 0.341 V, the least threshold magnitude of XM3 over the corners, at every corner. In the block, the twotone bench prints d1_max_v and m3_margin at code 31 and at the best code, and the row m3_margin holds XM3 above the V_SG of its 20 µA floor at every corner and sample (finding S3). buffer_core keeps the plan's starting sizes.
    * - R5
      - A locked folder without a pending list counts as an empty list, so the first landing could not list its unbuilt rows and every run would end SIGNOFF FAIL.
      - high
@@ -50,7 +50,7 @@ The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries twelve rev
      - The 1:1 fault had been shown to fail the im2 row only at sizes the plan rejects.
      - high
      - The 1:1 ratio and code 0 are simulated at the chosen sizes, over corners and mismatch, before the sizes are fixed.
-     - Done for the drawn sizes, on the extracted netlist (section 5 of the two-tone study). The divider tap was moved to 0.55·VDD so that the 2:1 ratio has a null at every corner (25.7 to 60.9 µA) and in every tt sample. A scratch copy with the 1:1 ratio then misses the im2 limit over 0 to 93 µA at tt, ff_cold, sf and fs and in nine of ten tt samples, by up to 2.1 dB at a corner (ff_cold) and 3.3 dB in a sample, and meets it at ss_hot. Step 5 runs the fault mirror_ratio_1to1 on im2buf.
+     - Done for the drawn sizes, on the extracted netlist (section 5 of the two-tone study). The divider tap was moved to 0.55·VDD so that the 2:1 ratio has a null at every corner (25.7 to 60.9 µA) and in every tt sample. A scratch copy with the 1:1 ratio then misses the im2 limit over 0 to 93 µA at tt, ff_cold, sf and fs and in nine of ten tt samples, by up to 2.1 dB at a corner (ff_cold) and 3.3 dB in a sample, and meets it at ss_hot. The fault mirror_ratio_1to1 runs the im2 row on the patched im2buf, extracted with wire resistance, in ``signoff run signoff/im2buf.toml`` (two-tone study, section 7.3).
    * - R8
      - A DNL bench that holds IOUT at one voltage passes while the top codes of the DAC lose saturation inside the block.
      - medium
@@ -60,7 +60,7 @@ The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries twelve rev
      - The CI table took 30 s for one transient of the extracted im2buf, which had not been timed, and four transients a run. With six transients a run and two a fault run, CI on 2 cores comes to about 13 + 64·T minutes for a transient of T minutes, and passes 60 minutes at 44 s a transient.
      - high
      - One transient of the extracted im2buf is timed on 2 cores at the block issue, and above 40 s each transient is shortened before the trim search lands.
-     - Timed at the block issue (two-tone study, section 6). With the block extracted with wire resistance, two 1.6 µs transients at codes 14 and 16 at tt, run at once on two cores, took 59 and 64 s, so the transients must be shortened before the search lands. The trim search step (step 5) adds the shortened transient, the record rows at tt and ss_hot that compare it with the 2 µs record, and CI timed on 2 cores with the search.
+     - Timed when the block was drawn (two-tone study, section 6.1). With the block extracted with wire resistance, two 1.6 µs transients at codes 14 and 16 at tt, run at once on two cores, took 59 and 64 s. The transient of the trim search was then shortened to 1.3 µs with a ramp, a 1 ns step and reltol 1e-4 (section 2.1), and two of them at once under ``taskset -c 0,1`` took 28 and 29 s. The rows record_im2, record_im3, record_im2_ss_hot and record_im3_ss_hot compare it with a 2 µs record at tt (codes 0 and 14) and ss_hot (codes 0 and 9), within 0.20 dB at most. CI with the search is timed on 2 cores in section 6.2 of the two-tone study.
    * - S2
      - A separate bias branch with a 20 µA PMOS leg puts the block at 1.470 mA at ff_cold and code 31, close to the 1.5 mA supply row.
      - medium
@@ -70,12 +70,12 @@ The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries twelve rev
      - The row buffer_d1_max holds V(D1) below the least threshold of XM3 over the corners, so at fs M3 can fall below its own threshold at the envelope peak while the row passes.
      - medium
      - The twotone bench of im2buf prints m3_margin, the least V_SG3 over the record less the V_SG of a bench-side PMOS of M3's size at 20 µA, and a row holds it at zero or above at code 31 and at the best code.
-     - Not built yet. The trim search step (step 5) adds the twotone bench of im2buf with m3_margin and its row.
+     - The twotone bench of im2buf prints m3_margin at code 31 and at the best code (two-tone study, section 7), and the row m3_margin holds it at 0 V or above at the five corners and in the ten tt samples in ``signoff run signoff/im2buf.toml``. In ``signoff sim signoff/im2buf.toml twotone`` at the five corners its least value was 0.108 V at ff_cold, code 31, read at the 12 fingers of XM3. On the stand-in of tests/test_search.py it agrees with a hand value within 0.2 mV.
    * - S4
      - Stacked, buffer and dac5 leave an 18 µm strip for the bias branch, its ring and the routing.
      - low
      - The cells are placed side by side, about 378 µm × 65 µm.
-     - The block is drawn side by side (im2buf datasheet, section 6). The row area is met at 24,394 µm² (379.91 µm × 64.21 µm), 5,606 µm² under the limit, in ``signoff run signoff/im2buf.toml``.
+     - The block is drawn side by side (im2buf datasheet, section 7). The row area is met at 24,394 µm² (379.91 µm × 64.21 µm), 5,606 µm² under the limit, in ``signoff run signoff/im2buf.toml``.
 
 2 Two-tone probe of the floating-current ratio
 ==============================================

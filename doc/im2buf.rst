@@ -188,9 +188,30 @@ The block is signed off on the netlist that Magic extracts with wire resistance 
 
 With wire resistance the supply current falls by 25 to 32 µA, OUT by 20 to 25 mV, and the replica gate VB rises by 27 to 30 mV, because the ground under the replica and the pair lies above the VSS port. V(IREF) at code 31 falls by 40 to 42 mV, because the floating-current reference XR sits at the far end of the buffer's VDD wiring. At code 31 IREF is the voltage that IOUT of dac5 takes. At ss_hot it is 653.5 mV in the extracted block against 694.0 mV in the schematic, where condition e of section 4 kept 43.1 mV, so the DAC keeps much less headroom in the extracted block than the schematic study shows. No row measures the DAC current inside the extracted block yet.
 
-The extra supply taps of section 6 recovered part of the drop. On the layout without them (commit dcfe827), the same command gave V(IREF) at code 31 of 641.2 mV at tt and 617.7 mV at fs, and a supply current of 1310.0 µA at tt and code 0. The remaining drop lies in the wiring inside the cells, and wider supply trunks there are the next step.
+The extra supply taps of section 7 recovered part of the drop. On the layout without them (commit dcfe827), the same command gave V(IREF) at code 31 of 641.2 mV at tt and 617.7 mV at fs, and a supply current of 1310.0 µA at tt and code 0. The remaining drop lies in the wiring inside the cells, and wider supply trunks there are the next step.
 
-6 Layout
+6 Trim and distortion
+=====================
+
+The code of the block is trimmed for the least IM2 by the search of the two-tone datasheet (section 7), which runs the transient of its section 2.1 at four or five codes per corner and sample. The rows im2, im3 and im2_stretch take the figures of the best code, and m3_margin holds the least V_SG of XM3 above that of a PMOS of its size at 20 µA, at code 31 and at the best code. The figures after extraction with wire resistance are given below, from ``signoff sim signoff/im2buf.toml twotone`` at the five corners and over the ten tt samples. The limits are −55 dBc for IM2, −45 dBc for IM3 and 0 V for m3_margin, and the stretch row asks −70 dBc.
+
+.. table:: Trimmed IM2 and IM3 after extraction with wire resistance
+
+   ==============  ========  ===============  ===============  ============
+   Corner          Best      IM2 (dBc)        IM3 (dBc)        m3_margin
+                   code                                        (V)
+   ==============  ========  ===============  ===============  ============
+   tt              14        −72.77           −51.95           0.128
+   ss_hot          9         −68.17           −48.00           0.144
+   ff_cold         24        −73.83           −54.77           0.108
+   sf              13        −71.35           −52.48           0.128
+   fs              15        −72.54           −51.40           0.129
+   tt, 10 samples  12 to 15  −71.22 to −72.81  −51.13 to −52.41  0.152 to 0.160
+   ==============  ========  ===============  ===============  ============
+
+The im2 row keeps at least 13.2 dB of margin (ss_hot) and the im3 row 3.0 dB (ss_hot). The stretch row is met everywhere but ss_hot, whose null falls halfway between two codes, so its best code leaves −68.2 dBc. M3 keeps at least 108 mV above the V_SG of its 20 µA floor (ff_cold, code 31), read at its fingers.
+
+7 Layout
 ========
 
 The layout is built by blocks/im2buf/layout.py, which draws buffer and dac5 with their own layout scripts into one layout and places them side by side, 2 µm apart, with their bottoms aligned. Each cell keeps its own net names, and only the nets that the schematic joins (IREF and IOUT, IBDAC and the IBIAS of dac5, VDD and VSS) are connected. The connections run on Metal5, which neither cell uses except for the plates of the coupling capacitors at the left of the buffer.

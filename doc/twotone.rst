@@ -77,6 +77,67 @@ A settle time of 0.3 µs was tried first. It failed next to the null, because th
 
 The settle time is therefore 0.6 µs, and every transient of buffer_twotone lasts 1.6 µs.
 
+2.1 Shortened transient of im2buf
+---------------------------------
+
+The block im2buf is extracted with wire resistance, and one transient of the bench above took about 90 s on it (section 6.1), too long for the trim search of section 7 within the CI budget. The block's bench benches/im2buf_twotone.sp therefore shortens each transient to 1.3 µs and takes a larger step. Its stimulus differs from that of section 1 as given below.
+
+.. table:: Transient of im2buf_twotone
+
+   ==================  ==========================================================
+   Item                Value
+   ==================  ==========================================================
+   tones               as in section 1, from behavioural sources
+   ramp                raised cosine over the first 0.15 µs
+   settle              0.3 µs
+   record              1 µs, linearized to 2048 uniform points
+   largest step        1 ns
+   Newton tolerance    reltol 1e-4
+   ==================  ==========================================================
+
+The ramp keeps the coupling network from being kicked when the tones start, so the drift of section 2 is hardly excited and 0.3 µs of settling is enough. Without the ramp, the 0.3 µs settle gave −67.1 dBc at code 14 at tt, against −72.6 dBc from a 2 µs record after 0.6 µs. The step is pinned at its largest value on this netlist, and the simulated and the linearized points line up every 125 ns, so the interpolation moves each tone by multiples of 8 MHz and puts nothing on a product bin. A largest step of 2 ns lines up every 250 ns and would move the 21 MHz tone onto the 1 MHz bin.
+
+The Newton tolerance matters more than the step. With ngspice's default reltol of 1e-3, the signed IM2 next to the tt null moved by up to 1.9·10⁻⁴ of the tone between steps of 0.125, 0.25 and 0.5 ns, so the IM2 at code 14 ranged from −69.6 to −72.9 dBc. At reltol 1e-5 steps of 0.25 to 1 ns agree within 7·10⁻⁶, and reltol 1e-4 at 1 ns lands within 1.4·10⁻⁶ of reltol 1e-5 at 0.25 ns. The runs are given below. Each is a copy of the run folder of ``signoff sim analysis/im2buf_study.toml im2buf_twotone --corner tt --samples 0 --at code=14``, made with the earlier deck of that bench (SIN sources, 0.6 µs settle, 0.25 ns step), whose copy was edited as the table says and run with ngspice on a core of its own while four to six such runs ran on the other cores. CPU is user time.
+
+.. table:: Step and tolerance at code 14, tt, extracted with wire resistance
+
+   ==========  ======  ==================  =========  ===========  ===========  =======
+   Largest     reltol  Settle and ramp     IM2        Signed IM2   Quadrature   CPU
+   step (ns)                               (dBc)      (10⁻⁴)       (10⁻⁴)       (s)
+   ==========  ======  ==================  =========  ===========  ===========  =======
+   0.125       1e-3    0.6 µs, none        −69.58     −1.447       2.99         169.6
+   0.25        1e-3    0.6 µs, none        −70.54     −1.037       2.79         90.4
+   0.5         1e-3    0.6 µs, none        −72.63     0.489        2.28         51.2
+   1           1e-3    0.6 µs, none        −72.91     0.491        2.21         29.0
+   2           1e-3    0.6 µs, none        −72.70     0.273        2.30         18.4
+   0.25        1e-5    0.6 µs, none        −72.59     0.164        2.34         107.3
+   0.5         1e-5    0.6 µs, none        −72.58     0.159        2.34         60.0
+   1           1e-5    0.6 µs, none        −72.42     0.093        2.39         32.0
+   1           1e-4    0.6 µs, none        −72.55     0.150        2.35         30.2
+   1           1e-4    0.3 µs, none        −67.06     1.588        4.14         29.8
+   1           1e-4    0.3 µs, 0.15 µs     −72.77     0.119        2.30         29.3
+   1           1e-4    0.3 µs, 0.25 µs     −72.17     0.242        2.45         28.1
+   1           1e-4    0.4 µs, 0.2 µs      −72.48     0.184        2.37         28.0
+   ==========  ======  ==================  =========  ===========  ===========  =======
+
+A 2 µs record after 0.6 µs without a ramp, at 1 ns and reltol 1e-4, gave −72.54 dBc. The chosen transient (0.3 µs settle, 0.15 µs ramp) lies 0.22 dB from it. A 0.4 µs settle with a 0.2 µs ramp came within 0.06 dB, at 0.1 µs more per transient. The buffer's own benches keep the transient of section 1, because their rows are far from a null (IM3 at I_DAC 0 and 93 µA, and the peak of V(D1)), where the tolerance moves nothing that they measure.
+
+The rows record_im2 and record_im3 admit the shortened transient. The bench record runs the same deck on to 2.8 µs and its post step compares the 1 µs record from 0.3 µs with a 2 µs record from 0.8 µs of the same transient (``--compare 2e-6 --compare-settle 8e-7``), within 0.5 dB. They run at tt at codes 0 and 14 and at ss_hot at codes 0 and 9, each corner at code 0 and at the code that the search picks there (section 7). ``signoff sim signoff/im2buf.toml record --corner CORNER --samples 0 --at stop=2.8u --at code=...`` gave the differences below.
+
+.. table:: 1 µs record from 0.3 µs against 2 µs record from 0.8 µs, extracted with wire resistance
+
+   =======  ====  =========  =========  ==============  ==============
+   Corner   Code  IM2, 1 µs  IM2, 2 µs  IM2 difference  IM3 difference
+                  (dBc)      (dBc)      (dB)            (dB)
+   =======  ====  =========  =========  ==============  ==============
+   tt       0     −45.096    −45.098    0.003           0.001
+   tt       14    −72.759    −72.556    0.203           0.003
+   ss_hot   0     −43.367    −43.373    0.006           0.001
+   ss_hot   9     −68.160    −68.175    0.015           0.003
+   =======  ====  =========  =========  ==============  ==============
+
+The largest difference, 0.20 dB at code 14 at tt, lies where the IM2 is smallest, 17.8 dB below the im2 limit.
+
 3 Output divider tap
 ====================
 
@@ -223,9 +284,9 @@ One transient of buffer_twotone on the extracted buffer (1.6 µs, 158 devices an
 
 With wire resistance (section 4.2) the transient of buffer_twotone at 42 µA took 18.07, 18.29 and 18.59 s of CPU time (user and system), against 9.89, 10.04 and 9.51 s with capacitance only, so "rc" takes 1.86 times as long. The c and rc runs were made in pairs, each on a core of its own, under ``/usr/bin/time`` on copies of the run folders of section 4.2, and each repeat wrote the same record as the run it was copied from. The extraction itself (``signoff extract``) took 2.1 s of wall time with "rc" and 1.2 s with "c".
 
-The block im2buf is signed off with wire resistance, and one 1.6 µs transient of it, with the stimulus of buffer_twotone and a fixed code, took 59 s at code 14 and 64 s at code 16 at tt, with the two running at once on two cores. The command was ``taskset -c 0,1 signoff sim analysis/im2buf_study.toml im2buf_twotone --corner tt --samples 0 --at code=14,16``, and each time is that of its run folder, from the deck written to the log closed. The whole command, with the extraction, took 68.6 s of wall time and 126.8 s of CPU time. The bench solves with KLU. On the layout before the extra supply taps of the im2buf datasheet (section 6), the transient at code 14 took 130 s with Sparse 1.3 and 60 s with KLU, the two run side by side on two cores. With capacitance only, on the first layout of the block and with Sparse 1.3, the pair took 35 s each. The IM2 was −70.4 dBc at code 14 and −63.2 dBc at code 16, and the IM3 −52.0 and −51.8 dBc.
+The block im2buf is signed off with wire resistance, and one 1.6 µs transient of it, with the stimulus of buffer_twotone and a fixed code, took 59 s at code 14 and 64 s at code 16 at tt, with the two running at once on two cores. The command was ``taskset -c 0,1 signoff sim analysis/im2buf_study.toml im2buf_twotone --corner tt --samples 0 --at code=14,16``, and each time is that of its run folder, from the deck written to the log closed. The whole command, with the extraction, took 68.6 s of wall time and 126.8 s of CPU time. The bench solves with KLU. On the layout before the extra supply taps of the im2buf datasheet (section 7), the transient at code 14 took 130 s with Sparse 1.3 and 60 s with KLU, the two run side by side on two cores. With capacitance only, on the first layout of the block and with Sparse 1.3, the pair took 35 s each. The IM2 was −70.4 dBc at code 14 and −63.2 dBc at code 16, and the IM3 −52.0 and −51.8 dBc.
 
-A transient of about one minute is above the 40 s at which finding S1 of the design review has the transients shortened before the trim search lands. The search rows run 15 searches of up to six transients, and the fault mirror_ratio_1to1 15 runs of two, about 120 transients. On 2 cores, two at a time, that is 60 transient times, or about 62 minutes at this length, on top of the 20 to 23 minutes that CI takes now (section 6.2). The 60 minute budget leaves about 37 to 40 minutes for them, so each transient must take at most about 37 to 40 s on two cores, about two thirds of its length now, or the searches must use fewer transients.
+A transient of about one minute is above the 40 s at which finding S1 of the design review has the transients shortened before the trim search lands. The block's bench was therefore shortened as section 2.1 gives. On the day of the search the earlier 1.6 µs transient at code 14 took 90.6 s on one core while three other runs used three other cores (the 0.25 ns row of the table of section 2.1), so the machine ran slower than at the timing above. The shortened transient took 28 s at code 14 and 29 s at code 16, from the deck written to the record closed, with the two at once under ``taskset -c 0,1 signoff sim analysis/im2buf_study.toml im2buf_twotone --corner tt --samples 0 --at code=14,16``. That command, with the extraction, took 36.0 s of wall time and 63.7 s of CPU time. Its IM2 at code 14, −72.77 dBc, is that of the search at tt within 0.003 dB.
 
 6.2 CI run
 ----------
@@ -263,3 +324,94 @@ The CPU minutes of each group of rows are given below. Every run of a bench is o
    ===============================================  ====  ===========
 
 The dnl rows remain the largest group, because every operating point of the extracted dac5 and buffer falls back to gmin stepping (dac5 datasheet, section 3.1). The supply row of im2buf runs one operating point a code on the block extracted with wire resistance, 31 to 41 s a corner (im2buf datasheet, section 3). The whole run takes 20 to 23 minutes on 2 cores, within the 25 minutes that this step of the plan allows, and leaves about 37 to 40 minutes for the trim search.
+
+7 Trim search of im2buf
+=======================
+
+The bench twotone of signoff/im2buf.toml is the command ``python3 src/sg13layout/search.py benches/im2buf_twotone.sp``. signoff runs it once for each corner and each mismatch sample, and it starts ngspice once per code. Each run puts the corner's header, which carries the sample's seed, and the extracted cells in front of the deck and sets the code after it, so every transient of one sample carries the same mismatch draw. A test runs the command on a stand-in of im2buf in two samples and finds the V_SG of the bench's PMOS probe, which follows its own draw, the same at every code of a sample and different between the samples.
+
+The search simulates codes 0 and 31. Where the signed IM2 changes sign between them, it takes the secant zero, simulates the nearest code and its neighbour across the zero, and stops if the two bracket the zero. Otherwise it corrects once, by the secant through that pair, or by bisection of the bracket where that secant is flat or falls outside it, and simulates the nearest code and its neighbour again. By construction it simulates at most six codes, and it refuses to run past seven. It reports the code of the least IM2 among the codes it simulated, with the IM3 at that code, and crossing = 1. Without a sign change it reports the better end with crossing = 0 after two transients and exits normally. A run fails when ngspice exits with an error or prints an error line, when a record is missing, short or garbled, or when the quadrature check of section 1 fails at code 0 or 31.
+
+The figures of the bench are given below.
+
+.. table:: Figures of the im2buf twotone bench
+
+   ============  =======================================================================
+   Figure        Definition
+   ============  =======================================================================
+   im2_dbc       IM2 at the best code, as in section 1
+   im3_dbc       IM3 at the best code
+   best_code     code of the least IM2 among the simulated codes
+   crossing      1 when the signed IM2 at codes 0 and 31 differ in sign, else 0
+   transients    transients simulated
+   d1_max_v      highest V(D1) over the record, the larger of code 31 and the best code
+   m3_margin     least V_SG of XM3 over its fingers and the record less the V_SG of a PMOS
+                 of XM3's size carrying 20 µA, the smaller of code 31 and the best code
+   m3_fingers    fingers of XM3 found in the extracted netlist
+   ============  =======================================================================
+
+V_SG of XM3 is read at each of its fingers, from the source node to the gate node that the extraction gives that finger. The search finds the fingers in the extracted netlist as the PMOS whose gate lies on D1 (net xbuf_d1 and its pieces) and whose two sides lie on D1 and VDD, and it finds 12, the finger count of XM3. An operating point at code 31, run on the extracted netlist of the brute-force run of section 7.2 with the node voltages of the 12 fingers printed, puts their V_SG 31.4 mV (tt) and 33.6 mV (ff_cold) below V(VDD) − V(D1) taken at the VDD port and the labelled piece of D1, because the supply wiring of the buffer drops that much, so the reading at the fingers is the one that decides whether XM3 keeps its current. d1_max_v stays at the labelled piece of D1, as in the buffer's own row. The probe is a schematic PMOS of XM3's size (60 µm / 0.5 µm, 12 fingers) in the bench, fed 20 µA, with its own mismatch draw in a sample. The unit tests cover a zero next to each end, a zero on a code and between two codes, rising and falling lines, every zero from 0.11 to 30.91 in steps of 0.1, no crossing with the ends in both orders, curves bowed by 5 µA either way, which need the correction, a flat pair that needs bisection, and the least IM2 in both orders. On the stand-in, m3_margin agrees within 0.2 mV with a hand value whose probe V_SG comes from a separate operating point of the same PMOS.
+
+7.1 Corners and samples
+-----------------------
+
+The search at the five corners is given below, from ``signoff sim signoff/im2buf.toml twotone --corner tt,ss_hot,ff_cold,sf,fs --samples 0``. The block is extracted with wire resistance.
+
+.. table:: Trim search at the corners
+
+   =======  ====  ========  ========  ===========  ===========  ==========  ========  ========
+   Corner   Best  IM2       IM3       Signed IM2   Quadrature   Transients  V(D1)     m3_margin
+            code  (dBc)     (dBc)     (10⁻⁴)       (10⁻⁴)                   max (V)   (V)
+   =======  ====  ========  ========  ===========  ===========  ==========  ========  ========
+   tt       14    −72.77    −51.95    0.118        2.30         5           0.655     0.128
+   ss_hot   9     −68.17    −48.00    −3.134       2.33         4           0.633     0.144
+   ff_cold  24    −73.83    −54.77    −0.394       2.00         5           0.686     0.108
+   sf       13    −71.35    −52.48    −1.436       2.30         4           0.680     0.128
+   fs       15    −72.54    −51.40    0.760        2.24         5           0.631     0.129
+   =======  ====  ========  ========  ===========  ===========  ==========  ========  ========
+
+Every corner crosses zero, and every search ends on a pair of neighbouring codes that brackets it. ss_hot has the least IM2 margin. Its zero falls about halfway between codes 9 and 10 (signed IM2 −3.1·10⁻⁴ and +3.9·10⁻⁴), and the quadrature part adds 2.3·10⁻⁴, so its best code gives −68.2 dBc, 13.2 dB inside the im2 limit and 1.8 dB short of the −70 dBc stretch row. The IM3 at its best code, −48.0 dBc, is the least IM3 margin, 3.0 dB. The margin of XM3 is least at ff_cold, 0.108 V at code 31, and at every corner it is least at code 31.
+
+Over the ten tt samples (``--corner tt --samples 10``) the best codes were 12 to 15, the IM2 −71.2 to −72.8 dBc (worst sample 9), the IM3 −51.1 to −52.4 dBc (worst sample 10) and m3_margin 0.152 to 0.160 V. Six samples needed four transients and four needed five. The fifteen searches used 66 transients.
+
+7.2 Brute force at tt
+---------------------
+
+The search was compared once with every code at tt. ``signoff sim analysis/im2buf_study.toml im2buf_twotone --corner tt --samples 0 --at code=0,1,...,31`` runs the same command at each code alone, on an extraction of its own. ``python3 analysis/brute_force.py FOLDER --search SEARCH_RUN`` reads the 32 runs, picks the least IM2, replays the search on the same 32 runs and compares both with the search run of section 7.1. The results are given below.
+
+.. table:: Search against brute force at tt
+
+   =========================================  ====  ==========
+   Run                                        Code  IM2 (dBc)
+   =========================================  ====  ==========
+   brute force, least of 32 codes             14    −72.767
+   search replayed on the 32 runs, 5 codes    14    −72.767
+   search of section 7.1, own extraction      14    −72.764
+   =========================================  ====  ==========
+
+The search picks the same code as the brute force, and on the same runs the same figure. Each signoff command extracts the block anew, and the extraction numbers its nets and devices differently from run to run, so the search of section 7.1 solved a netlist in another order. Its IM2 at code 14 differs by 0.003 dB, and at codes 13 and 15 by 0.006 and 0.007 dB, which is the rounding of a Newton tolerance of 1e-4. Codes 13 and 15 are 5.2 and 5.7 dB above code 14, so no code is close to a tie.
+
+7.3 The 1:1 fault
+-----------------
+
+The fault mirror_ratio_1to1 (tests/faults/mirror_ratio_1to1.patch) gives XS1 and XS1C the size of XS2 and XS2C in the schematic and draws the mirror 1:1 in the layout, so D1 and OUT receive equal floating currents. The patched buffer and im2buf pass DRC, LVS and extraction (``signoff run signoff/im2buf.toml --only drc,lvs,pex`` in a patched copy). Its [[fault]] entry in signoff/im2buf.toml simulates the im2 row alone on the patched block, which must then fail. In a run of ``signoff run signoff/im2buf.toml --only faults`` the patched block gave the figures below in the ten tt samples, each search ending after two transients without a sign change, at code 31.
+
+.. table:: Trim search with the 1:1 fault, tt samples
+
+   ========  ==========  ==========
+   Sample    IM2 (dBc)   IM3 (dBc)
+   ========  ==========  ==========
+   1         −50.12      −52.60
+   2         −50.93      −52.98
+   3         −51.83      −52.56
+   4         −48.99      −53.25
+   5         −49.69      −52.89
+   6         −48.69      −53.26
+   7         −48.67      −52.63
+   8         −49.43      −52.74
+   9         −49.58      −52.44
+   10        −50.08      −53.24
+   ========  ==========  ==========
+
+Every sample misses the −55 dBc limit, by 3.2 dB (sample 3) to 6.3 dB (sample 7), so the im2 row fails under the fault. With wire resistance the miss is larger than the 0.5 to 3.3 dB of section 5, found on the buffer with capacitance only. That run stopped once the patched row had failed in the samples, so the five corners of the patched block were not run. The run was then stopped while it ran the rows of the unpatched copy, so the verdict of the fault check is that of the CI run of section 6.2.
+

@@ -200,12 +200,17 @@ def test_code_outside_the_dac_is_refused(tmp_path, code):
 # ----------------------------------------------------------------------------
 
 def test_deck_sets_supply_and_code_after_the_template():
-    text = search.deck_text(DECK.read_text(), "/h/header.spice", "/h/cells.spice", 9, 1.2)
+    fingers = [("v(xdut.vdd__label9xt4)", "v(xdut.xbuf_d1__a_1t0)"), ("v(vdd)", "v(xdut.xbuf_d1)")]
+    text = search.deck_text(DECK.read_text(), "/h/header.spice", "/h/cells.spice", 9, 1.2, fingers)
     lines = text.splitlines()
     assert lines[0].startswith("im2buf_twotone:")
     assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
     assert lines[-3:] == [".param vdd = 1.2", ".param code = 9", ".end"]
     assert sum(line.strip().lower() == ".end" for line in lines) == 1
+    # v(vdd) and v(xdut.xbuf_d1) are saved by the deck already
+    added = " v(m3ref) v(xdut.vdd__label9xt4) v(xdut.xbuf_d1__a_1t0)"
+    saves = [line for line in lines if line.startswith(("linearize", "wrdata"))]
+    assert len(saves) == 2 and all(line.endswith(added) for line in saves)
 
 
 @pytest.mark.parametrize("template, message", [
@@ -214,10 +219,45 @@ def test_deck_sets_supply_and_code_after_the_template():
     ("title\n.param code = 1\n", "exactly one .end"),
     (".param code = 1\n.end\n", "no title line"),
     ("", "no title line"),
+    ("title\n.param code = 1\nwrdata t.txt v(out)\n.end\n", "exactly one linearize line"),
+    ("title\n.param code = 1\nlinearize v(out)\nwrdata a v(out)\nwrdata b v(out)\n.end\n",
+     "exactly one wrdata line"),
 ])
 def test_garbled_deck_is_refused(template, message):
     with pytest.raises(search.SearchError, match=message):
         search.deck_text(template, "h", "c", 0, 1.2)
+
+
+NETLIST = """* extracted
+.subckt im2buf INP INN OUT IBIAS D0 D1 D2 D3 D4 VDD VSS
+X1 xbuf_d1__a_1t2 xbuf_d1__a_1t3 VDD__label9xt4 VDD__label9xt5 sg13_lv_pmos w=5u l=0.5u
+X2 VDD xbuf_d1 xbuf_d1__a_1t10
++ VDD__label9xt5 sg13_lv_pmos w=5u l=0.5u
+X3 OUT__label2xt4 xbuf_d1__a_1t35 VDD__label9xt30 VDD__label9xt5 sg13_lv_pmos w=5u l=0.5u
+X4 VDD__label9xt8 VDD__label9xt9 VDD__label9xt10 VDD__label9xt5 sg13_lv_pmos w=5u l=0.5u
+X5 xbuf_d1__a_1t29 xbuf_vc__a_2t8 xbuf_n1__a_3t22 VDD__label9xt4 sg13_lv_pmos w=8u l=0.5u
+X6 xbuf_d1__a_1t4 xbuf_d1__a_1t5 VSS__label10xt1 VSS__label10xt2 sg13_lv_nmos w=5u l=0.5u
+.ends im2buf
+.subckt other A VDD
+X1 xbuf_d1 xbuf_d1 VDD VDD sg13_lv_pmos w=5u l=0.5u
+.ends other
+"""
+
+
+def test_fingers_of_xm3_are_found_by_their_nets():
+    assert search.m3_fingers(NETLIST) == [("v(xdut.vdd__label9xt4)", "v(xdut.xbuf_d1__a_1t3)"),
+                                          ("v(vdd)", "v(xdut.xbuf_d1)")]
+
+
+def test_schematic_finger_of_the_standin_is_found():
+    assert search.m3_fingers((CASES / "im2buf_search_standin.spice").read_text()) == [("v(vdd)", "v(xdut.xbuf_d1)")]
+
+
+def test_netlist_without_xm3_is_refused():
+    with pytest.raises(search.SearchError, match="no finger of XM3"):
+        search.m3_fingers(NETLIST.replace("sg13_lv_pmos", "sg13_lv_nmos"))
+    with pytest.raises(search.SearchError, match="no finger of XM3"):
+        search.m3_fingers(NETLIST.replace(".subckt im2buf", ".subckt buffer"))
 
 
 def test_probe_of_the_deck_has_the_size_of_xm3():
@@ -227,12 +267,17 @@ def test_probe_of_the_deck_has_the_size_of_xm3():
     assert m3.split() == probe.split()
 
 
-def write_record(path, drain_level=0.65, drain_swing=0.03, probe=0.8, supply=1.2, names=None):
+FINGERS = [("v(vdd)", "v(xdut.xbuf_d1)")]
+
+
+def write_record(path, drain_level=0.65, drain_swing=0.03, probe=0.8, supply=1.2, names=None, extra=None):
     base = records.Record(settle=search.SETTLE, square=0.02, count=records.POINTS + 1)
     times = base.times()
     drain = drain_level + drain_swing * np.cos(2 * np.pi * 1e6 * (times - search.SETTLE))
     columns = {"v(out)": base.output(), search.DRAIN: drain,
                search.SUPPLY: np.full_like(times, supply), search.PROBE: np.full_like(times, probe)}
+    for name, values in (extra or {}).items():
+        columns[name] = np.full_like(times, values) if np.isscalar(values) else values
     names = names or list(columns)
     rows = [" ".join(["time", *names])]
     rows += [" ".join(f"{value:.10e}" for value in (time, *(columns[name][index] for name in names)))
@@ -243,7 +288,7 @@ def write_record(path, drain_level=0.65, drain_swing=0.03, probe=0.8, supply=1.2
 
 def test_margin_of_m3_by_hand(tmp_path):
     # least V_SG3 = 1.2 - (0.65 + 0.03) = 0.52 V, probe V_SG = 1.2 - 0.8 = 0.4 V
-    found = search.measure_record(write_record(tmp_path / "r.txt"))
+    found = search.measure_record(write_record(tmp_path / "r.txt"), FINGERS)
     assert found["d1_max_v"] == pytest.approx(0.68, abs=1e-9)
     assert found["vsg3_min_v"] == pytest.approx(0.52, abs=1e-9)
     assert found["vsg_probe_v"] == pytest.approx(0.4, abs=1e-12)
@@ -252,19 +297,33 @@ def test_margin_of_m3_by_hand(tmp_path):
 
 @pytest.mark.parametrize("probe, margin", [(0.679, -0.001), (0.681, 0.001)])
 def test_margin_of_m3_either_side_of_zero(tmp_path, probe, margin):
-    found = search.measure_record(write_record(tmp_path / "r.txt", probe=probe))
+    found = search.measure_record(write_record(tmp_path / "r.txt", probe=probe), FINGERS)
     assert found["m3_margin"] == pytest.approx(margin, abs=1e-9)
+
+
+# Two fingers whose sources sit 30 and 10 mV below VDD, in both orders
+@pytest.mark.parametrize("drops", [(0.03, 0.01), (0.01, 0.03)])
+def test_least_finger_sets_the_margin(tmp_path, drops):
+    extra = {"v(xdut.vdd__a)": 1.2 - drops[0], "v(xdut.vdd__b)": 1.2 - drops[1]}
+    fingers = [("v(xdut.vdd__a)", "v(xdut.xbuf_d1)"), ("v(xdut.vdd__b)", "v(xdut.xbuf_d1)")]
+    found = search.measure_record(write_record(tmp_path / "r.txt", extra=extra), fingers)
+    assert found["vsg3_min_v"] == pytest.approx(0.52 - 0.03, abs=1e-9)
+    assert found["d1_max_v"] == pytest.approx(0.68, abs=1e-9)
 
 
 def test_record_without_a_column_fails(tmp_path):
     path = write_record(tmp_path / "r.txt", names=["v(out)", search.DRAIN, search.SUPPLY])
     with pytest.raises(search.SearchError, match=re.escape("no column v(m3ref)")):
-        search.measure_record(path)
+        search.measure_record(path, FINGERS)
+    with pytest.raises(search.SearchError, match=re.escape("no column v(xdut.vdd__x)")):
+        search.measure_record(write_record(tmp_path / "s.txt"), [("v(xdut.vdd__x)", "v(xdut.xbuf_d1)")])
+    with pytest.raises(search.SearchError, match="no finger of XM3"):
+        search.measure_record(write_record(tmp_path / "t.txt"), [])
 
 
 def test_probe_without_current_fails(tmp_path):
     with pytest.raises(search.SearchError, match="no positive V_SG"):
-        search.measure_record(write_record(tmp_path / "r.txt", probe=1.2))
+        search.measure_record(write_record(tmp_path / "r.txt", probe=1.2), FINGERS)
 
 
 # ----------------------------------------------------------------------------
@@ -331,7 +390,7 @@ def test_netlist_without_the_drain_net_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "src" / "sg13layout" / "search.py"), str(DECK),
                              "--folder", str(tmp_path), "--header", str(header), "--netlist", str(cells),
                              "--vdd", "1.2"], capture_output=True, text=True, timeout=60)
-    assert result.returncode == 1 and "no net xbuf_d1" in result.stderr
+    assert result.returncode == 1 and "no finger of XM3" in result.stderr
 
 
 # ----------------------------------------------------------------------------

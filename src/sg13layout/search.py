@@ -26,9 +26,14 @@ DRAIN           = "v(xdut.xbuf_d1)"
 SUPPLY          = "v(vdd)"
 PROBE           = "v(m3ref)"
 RECORD_FILE     = "twotone.txt"
+TOP_CELL        = "im2buf"
+PMOS            = "sg13_lv_pmos"
+DRAIN_NET       = "xbuf_d1"       # D1 of the buffer, as the extraction names it
+SUPPLY_NET      = "vdd"
 CODE_LINE       = re.compile(r"^\s*\.param\s+code\s*=", re.IGNORECASE | re.MULTILINE)
 END_LINE        = re.compile(r"^\s*\.end\s*$", re.IGNORECASE | re.MULTILINE)
-ERROR_LINE      = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)
+SAVE_LINES      = {command: re.compile(rf"^\s*{command}\s", re.MULTILINE) for command in ("linearize", "wrdata")}
+ERROR_LINE      = re.compile(r"^[ \t]*error\b", re.IGNORECASE | re.MULTILINE)
 
 
 class SearchError(ValueError):
@@ -134,12 +139,59 @@ def trim_search(measure, first=FIRST_CODE, last=LAST_CODE, most=MOST_TRANSIENTS)
 
 
 # ----------------------------------------------------------------------------
+# Fingers of XM3
+# ----------------------------------------------------------------------------
+
+def _net(node):
+    """The net of an extracted node: with wire resistance a net's pieces are NET__*."""
+    return node.lower().split("__")[0]
+
+
+def m3_fingers(netlist, top=TOP_CELL):
+    """(source, gate) vectors of each finger of XM3 in the top cell: a PMOS with its gate on D1,
+    one side on D1 and the other on VDD. A port of the cell is read on the bench's net of the
+    same name, any other node inside the instance xdut."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    fingers, inside, ports = [], False, set()
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == top
+            ports = {word.lower() for word in words[2:] if "=" not in word} if inside else set()
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or keyword[0] not in "xm" or len(words) < 6 or words[5].lower() != PMOS:
+            continue
+        drain, gate, source = (word.lower() for word in words[1:4])
+        sides = {_net(drain): drain, _net(source): source}
+        if _net(gate) == DRAIN_NET and set(sides) == {DRAIN_NET, SUPPLY_NET}:
+            fingers.append(tuple(f"v({node})" if node in ports else f"v(xdut.{node})"
+                                 for node in (sides[SUPPLY_NET], gate)))
+    if not fingers:
+        raise SearchError(f"the cell {top} has no finger of XM3 (a PMOS from {SUPPLY_NET} to {DRAIN_NET} "
+                          f"with its gate on {DRAIN_NET})")
+    return fingers
+
+
+# ----------------------------------------------------------------------------
 # Transient of one code
 # ----------------------------------------------------------------------------
 
-def deck_text(template, header, netlist, code, vdd):
-    """A runnable deck: the template's title, the corner header and cells, the template,
-    and the corner's supply and the code set after it."""
+def deck_text(template, header, netlist, code, vdd, fingers=()):
+    """A runnable deck: the template's title, the corner header and cells, the template with
+    the nodes of XM3's fingers added to what it saves, and the corner's supply and the code
+    set after it."""
     lines = template.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith((".", "*")):
         raise SearchError("the deck has no title line")
@@ -150,6 +202,15 @@ def deck_text(template, header, netlist, code, vdd):
     if len(ends) != 1:
         raise SearchError("the deck must close with exactly one .end line")
     body = body[:ends[0].start()]
+    nodes = sorted({node for finger in fingers for node in finger})
+    for command, pattern in SAVE_LINES.items():
+        found = list(pattern.finditer(body))
+        if len(found) != 1:
+            raise SearchError(f"the deck must save its record with exactly one {command} line")
+        end = body.find("\n", found[0].start())
+        end = len(body) if end < 0 else end
+        saved = {word.lower() for word in body[found[0].start():end].split()}
+        body = body[:end] + "".join(f" {node}" for node in nodes if node.lower() not in saved) + body[end:]
     return (f"{lines[0]}\n"
             f".include {header}\n"
             f".include {netlist}\n"
@@ -159,31 +220,34 @@ def deck_text(template, header, netlist, code, vdd):
             f".end\n")
 
 
-def measure_record(path, settle=SETTLE):
+def measure_record(path, fingers, settle=SETTLE):
     """Figures of one two-tone record: the FFT of OUT, the highest V(D1), and the least
-    V_SG of XM3 against the V_SG of the bench's PMOS probe."""
+    V_SG of XM3 over its fingers against the V_SG of the bench's PMOS probe."""
     _, columns, resolution = twotone.read_record(path, settle=settle)
-    missing = [name for name in (OUTPUT, DRAIN, SUPPLY, PROBE) if name not in columns]
+    if not fingers:
+        raise SearchError("no finger of XM3 to measure")
+    nodes = sorted({node for finger in fingers for node in finger})
+    missing = [name for name in (OUTPUT, DRAIN, SUPPLY, PROBE, *nodes) if name not in columns]
     if missing:
         raise SearchError(f"{path} has no column {', '.join(missing)} (it holds {', '.join(columns)})")
 
     found = twotone.analyse(columns[OUTPUT], resolution=resolution[OUTPUT])
-    source_gate = columns[SUPPLY] - columns[DRAIN]
+    source_gate = min(float(np.min(columns[source] - columns[gate])) for source, gate in fingers)
     probe = columns[SUPPLY] - columns[PROBE]
     if not (probe > 0).all():
         raise SearchError(f"{path}: the probe PMOS has no positive V_SG")
     found["d1_max_v"] = float(np.max(columns[DRAIN]))
-    found["vsg3_min_v"] = float(np.min(source_gate))
+    found["vsg3_min_v"] = source_gate
     found["vsg_probe_v"] = float(np.mean(probe))
     found["m3_margin"] = found["vsg3_min_v"] - found["vsg_probe_v"]
     return found
 
 
-def run_code(code, template, header, netlist, folder, vdd):
+def run_code(code, template, header, netlist, folder, vdd, fingers):
     """Run the deck at one code in folder/code_NN and return its figures."""
     where = Path(folder) / f"code_{code:02d}"
     where.mkdir(parents=True, exist_ok=True)
-    (where / "run.sp").write_text(deck_text(template, header, netlist, code, vdd))
+    (where / "run.sp").write_text(deck_text(template, header, netlist, code, vdd, fingers))
     (where / RECORD_FILE).unlink(missing_ok=True)
     try:
         with open(where / "run.log", "w") as log:
@@ -197,7 +261,7 @@ def run_code(code, template, header, netlist, folder, vdd):
     if error:
         line = (where / "run.log").read_text(errors="replace")[error.start():].splitlines()[0]
         raise SearchError(f"ngspice reported '{line.strip()}' at code {code}")
-    return measure_record(where / RECORD_FILE)
+    return measure_record(where / RECORD_FILE, fingers)
 
 
 # ----------------------------------------------------------------------------
@@ -265,11 +329,10 @@ def main(argv=None):
             Path(args.header).read_text()
         except OSError as error:
             raise SearchError(f"cannot read {error.filename}: {error.strerror}") from None
-        if DRAIN[2:-1].split(".")[-1] not in cells:
-            raise SearchError(f"{args.netlist} has no net {DRAIN[2:-1].split('.')[-1]} to probe")
+        fingers = m3_fingers(cells)
 
         def measure(code):
-            found = run_code(code, template, args.header, args.netlist, args.folder, args.vdd)
+            found = run_code(code, template, args.header, args.netlist, args.folder, args.vdd, fingers)
             if args.code is None and code in (FIRST_CODE, LAST_CODE):
                 twotone.check_quadrature(found)
             return found
@@ -280,7 +343,7 @@ def main(argv=None):
         else:
             search = trim_search(measure)
             results = search["results"]
-            found = search_figures(search)
+            found = dict(search_figures(search), m3_fingers=len(fingers))
         _table(results, Path(args.folder) / "search.txt")
     except (SearchError, twotone.TwoToneError) as error:
         print(f"search: {error}", file=sys.stderr)

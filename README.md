@@ -47,7 +47,7 @@ The working point and headroom margins of buffer come from a schematic study con
 
 The IM2 null of buffer against IREF comes from a second study configuration, analysis/buffer_null.toml, which runs the two-tone bench on the extracted netlist over an IREF sweep. analysis/null_study.py turns its runs into the plot and tables of doc/twotone.rst and needs matplotlib, which `pip install -e ".[study]"` adds.
 
-The block im2buf has two study configurations of its own. analysis/im2buf_headroom.toml checks the five headroom conditions on its schematic (`--schematic`), and analysis/im2buf_study.toml runs its two-tone transient and its bias point at fixed codes on the extracted block, with wire resistance unless `-D parasitics=c` is given. analysis/floorplan.py renders a cell of a GDS file to a picture for the datasheets.
+The block im2buf has two study configurations of its own. analysis/im2buf_headroom.toml checks the five headroom conditions on its schematic (`--schematic`), and analysis/im2buf_study.toml runs its two-tone transient and its bias point at fixed codes on the extracted block, with wire resistance unless `-D parasitics=c` is given, and analysis/brute_force.py compares its run over all 32 codes with the trim search. analysis/floorplan.py renders a cell of a GDS file to a picture for the datasheets.
 
 A further study configuration, analysis/dac5_dnl_points.toml, runs the earlier form of the dac5 DNL bench, a separate operating point for each code, and analysis/dnl_compare.py compares its DNL run by run with that of the bench dnl (dac5 datasheet, section 3.1).
 
@@ -74,6 +74,7 @@ Each cell has a schematic written directly as SPICE (blocks/NAME/NAME.spice, or 
 | checks     | the guard-ring check, run as `python3 -m sg13layout.checks rings`, with the well of each ring                                          |
 | dnl        | DNL, INL and monotonicity of a DAC code sweep, from end-point LSB                                                                      |
 | twotone    | coherent two-tone FFT of a bench record (IM2, IM3, signed IM2, V(D1) peak) and the IM2 null of an IREF sweep                           |
+| search     | trim search of the im2buf code, the command of its twotone bench, one ngspice run per code                                             |
 
 A binary-weighted source array (source_array) draws the cascoded unit sinks of a DAC as two arrays of one pattern, sinks and cascodes, each in a ring of dummies. The one-unit group sits at the centre and every other group on pairs of slots point-symmetric about it, so all groups share one centroid, and each group's cascodes drain into a Metal3 column of their own. In an assembly, `stretch` runs the columns of a short block up to the height of its row, so that its nets can join the taller blocks on Metal4. A whole cell's assembly can itself be placed in a larger one (`as_block`), and given a map of the nets it shares there, so that its other nets keep apart from equal names in the cell beside it. im2buf places buffer and dac5 this way and joins them on Metal5.
 
