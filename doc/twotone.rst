@@ -377,19 +377,19 @@ Over the ten tt samples (``--corner tt --samples 10``) the best codes were 12 to
 7.2 Brute force at tt
 ---------------------
 
-The search was compared once with every code at tt. ``signoff sim analysis/im2buf_study.toml im2buf_twotone --corner tt --samples 0 --at code=0,1,...,31`` runs the same command at each code alone, on an extraction of its own. ``python3 analysis/brute_force.py FOLDER --search SEARCH_RUN`` reads the 32 runs, picks the least IM2, replays the search on the same 32 runs and compares both with the search run of section 7.1. The results are given below.
+The search was compared once with every code at tt. ``signoff sim analysis/im2buf_study.toml im2buf_twotone --corner tt --samples 0 --at code=0,1,...,31`` runs the same command at each code alone, on an extraction of its own. ``python3 analysis/brute_force.py FOLDER --search SEARCH_RUN`` reads the 32 runs, picks the least IM2, replays the search on the same 32 runs and compares both with the tt run of the search in section 7.1. The results are given below.
 
 .. table:: Search against brute force at tt
 
    =========================================  ====  ==========
    Run                                        Code  IM2 (dBc)
    =========================================  ====  ==========
-   brute force, least of 32 codes             14    −72.767
-   search replayed on the 32 runs, 5 codes    14    −72.767
-   search of section 7.1, own extraction      14    −72.764
+   brute force, least of 32 codes             14    −72.768
+   search replayed on the 32 runs, 5 codes    14    −72.768
+   search of section 7.1, own extraction      14    −72.767
    =========================================  ====  ==========
 
-The search picks the same code as the brute force, and on the same runs the same figure. Each signoff command extracts the block anew, and the extraction numbers its nets and devices differently from run to run, so the search of section 7.1 solved a netlist in another order. Its IM2 at code 14 differs by 0.003 dB, and at codes 13 and 15 by 0.006 and 0.007 dB, which is the rounding of a Newton tolerance of 1e-4. Codes 13 and 15 are 5.2 and 5.7 dB above code 14, so no code is close to a tie.
+The search picks the same code as the brute force, and on the same runs the same figure. Each signoff command extracts the block anew, and the extraction numbers its nets and devices differently from run to run, so the search of section 7.1 solved the same circuit in another order. Its IM2 differs by 0.001 dB at code 14 and by 0.013 and 0.012 dB at codes 13 and 15, which is the rounding left by a Newton tolerance of 1e-4. Codes 13 and 15 give −67.60 and −67.07 dBc, more than 5 dB above code 14, so no code is close to a tie.
 
 7.3 The 1:1 fault
 -----------------

@@ -88,6 +88,14 @@ def test_zero_exactly_on_a_code_takes_three_transients():
     assert found["results"][12]["im2_signed"] == 0
 
 
+@pytest.mark.parametrize("zero", [0.0, 31.0])
+def test_zero_exactly_on_an_end_takes_two_transients(zero):
+    curve = line(zero)
+    found = search.trim_search(curve)
+    assert found["best_code"] == int(zero) and found["crossing"] == 1
+    assert curve.calls == [0, 31]
+
+
 @pytest.mark.parametrize("slope", [2e-4, -2e-4])
 def test_zero_between_two_codes(slope):
     curve = line(17.3, slope)

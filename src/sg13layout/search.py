@@ -109,7 +109,7 @@ def trim_search(measure, first=FIRST_CODE, last=LAST_CODE, most=MOST_TRANSIENTS)
     crossing = results[first]["im2_signed"] * results[last]["im2_signed"] <= 0
 
     if crossing:
-        low, high = first, last
+        low, high = _bracket(results)
         pair = ()
         for step in ("secant", "correction"):
             if high - low <= 1:
