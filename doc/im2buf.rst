@@ -206,7 +206,7 @@ The code of the block is trimmed for the least IM2 by the search of the two-tone
    ff_cold         24        −73.83           −54.77           0.108
    sf              13        −71.35           −52.48           0.128
    fs              15        −72.54           −51.40           0.129
-   tt, 10 samples  12 to 15  −71.22 to −72.81  −51.13 to −52.41  0.152 to 0.160
+   tt, 10 samples  12 to 15  −71.21 to −72.81  −51.13 to −52.42  0.126 to 0.132
    ==============  ========  ===============  ===============  ============
 
 The im2 row keeps at least 13.2 dB of margin (ss_hot) and the im3 row 3.0 dB (ss_hot). The stretch row is met everywhere but ss_hot, whose null falls halfway between two codes, so its best code leaves −68.2 dBc. M3 keeps at least 108 mV above the V_SG of its 20 µA floor (ff_cold, code 31), read at its fingers.

@@ -372,7 +372,7 @@ The search at the five corners is given below, from ``signoff sim signoff/im2buf
 
 Every corner crosses zero, and every search ends on a pair of neighbouring codes that brackets it. ss_hot has the least IM2 margin. Its zero falls about halfway between codes 9 and 10 (signed IM2 −3.1·10⁻⁴ and +3.9·10⁻⁴), and the quadrature part adds 2.3·10⁻⁴, so its best code gives −68.2 dBc, 13.2 dB inside the im2 limit and 1.8 dB short of the −70 dBc stretch row. The IM3 at its best code, −48.0 dBc, is the least IM3 margin, 3.0 dB. The margin of XM3 is least at ff_cold, 0.108 V at code 31, and at every corner it is least at code 31.
 
-Over the ten tt samples (``--corner tt --samples 10``) the best codes were 12 to 15, the IM2 −71.2 to −72.8 dBc (worst sample 9), the IM3 −51.1 to −52.4 dBc (worst sample 10) and m3_margin 0.152 to 0.160 V. Six samples needed four transients and four needed five. The fifteen searches used 66 transients.
+Over the ten tt samples the best codes were 12 to 15, the IM2 −71.2 to −72.8 dBc (worst sample 9), the IM3 −51.1 to −52.4 dBc (worst sample 10) and m3_margin 0.126 to 0.132 V, in the CI run of section 6.2. Seven samples needed four transients and three needed five. The fifteen searches used 66 transients.
 
 7.2 Brute force at tt
 ---------------------
@@ -413,5 +413,5 @@ The fault mirror_ratio_1to1 (tests/faults/mirror_ratio_1to1.patch) gives XS1 and
    10        −50.08      −53.24
    ========  ==========  ==========
 
-Every sample misses the −55 dBc limit, by 3.2 dB (sample 3) to 6.3 dB (sample 7), so the im2 row fails under the fault. With wire resistance the miss is larger than the 0.5 to 3.3 dB of section 5, found on the buffer with capacitance only. That run stopped once the patched row had failed in the samples, so the five corners of the patched block were not run. The run was then stopped while it ran the rows of the unpatched copy, so the verdict of the fault check is that of the CI run of section 6.2.
+Every sample misses the −55 dBc limit, by 3.2 dB (sample 3) to 6.3 dB (sample 7), so the im2 row fails under the fault. With wire resistance the miss is larger than the 0.5 to 3.3 dB of section 5, found on the buffer with capacitance only. The im2 row holds the ten tt samples, so the fault check runs the patched block in those samples alone, and the five corners of the patched block were not run. The run was then stopped while it ran the rows of the unpatched copy, so the verdict of the fault check is that of the CI run of section 6.2.
 
