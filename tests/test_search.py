@@ -452,7 +452,7 @@ def test_search_finds_the_standin_null(standin_runs):
         assert found["best_code"] == 17
         assert found["crossing"] == 1
         assert found["transients"] == 4
-        # signed IM2 by hand: 0.02 (c - 17.3) x 50 mV / 1.5
+        # signed IM2 of the stand-in, 0.02 (c - 17.3) x 50 mV / 1.5
         assert found["im2_signed"] == pytest.approx(0.02 * (17 - 17.3) * 0.05 / 1.5, rel=0.02)
 
 
