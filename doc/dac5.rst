@@ -59,7 +59,7 @@ XBN has 20/3 of a unit's width in fingers of 1.43 µm. Fingers of 2 µm, the nea
 3 Linearity
 ===========
 
-The bench dnl runs the cell with IOUT tied to IREF of the buffer cell, so every code sees the voltage that IREF takes in the block, and the buffer's own bias and load are in place. A zero-volt source between the two reads the DAC current. One DC analysis sweeps a code source from 0 to 31 in steps of 1, and a behavioural source on each code input, placed only in the bench, sets bit k to VDD where floor(code / 2^k) is odd. One mismatch sample holds for the whole sweep. The bench writes the currents to dnl.txt, and the post step ``python3 src/sg13layout/dnl.py`` prints the figures below.
+The bench dnl runs the cell with IOUT tied to IREF of the buffer cell, so every code sees the voltage that IREF takes in the block, and the buffer's own bias and load are in place. A zero-volt source between the two reads the DAC current. A transient steps the code from 0 to 31, one code every 2 µs. A pulse source on each code input, placed only in the bench, toggles bit k every 2^k code periods with edges of 5 ns, and the currents are read at the end of each period. One mismatch sample holds for the whole run. The bench writes the currents to dnl.txt, and the post step ``python3 src/sg13layout/dnl.py`` prints the figures below.
 
 .. table:: Figures of the bench dnl
 
@@ -93,12 +93,48 @@ Over the 30 mismatch samples at tt of the same run the largest ``|DNL|`` is 0.12
 
 As a hand check of the post step, sample 17 of that run printed I_0 = 0.045 nA, I_15 = 44.7668 µA, I_16 = 48.1466 µA and I_31 = 92.9081 µA (its dnl.txt). The end-point LSB is (92.9081 − 0.0000449) / 31 = 2.99703 µA, and the MSB step of 3.3798 µA gives DNL_16 = 3.3798 / 2.99703 − 1 = 0.1277 LSB, as the module printed (0.127715 at code 16).
 
-3.1 Sweep and run time
-----------------------
+3.1 Code stepping and run time
+------------------------------
 
-Every code step flips at least one bit, and at each flip Newton iteration from the solution of the previous code did not converge on the extracted cells. ngspice then falls back to a full operating point with gmin stepping, which it did at 1148 of the 1155 solves (32 codes and the compliance point in each of 35 runs). In trials on tt sample 1 this held with the bits ramped between codes in steps down to 0.75 mV and with the DC sweep iteration limit (itl2) raised to 1000. The deck therefore sets the option noopiter, so each fallback starts at gmin stepping and skips a plain Newton attempt that failed in 1153 of the 1155 operating points of the earlier bench. Without it the sweep took 42.4 s of CPU time for tt sample 1, against 33.2 s for the earlier bench.
+The bench first swept the code in one DC analysis. At each code step Newton iteration from the solution of the previous code did not converge on the extracted cells, and ngspice fell back to a full operating point with gmin stepping, at 1148 of the 1155 solves of the 35 runs (32 codes and the compliance point in each). In trials on tt sample 1 this held with the bits ramped between codes in steps down to 0.75 mV and with the DC sweep iteration limit (itl2) raised to 1000. The option noopiter let each fallback start at gmin stepping. A DC sweep at tt then took 12,729 Newton iterations, and the loading of the device models took 38 s of its 41 s of analysis. The options tried on that sweep at tt are listed below, each on a copy of the run folder. No option removed the fallback, so none saves more than a fraction of the time.
 
-The earlier bench, an ngspice control loop that runs a separate operating point at each code, is kept as the study deck analysis/dac5_dnl_points.sp with the configuration analysis/dac5_dnl_points.toml. The two benches are compared over the 30 samples at tt by the commands below. The last one pairs the runs by name and exits with 1 when any step of any sample differs by more than 0.01 LSB.
+.. table:: Options tried on the DC sweep at tt
+
+   ==========================  ==========  ==========  =================================================
+   Option                      Newton      CPU time    Figures against the sweep without it
+                               iterations  (s)
+   ==========================  ==========  ==========  =================================================
+   none (noopiter)             12,729      46.3        reference
+   klu                         12,518      44.4        DNL within 2e-9 LSB
+   itl2=20                     12,845      40.4        DNL unchanged
+   itl2=10                     10,380      39.3        DNL within 1e-10 LSB
+   itl2=5                      35,755      118.0       DNL within 3e-10 LSB
+   gminsteps=0                 63,482      193.2       wrong, DNL off by 2.3 LSB and not monotonic
+   optran 1 1 1 1n 10u 10u     12,729      43.3        unchanged, gmin stepping still at every code
+   gshunt=1e-12 to 1e-8        --          --          gmin stepping still at every code (codes 0 to 3)
+   ==========================  ==========  ==========  =================================================
+
+The times of the first two rows are the means of two runs, with the two decks run side by side on two cores and then swapped. The other rows were single runs beside other work, so their times are rough and the iteration counts are the better measure. With gminsteps=0 ngspice goes to source stepping, which returned currents up to 1.7 LSB away from the gmin-stepping solutions.
+
+The bench therefore steps the code in a transient, where the capacitance of the extracted cells carries Newton iteration across each edge. Only the operating point at code 0 and the compliance point need gmin stepping, and noopiter is kept for those two. Each code is held for 2 µs, and the currents are read on a copy of the waveforms interpolated onto a 2 µs grid, whose points fall at the end of each code period, where the next edges begin. The bench integrates with gear, because the trapezoidal rule rang after the edges and left the held currents up to 0.41 LSB off at tt. Edges of 50 ns stopped the transient with a time step too small in 8 of 11 runs (the five corners and samples 1 to 6 at tt, with 1 µs periods), while edges of 2, 5, 10 and 20 ns ran through every run tried, so the edges are 5 ns. The option trtol=20 lengthens the steps of the settling tail and takes a fifth fewer Newton iterations (4,004 against 5,125 a run, over four corners and six samples), with the same printed figures. A transient that stops early makes the bench print an error and exit with 1 before it writes dnl.txt, which tests/test_dac5_bench.py checks with a stand-in DAC that has no working point past code 15.
+
+The transient was compared with the DC sweep over the 35 runs, from the same extracted cells. The largest differences of the printed figures are given below.
+
+.. table:: Transient against DC sweep, 5 corners and 30 samples at tt
+
+   ==============  ====================  ==============  ==============
+   Figure          Largest difference    Run             Bound used
+   ==============  ====================  ==============  ==============
+   dnl_lsb         3.3e-5 LSB            tt sample 29    1e-3 LSB
+   inl_lsb         1.0e-7 LSB            tt sample 16    1e-3 LSB
+   monotonic       none                  --              none
+   iout_min_v      none                  --              0.1 mV
+   iout_drop_pct   4.1e-6 %              tt sample 8     1e-4 %
+   ==============  ====================  ==============  ==============
+
+The code of the largest ``|DNL|`` and of the largest ``|INL|`` is the same in every run. One unit in the sixth printed digit of the full scale is 3e-5 LSB, so the DNL agrees to the print.
+
+The earlier bench, an ngspice control loop that runs a separate operating point at each code, is kept as the study deck analysis/dac5_dnl_points.sp with the configuration analysis/dac5_dnl_points.toml. It is compared with the bench over the 30 samples at tt by the commands below. The last one pairs the runs by name and exits with 1 when any step of any sample differs by more than 0.01 LSB.
 
 ::
 
@@ -106,9 +142,9 @@ The earlier bench, an ngspice control loop that runs a separate operating point 
    signoff sim signoff/im2buf.toml dnl --corner tt --samples 30
    python3 analysis/dnl_compare.py build/signoff/dac5_dnl_points.sim.dnl_points/spec/dnl_points build/signoff/im2buf.sim.dnl/spec/dnl
 
-In sample 17 the largest ``|DNL|`` falls on the MSB step in both benches, 0.127715 LSB, and the two differ by 1.1e-11 LSB. Over all 30 samples and 31 steps the largest difference is 9.5e-9 LSB (sample 7, code 1), because both benches print the same currents to their six significant digits except at code 0. One unit in the sixth digit of the full scale is 3e-5 LSB, which bounds the agreement that this comparison can show.
+In sample 17 the largest ``|DNL|`` falls on the MSB step in both benches, 0.127715 LSB, and the two differ by 2.1e-9 LSB. Over all 30 samples and 31 steps the largest difference is 3.4e-5 LSB (sample 29, code 17), one unit in the sixth printed digit.
 
-The CPU time of the 35 runs that the rows dnl, monotonic and dac5_compliance need (the five corners, and 30 samples at tt, on the extracted cells) is given below for both benches. It is the sum over the runs of the user and system time of ngspice, taken with /usr/bin/time around each ngspice call, with two runs at a time on two cores. The earlier bench was run as ``signoff sim analysis/dac5_dnl_points.toml dnl_points --corner tt,ss_hot,ff_cold,sf,fs --samples 0`` and ``--corner tt --samples 30``, and the DC sweep as ``signoff sim signoff/im2buf.toml dnl``.
+The CPU time of the 35 runs that the rows dnl, monotonic and dac5_compliance need (the five corners, and 30 samples at tt, on the extracted cells) is given below for the DC sweep and the transient. It is the sum over the runs of the user and system time of ngspice, taken with ``/usr/bin/time taskset -c 6 ngspice -b run.sp`` (and core 7) on copies of the run folders of ``signoff sim signoff/im2buf.toml dnl --corner tt,ss_hot,ff_cold,sf,fs --samples 0`` and ``--corner tt --samples 30``, with two runs at a time. The two benches were timed one after the other.
 
 .. table:: CPU time of the dnl rows
 
@@ -116,11 +152,11 @@ The CPU time of the 35 runs that the rows dnl, monotonic and dac5_compliance nee
    Bench                 5 corners    30 samples   Total        Mean per
                          (min)        (min)        (min)        run (s)
    ====================  ===========  ===========  ===========  ============
-   operating points      2.65         15.32        17.97        30.8
-   DC sweep, noopiter    2.50         15.15        17.65        30.3
+   DC sweep, noopiter    3.32         20.46        23.78        40.8
+   transient             1.14         8.65         9.79         16.8
    ====================  ===========  ===========  ===========  ============
 
-The two 30-sample runs of the comparison above took 15.18 min for the operating points and 15.43 min for the DC sweep, so the two benches cost the same within the spread between repeated runs. The whole ``signoff sim`` commands, with extraction and post steps, took 18.2 min and 17.8 min of CPU time for the runs of the table.
+The two ``signoff sim`` commands, with extraction, the nominal tt run of the sample command and the post steps, took 29.3 min of CPU time with the DC sweep and 8.2 min with the transient, run as ``/usr/bin/time taskset -c 6,7 signoff sim ...``. The load of the machine sets the absolute times. The operating-point bench of the comparison above took 25.8 min of CPU time alongside these measurements, against 18.2 min in an earlier one, in which the DC sweep and the operating-point bench cost the same (30.3 s and 30.8 s a run).
 
 4 Unit spread
 =============

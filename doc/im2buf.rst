@@ -52,7 +52,7 @@ The figures after extraction with wire resistance are given below, from the spec
 
 The supply row is the block's thinnest. Its least margin is 84.1 µA (5.6 %) at ff_cold, where the pair and the divider carry the most current. The bandwidth is least at ss_hot and at code 31, where the floating current has taken the most current from XM3 and XM4, and it stays more than twice the limit.
 
-The op bench does not sweep the code in one DC analysis. On the block extracted with wire resistance, a DC sweep of the code fell back from gmin stepping to source stepping and transient op at a few steps of every corner. At tt and sf it left single codes about 16 µA above their neighbours, and at ff_cold one run ran for more than ten minutes before it was stopped. Ramping the bits between codes in steps of a tenth of a code and solving with KLU removed the wrong codes in one layout, but not in the next. A separate operating point at each code solved all 32 codes at all five corners with no fallback, in 31 to 41 s a corner, and its currents follow the code smoothly. The cell dac5, extracted with capacitance only, keeps its DC sweep (dac5 datasheet, section 3.1).
+The op bench does not sweep the code in one DC analysis. On the block extracted with wire resistance, a DC sweep of the code fell back from gmin stepping to source stepping and transient op at a few steps of every corner. At tt and sf it left single codes about 16 µA above their neighbours, and at ff_cold one run ran for more than ten minutes before it was stopped. Ramping the bits between codes in steps of a tenth of a code and solving with KLU removed the wrong codes in one layout, but not in the next. A separate operating point at each code solved all 32 codes at all five corners with no fallback, in 31 to 41 s a corner, and its currents follow the code smoothly. The cell dac5, extracted with capacitance only, steps its code in a transient (dac5 datasheet, section 3.1).
 
 4 Headroom
 ==========

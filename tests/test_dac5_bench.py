@@ -2,6 +2,7 @@
 # test_dac5_bench.py   dac5 DNL bench on stand-in cells
 # ============================================================================
 
+import re
 import tomllib
 from pathlib import Path
 from typing import NamedTuple
@@ -92,6 +93,10 @@ def dac5(**values):
 
 def buffer():
     return wrapped("buffer_iref_standin", "buffer", "inp inn out ibias iref ibdac vdd vss", rref=RREF)
+
+
+def diverging_dac5():
+    return wrapped("dac5_diverge_standin", "dac5", "d0 d1 d2 d3 d4 iout ibias vdd vss")
 
 
 def spelling_dac5():
@@ -224,5 +229,19 @@ def test_missing_cell_fails(tmp_path, missing):
 
     assert ran.returncode != 0 and "Error" in ran.output, ran.output
     assert "iout_min_v" not in ran.figures and "iout_drop_pct" not in ran.figures
+    with pytest.raises(dnl.DnlError, match="cannot read"):
+        dnl.figures(ran.sweep)
+
+
+# The stand-in has no working point once D4 is set, so the transient stops in
+# the edge to code 16, between 16 and 16.0025 code periods of 2 us.
+def test_stopped_transient_fails(tmp_path):
+    ran = run_bench(tmp_path, [diverging_dac5(), buffer()])
+
+    assert ran.returncode != 0, ran.output
+    stopped = re.search(r"Error: the transient stopped at (\S+) s, before the end of code 31", ran.output)
+    assert stopped, ran.output
+    assert 32e-6 <= float(stopped.group(1)) < 32.005e-6
+    assert not ran.figures
     with pytest.raises(dnl.DnlError, match="cannot read"):
         dnl.figures(ran.sweep)

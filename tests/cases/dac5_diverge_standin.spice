@@ -1,4 +1,4 @@
-* dac5_diverge_standin: DAC with no working point past code 15, for the im2buf bench tests
+* dac5_diverge_standin: DAC with no working point past code 15, for the bench tests
 * ============================================================================
 * dac5_diverge_standin.spice   unsolvable once D4 is set
 * ============================================================================
