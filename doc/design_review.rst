@@ -30,7 +30,7 @@ The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries twelve rev
      - Five corners and ten samples of twotone at ten transients of 2.5 µs each exceed the 60 minute CI budget, and the sample count is locked.
      - high
      - At most seven transients of 0.3 µs settling and a 1 µs record, used only after a 2 µs record agrees within 0.5 dB.
-     - One transient of the extracted buffer was timed and the CI budget was redone from it (section 6 of the two-tone study). The settle time is 0.6 µs and not 0.3 µs, because a 0.3 µs settle left the 1 µs record 2.7 dB away from the 2 µs record next to the null. The rows buffer_record_im2 and buffer_record_im3 hold the agreement within 0.5 dB at tt, at I_DAC 0 and at 42 µA next to the tt null. The trim search of im2buf runs a shorter transient, with the tones ramped in over 0.15 µs and a 0.3 µs settle, at most six transients a run (4.4 on average over the fifteen runs), and the rows record_im2, record_im3, record_im2_ss_hot and record_im3_ss_hot hold it within 0.5 dB of a 2 µs record at tt and ss_hot (two-tone study, section 2.1). CI on 2 cores is timed in section 6.2 of the two-tone study.
+     - One transient of the extracted buffer was timed and the CI budget was redone from it (section 6 of the two-tone study). The settle time is 0.6 µs and not 0.3 µs, because a 0.3 µs settle left the 1 µs record 2.7 dB away from the 2 µs record next to the null. The rows buffer_record_im2 and buffer_record_im3 hold the agreement within 0.5 dB at tt, at I_DAC 0 and at 42 µA next to the tt null. The trim search of im2buf runs a shorter transient, with the tones ramped in over 0.15 µs and a 0.3 µs settle, at most six transients a run (4.3 on average over the fifteen runs), and the rows record_im2, record_im3, record_im2_ss_hot and record_im3_ss_hot hold it within 0.5 dB of a 2 µs record at tt and ss_hot (two-tone study, section 2.1). CI on 2 cores took 38 min 21 s with the search (section 6.2 of the two-tone study).
    * - R4
      - At code 31 with 220 µA per input device, M3 keeps 65 µA at DC and is cut off at each two-tone envelope peak from about code 28, and earlier for a sample whose pair current is low.
      - medium
@@ -60,7 +60,7 @@ The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries twelve rev
      - The CI table took 30 s for one transient of the extracted im2buf, which had not been timed, and four transients a run. With six transients a run and two a fault run, CI on 2 cores comes to about 13 + 64·T minutes for a transient of T minutes, and passes 60 minutes at 44 s a transient.
      - high
      - One transient of the extracted im2buf is timed on 2 cores at the block issue, and above 40 s each transient is shortened before the trim search lands.
-     - Timed when the block was drawn (two-tone study, section 6.1). With the block extracted with wire resistance, two 1.6 µs transients at codes 14 and 16 at tt, run at once on two cores, took 59 and 64 s. The transient of the trim search was then shortened to 1.3 µs with a ramp, a 1 ns step and reltol 1e-4 (section 2.1), and two of them at once under ``taskset -c 0,1`` took 28 and 29 s. The rows record_im2, record_im3, record_im2_ss_hot and record_im3_ss_hot compare it with a 2 µs record at tt (codes 0 and 14) and ss_hot (codes 0 and 9), within 0.20 dB at most. CI with the search is timed on 2 cores in section 6.2 of the two-tone study.
+     - Timed when the block was drawn (two-tone study, section 6.1). With the block extracted with wire resistance, two 1.6 µs transients at codes 14 and 16 at tt, run at once on two cores, took 59 and 64 s. The transient of the trim search was then shortened to 1.3 µs with a ramp, a 1 ns step and reltol 1e-4 (section 2.1), and two of them at once under ``taskset -c 0,1`` took 28 and 29 s. The rows record_im2, record_im3, record_im2_ss_hot and record_im3_ss_hot compare it with a 2 µs record at tt (codes 0 and 14) and ss_hot (codes 0 and 9), within 0.20 dB at most. With the search, the fault and the rows at the five corners, .ci/run on a clean clone took 38 min 21 s and 66.8 CPU minutes under ``taskset -c 0,1`` (two-tone study, section 6.2).
    * - S2
      - A separate bias branch with a 20 µA PMOS leg puts the block at 1.470 mA at ff_cold and code 31, close to the 1.5 mA supply row.
      - medium
@@ -70,7 +70,7 @@ The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries twelve rev
      - The row buffer_d1_max holds V(D1) below the least threshold of XM3 over the corners, so at fs M3 can fall below its own threshold at the envelope peak while the row passes.
      - medium
      - The twotone bench of im2buf prints m3_margin, the least V_SG3 over the record less the V_SG of a bench-side PMOS of M3's size at 20 µA, and a row holds it at zero or above at code 31 and at the best code.
-     - The twotone bench of im2buf prints m3_margin at code 31 and at the best code (two-tone study, section 7), and the row m3_margin holds it at 0 V or above at the five corners and in the ten tt samples in ``signoff run signoff/im2buf.toml``. In ``signoff sim signoff/im2buf.toml twotone`` at the five corners its least value was 0.108 V at ff_cold, code 31, read at the 12 fingers of XM3. On the stand-in of tests/test_search.py it agrees with a hand value within 0.2 mV.
+     - The twotone bench of im2buf prints m3_margin at code 31 and at the best code (two-tone study, section 7), and the rows m3_margin and m3_margin_samples hold it at 0 V or above at the five corners and in the ten tt samples in ``signoff run signoff/im2buf.toml``. In the CI run of section 6.2 of the two-tone study its least value was 0.108 V at ff_cold, code 31, read at the 12 fingers of XM3. On the stand-in of tests/test_search.py it agrees with a hand value within 0.2 mV.
    * - S4
      - Stacked, buffer and dac5 leave an 18 µm strip for the bias branch, its ring and the routing.
      - low

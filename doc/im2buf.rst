@@ -193,23 +193,23 @@ The extra supply taps of section 7 recovered part of the drop. On the layout wit
 6 Trim and distortion
 =====================
 
-The code of the block is trimmed for the least IM2 by the search of the two-tone datasheet (section 7), which runs the transient of its section 2.1 at four or five codes per corner and sample. The rows im2, im3 and im2_stretch take the figures of the best code, and m3_margin holds the least V_SG of XM3 above that of a PMOS of its size at 20 µA, at code 31 and at the best code. The figures after extraction with wire resistance are given below, from ``signoff sim signoff/im2buf.toml twotone`` at the five corners and over the ten tt samples. The limits are −55 dBc for IM2, −45 dBc for IM3 and 0 V for m3_margin, and the stretch row asks −70 dBc.
+The code of the block is trimmed for the least IM2 by the search of the two-tone datasheet (section 7), which runs the transient of its section 2.1 at four or five codes per corner and sample. The rows im2, im3 and im2_stretch take the figures of the best code in the ten tt samples, and im2_corners, im3_corners and im2_stretch_corners at the five corners. m3_margin (corners) and m3_margin_samples hold the least V_SG of XM3 above that of a PMOS of its size at 20 µA, at code 31 and at the best code. The figures after extraction with wire resistance are given below, from the spec table of ``signoff run signoff/im2buf.toml`` in .ci/run on a clean clone of commit 3ead936 under ``taskset -c 0,1``. The limits are −55 dBc for IM2, −45 dBc for IM3 and 0 V for m3_margin, and the stretch row asks −70 dBc.
 
 .. table:: Trimmed IM2 and IM3 after extraction with wire resistance
 
-   ==============  ========  ===============  ===============  ============
-   Corner          Best      IM2 (dBc)        IM3 (dBc)        m3_margin
-                   code                                        (V)
-   ==============  ========  ===============  ===============  ============
-   tt              14        −72.77           −51.95           0.128
-   ss_hot          9         −68.17           −48.00           0.144
-   ff_cold         24        −73.83           −54.77           0.108
-   sf              13        −71.35           −52.48           0.128
-   fs              15        −72.54           −51.40           0.129
+   ==============  ========  ================  ================  ============
+   Corner          Best      IM2 (dBc)         IM3 (dBc)         m3_margin
+                   code                                          (V)
+   ==============  ========  ================  ================  ============
+   tt              14        −72.77            −51.95            0.128
+   ss_hot          9         −68.16            −48.00            0.144
+   ff_cold         24        −73.81            −54.77            0.108
+   sf              13        −71.33            −52.48            0.128
+   fs              15        −72.55            −51.40            0.129
    tt, 10 samples  12 to 15  −71.21 to −72.81  −51.13 to −52.42  0.126 to 0.132
-   ==============  ========  ===============  ===============  ============
+   ==============  ========  ================  ================  ============
 
-The im2 row keeps at least 13.2 dB of margin (ss_hot) and the im3 row 3.0 dB (ss_hot). The stretch row is met everywhere but ss_hot, whose null falls halfway between two codes, so its best code leaves −68.2 dBc. M3 keeps at least 108 mV above the V_SG of its 20 µA floor (ff_cold, code 31), read at its fingers.
+IM2 keeps at least 13.2 dB of margin and IM3 3.0 dB, both at ss_hot. The stretch row is met everywhere but ss_hot, whose null falls halfway between two codes, so its best code leaves −68.2 dBc. M3 keeps at least 108 mV above the V_SG of its 20 µA floor (ff_cold, code 31), read at its fingers.
 
 7 Layout
 ========

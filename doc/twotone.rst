@@ -122,7 +122,7 @@ The Newton tolerance matters more than the step. With ngspice's default reltol o
 
 A 2 µs record after 0.6 µs without a ramp, at 1 ns and reltol 1e-4, gave −72.54 dBc. The chosen transient (0.3 µs settle, 0.15 µs ramp) lies 0.22 dB from it. A 0.4 µs settle with a 0.2 µs ramp came within 0.06 dB, at 0.1 µs more per transient. The buffer's own benches keep the transient of section 1, because their rows are far from a null (IM3 at I_DAC 0 and 93 µA, and the peak of V(D1)), where the tolerance moves nothing that they measure.
 
-The rows record_im2 and record_im3 admit the shortened transient. The bench record runs the same deck on to 2.8 µs and its post step compares the 1 µs record from 0.3 µs with a 2 µs record from 0.8 µs of the same transient (``--compare 2e-6 --compare-settle 8e-7``), within 0.5 dB. They run at tt at codes 0 and 14 and at ss_hot at codes 0 and 9, each corner at code 0 and at the code that the search picks there (section 7). ``signoff sim signoff/im2buf.toml record --corner CORNER --samples 0 --at stop=2.8u --at code=...`` gave the differences below.
+The rows record_im2 and record_im3 admit the shortened transient. The bench record runs the same deck on to 2.8 µs and its post step compares the 1 µs record from 0.3 µs with a 2 µs record from 0.8 µs of the same transient (``--compare 2e-6 --compare-settle 8e-7``), within 0.5 dB. They run at tt at codes 0 and 14 and at ss_hot at codes 0 and 9, each corner at code 0 and at the code that the search picks there (section 7). The CI run of section 6.2 gave the differences below.
 
 .. table:: 1 µs record from 0.3 µs against 2 µs record from 0.8 µs, extracted with wire resistance
 
@@ -130,13 +130,13 @@ The rows record_im2 and record_im3 admit the shortened transient. The bench reco
    Corner   Code  IM2, 1 µs  IM2, 2 µs  IM2 difference  IM3 difference
                   (dBc)      (dBc)      (dB)            (dB)
    =======  ====  =========  =========  ==============  ==============
-   tt       0     −45.096    −45.098    0.003           0.001
-   tt       14    −72.759    −72.556    0.203           0.003
+   tt       0     −45.094    −45.097    0.003           0.001
+   tt       14    −72.762    −72.560    0.202           0.003
    ss_hot   0     −43.367    −43.373    0.006           0.001
-   ss_hot   9     −68.160    −68.175    0.015           0.003
+   ss_hot   9     −68.155    −68.170    0.015           0.003
    =======  ====  =========  =========  ==============  ==============
 
-The largest difference, 0.20 dB at code 14 at tt, lies where the IM2 is smallest, 17.8 dB below the im2 limit.
+The largest difference, 0.20 dB at code 14 at tt, lies where the IM2 is smallest, 17.8 dB below the im2 limit. ``signoff sim signoff/im2buf.toml record --corner CORNER --samples 0 --at stop=2.8u --at code=...`` runs the same rows while designing.
 
 3 Output divider tap
 ====================
@@ -291,39 +291,44 @@ A transient of about one minute is above the 40 s at which finding S1 of the des
 6.2 CI run
 ----------
 
-.ci/run was timed on clean clones with an empty HOME, on all 8 cores of this machine at commit 3d6e700 and under ``taskset -c 0,1`` at commit ef85fe1. Between the two commits only the documents, the reasons of the pending list, the test helpers and the code of the im2buf layout script changed, and the layout of im2buf is the same shape for shape. The commit of this section changes only this document. Both ended with library SIGNOFF PASS and im2buf SIGNOFF OPEN, with only pending rows open. The wall times of each step, as .ci/run and signoff print them, are given below. The CPU time is that of ``/usr/bin/time`` around the whole run. An earlier run under ``taskset -c 0,1``, at commit 71a05c3 with the same benches and layouts, took 19 min 37 s and 35.9 CPU minutes, with 979 s for the rows of im2buf, so repeated runs on two cores differ by a few minutes.
+.ci/run was timed on a clean clone of commit 3ead936 with an empty HOME, under ``taskset -c 0,1`` and with every line of its output stamped with the time. It ended with library and im2buf both SIGNOFF PASS. The wall times of its steps are given below. The CPU time is that of ``/usr/bin/time`` around the whole run.
 
-.. table:: Time of .ci/run
+.. table:: Time of .ci/run on 2 cores
 
-   ==================================================  =================  =================
-   Step                                                8 cores            2 cores
-   ==================================================  =================  =================
-   unit tests (716 and one listed miss)                44 s               61 s
-   library: DRC, LVS and extraction                    7 s                29 s
-   library: rows                                       7 s                32 s
-   im2buf: DRC, LVS and extraction                     15 s               31 s
-   im2buf: rows                                        189 s              1210 s
-   im2buf: fault guard_ring_open                       11 s               16 s
-   whole run, wall                                     4 min 43 s         22 min 47 s
-   whole run, CPU (user and system)                    25.8 min           42.8 min
-   ==================================================  =================  =================
+   ==================================================  =================
+   Step                                                2 cores
+   ==================================================  =================
+   fresh-venv build, install and layouts               53 s
+   unit tests (798 and one listed miss)                88 s
+   guard-ring check                                    3 s
+   library: DRC, LVS and extraction                    20 s
+   library: rows                                       31 s
+   im2buf: DRC, LVS and extraction                     24 s
+   im2buf: rows                                        1646 s
+   im2buf: faults (mirror_ratio_1to1, guard_ring_open) 457 s
+   whole run, wall                                     38 min 21 s
+   whole run, CPU (user and system)                    66.8 min
+   ==================================================  =================
 
-The CPU minutes of each group of rows are given below. Every run of a bench is one ngspice process on one thread, so its CPU time is close to the time from its deck to its log, and the table sums those times over the runs of the 8-core run, where each run had a core of its own. On 2 cores the same sums are longer, because there the runs share their cores with the rest of signoff. The CPU time of DRC, LVS, extraction, the build and the unit tests was not taken apart, and makes up the rest of the 25.8 minutes.
+The run takes 38 min 21 s of the 60 minutes. The time of each group of rows is given below, summed over its runs from the deck written to the log closed (or from the command started to its log closed). Every run is one ngspice process on one thread, and the runs went two at a time on the two cores, so these sums are close to their CPU time.
 
-.. table:: CPU minutes of the groups of rows
+.. table:: Run time of the groups of rows on 2 cores
 
-   ===============================================  ====  ===========
-   Group                                            Runs  CPU (min)
-   ===============================================  ====  ===========
-   library rows (gallery characterisation)          125   0.9
-   buffer_op, buffer_ac (buffer)                    10    0.1
-   buffer_twotone, buffer_record (buffer)           12    2.0
-   dnl, monotonic, dac5_compliance (dac5)           35    16.2
-   supply_current (im2buf, op)                      5     3.3
-   bandwidth (im2buf, ac)                           5     1.1
-   ===============================================  ====  ===========
+   ===============================================  ====  ==========  ==========
+   Group                                            Runs  Transients  Time (min)
+   ===============================================  ====  ==========  ==========
+   library rows (gallery characterisation)          125   −           1.6
+   buffer_op, buffer_ac (buffer)                    10    −           0.2
+   buffer_twotone, buffer_record (buffer)           12    12          3.2
+   dnl, monotonic, dac5_compliance (dac5)           35    −           9.2
+   supply_current (im2buf, op)                      5     −           6.3
+   bandwidth (im2buf, ac)                           5     −           2.1
+   im2, im3, im2_stretch, m3_margin (twotone)       15    65          29.6
+   record rows (im2buf, 2.8 µs)                     4     4           3.4
+   fault mirror_ratio_1to1 (im2 row, patched)       10    20          14.1
+   ===============================================  ====  ==========  ==========
 
-The dnl rows remain the largest group, because every operating point of the extracted dac5 and buffer falls back to gmin stepping (dac5 datasheet, section 3.1). The supply row of im2buf runs one operating point a code on the block extracted with wire resistance, 31 to 41 s a corner (im2buf datasheet, section 3). The whole run takes 20 to 23 minutes on 2 cores, within the 25 minutes that this step of the plan allows, and leaves about 37 to 40 minutes for the trim search.
+The trim search takes 27 s a transient here, and the fault 42 s, with the build and extraction of the patched copy running beside it. The searches of the five corners and ten samples took 65 transients, 4.3 a run, against the six a run of the plan's budget. The dnl rows step their code in a transient since this commit (dac5 datasheet, section 3.1), which took them from 28.0 minutes in the run before it, at commit 98b2422, to 9.2. That run searched the ten samples only, because the rows at the five corners (section 7.1) came after it, and it took 43 min 21 s and 75.7 CPU minutes on 2 cores.
 
 7 Trim search of im2buf
 =======================
@@ -355,7 +360,7 @@ V_SG of XM3 is read at each of its fingers, from the source node to the gate nod
 7.1 Corners and samples
 -----------------------
 
-The search at the five corners is given below, from ``signoff sim signoff/im2buf.toml twotone --corner tt,ss_hot,ff_cold,sf,fs --samples 0``. The block is extracted with wire resistance.
+signoff runs a row with samples in the ten tt mismatch samples alone, so the locked rows im2, im3 and im2_stretch hold the samples, and the project rows im2_corners, im3_corners and im2_stretch_corners hold the same limits at the five corners without mismatch. m3_margin holds the margin of XM3 at the corners and m3_margin_samples in the samples. The search at the five corners is given below, from the CI run of section 6.2 (commit 3ead936). The block is extracted with wire resistance.
 
 .. table:: Trim search at the corners
 
@@ -363,21 +368,21 @@ The search at the five corners is given below, from ``signoff sim signoff/im2buf
    Corner   Best  IM2       IM3       Signed IM2   Quadrature   Transients  V(D1)     m3_margin
             code  (dBc)     (dBc)     (10⁻⁴)       (10⁻⁴)                   max (V)   (V)
    =======  ====  ========  ========  ===========  ===========  ==========  ========  ========
-   tt       14    −72.77    −51.95    0.118        2.30         5           0.655     0.128
-   ss_hot   9     −68.17    −48.00    −3.134       2.33         4           0.633     0.144
-   ff_cold  24    −73.83    −54.77    −0.394       2.00         5           0.686     0.108
-   sf       13    −71.35    −52.48    −1.436       2.30         4           0.680     0.128
-   fs       15    −72.54    −51.40    0.760        2.24         5           0.631     0.129
+   tt       14    −72.77    −51.95    0.109        2.30         5           0.655     0.128
+   ss_hot   9     −68.16    −48.00    −3.144       2.32         4           0.633     0.144
+   ff_cold  24    −73.81    −54.77    −0.408       2.00         5           0.686     0.108
+   sf       13    −71.33    −52.48    −1.445       2.30         4           0.680     0.128
+   fs       15    −72.55    −51.40    0.751        2.24         5           0.631     0.129
    =======  ====  ========  ========  ===========  ===========  ==========  ========  ========
 
 Every corner crosses zero, and every search ends on a pair of neighbouring codes that brackets it. ss_hot has the least IM2 margin. Its zero falls about halfway between codes 9 and 10 (signed IM2 −3.1·10⁻⁴ and +3.9·10⁻⁴), and the quadrature part adds 2.3·10⁻⁴, so its best code gives −68.2 dBc, 13.2 dB inside the im2 limit and 1.8 dB short of the −70 dBc stretch row. The IM3 at its best code, −48.0 dBc, is the least IM3 margin, 3.0 dB. The margin of XM3 is least at ff_cold, 0.108 V at code 31, and at every corner it is least at code 31.
 
-Over the ten tt samples the best codes were 12 to 15, the IM2 −71.2 to −72.8 dBc (worst sample 9), the IM3 −51.1 to −52.4 dBc (worst sample 10) and m3_margin 0.126 to 0.132 V, in the CI run of section 6.2. Seven samples needed four transients and three needed five. The fifteen searches used 66 transients.
+Over the ten tt samples of the same run the best codes were 12 to 15, the IM2 −71.21 to −72.81 dBc (worst sample 9), the IM3 −51.13 to −52.42 dBc (worst sample 10) and m3_margin 0.126 to 0.132 V. Eight samples needed four transients and two needed five, so the fifteen searches used 65 transients.
 
 7.2 Brute force at tt
 ---------------------
 
-The search was compared once with every code at tt. ``signoff sim analysis/im2buf_study.toml im2buf_twotone --corner tt --samples 0 --at code=0,1,...,31`` runs the same command at each code alone, on an extraction of its own. ``python3 analysis/brute_force.py FOLDER --search SEARCH_RUN`` reads the 32 runs, picks the least IM2, replays the search on the same 32 runs and compares both with the tt run of the search in section 7.1. The results are given below.
+The search was compared once with every code at tt. ``signoff sim analysis/im2buf_study.toml im2buf_twotone --corner tt --samples 0 --at code=0,1,...,31`` runs the same command at each code alone, on an extraction of its own. ``python3 analysis/brute_force.py FOLDER --search SEARCH_RUN`` reads the 32 runs, picks the least IM2, replays the search on the same 32 runs and compares both with the tt run of the search in section 7.1 (``--search`` on its run folder). The results are given below.
 
 .. table:: Search against brute force at tt
 
@@ -386,32 +391,31 @@ The search was compared once with every code at tt. ``signoff sim analysis/im2bu
    =========================================  ====  ==========
    brute force, least of 32 codes             14    −72.768
    search replayed on the 32 runs, 5 codes    14    −72.768
-   search of section 7.1, own extraction      14    −72.767
+   search of section 7.1, own extraction      14    −72.770
    =========================================  ====  ==========
 
-The search picks the same code as the brute force, and on the same runs the same figure. Each signoff command extracts the block anew, and the extraction numbers its nets and devices differently from run to run, so the search of section 7.1 solved the same circuit in another order. Its IM2 differs by 0.001 dB at code 14 and by 0.013 and 0.012 dB at codes 13 and 15, which is the rounding left by a Newton tolerance of 1e-4. Codes 13 and 15 give −67.60 and −67.07 dBc, more than 5 dB above code 14, so no code is close to a tie.
+The search picks the same code as the brute force, and on the same runs the same figure. Each signoff command extracts the block anew, and the extraction numbers its nets and devices differently from run to run, so the search of section 7.1 solved the same circuit in another order. Its IM2 differs by 0.002 dB at code 14 and by 0.002 and 0.003 dB at codes 13 and 15, which is the rounding left by a Newton tolerance of 1e-4. Codes 13 and 15 give −67.60 and −67.07 dBc, more than 5 dB above code 14, so no code is close to a tie.
 
 7.3 The 1:1 fault
 -----------------
 
-The fault mirror_ratio_1to1 (tests/faults/mirror_ratio_1to1.patch) gives XS1 and XS1C the size of XS2 and XS2C in the schematic and draws the mirror 1:1 in the layout, so D1 and OUT receive equal floating currents. The patched buffer and im2buf pass DRC, LVS and extraction (``signoff run signoff/im2buf.toml --only drc,lvs,pex`` in a patched copy). Its [[fault]] entry in signoff/im2buf.toml simulates the im2 row alone on the patched block, which must then fail. In a run of ``signoff run signoff/im2buf.toml --only faults`` the patched block gave the figures below in the ten tt samples, each search ending after two transients without a sign change, at code 31.
+The fault mirror_ratio_1to1 (tests/faults/mirror_ratio_1to1.patch) gives XS1 and XS1C the size of XS2 and XS2C in the schematic and draws the mirror 1:1 in the layout, so D1 and OUT receive equal floating currents. The patched buffer and im2buf pass DRC, LVS and extraction (``signoff run signoff/im2buf.toml --only drc,lvs,pex`` in a patched copy). Its [[fault]] entry in signoff/im2buf.toml simulates the im2 row alone on the patched block, which must then fail. In the CI run of section 6.2 the fault check passed, and the patched block gave the figures below in the ten tt samples, each search ending after two transients without a sign change, at code 31.
 
 .. table:: Trim search with the 1:1 fault, tt samples
 
    ========  ==========  ==========
    Sample    IM2 (dBc)   IM3 (dBc)
    ========  ==========  ==========
-   1         −50.12      −52.60
-   2         −50.93      −52.98
+   1         −50.13      −52.60
+   2         −50.94      −52.98
    3         −51.83      −52.56
    4         −48.99      −53.25
    5         −49.69      −52.89
-   6         −48.69      −53.26
+   6         −48.70      −53.26
    7         −48.67      −52.63
    8         −49.43      −52.74
    9         −49.58      −52.44
    10        −50.08      −53.24
    ========  ==========  ==========
 
-Every sample misses the −55 dBc limit, by 3.2 dB (sample 3) to 6.3 dB (sample 7), so the im2 row fails under the fault. With wire resistance the miss is larger than the 0.5 to 3.3 dB of section 5, found on the buffer with capacitance only. The im2 row holds the ten tt samples, so the fault check runs the patched block in those samples alone, and the five corners of the patched block were not run. The run was then stopped while it ran the rows of the unpatched copy, so the verdict of the fault check is that of the CI run of section 6.2.
-
+Every sample misses the −55 dBc limit, by 3.2 dB (sample 3) to 6.3 dB (sample 7), so the im2 row fails under the fault. With wire resistance the miss is larger than the 0.5 to 3.3 dB of section 5, found on the buffer with capacitance only. The im2 row holds the ten tt samples, so the fault check runs the patched block in those samples alone, and the five corners of the patched block were not run.
