@@ -405,10 +405,11 @@ def test_netlist_without_the_drain_net_fails(tmp_path):
 # Stand-in runs through signoff
 # ----------------------------------------------------------------------------
 
+brute_force = load(ROOT / "analysis" / "brute_force.py")
+
+
 def table(path):
-    lines = path.read_text().splitlines()
-    names = lines[0].split()
-    return {int(row.split()[0]): dict(zip(names[1:], map(float, row.split()[1:]))) for row in lines[1:]}
+    return brute_force.read_table(path)
 
 
 def standin_sim(*options):

@@ -257,9 +257,10 @@ def run_code(code, template, header, netlist, folder, vdd, fingers):
         raise SearchError("ngspice is not on the path") from None
     if done.returncode:
         raise SearchError(f"ngspice stopped with exit {done.returncode} at code {code} ({where / 'run.log'})")
-    error = ERROR_LINE.search((where / "run.log").read_text(errors="replace"))
+    output = (where / "run.log").read_text(errors="replace")
+    error = ERROR_LINE.search(output)
     if error:
-        line = (where / "run.log").read_text(errors="replace")[error.start():].splitlines()[0]
+        line = output[error.start():].splitlines()[0]
         raise SearchError(f"ngspice reported '{line.strip()}' at code {code}")
     return measure_record(where / RECORD_FILE, fingers)
 
