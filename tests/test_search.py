@@ -31,6 +31,7 @@ def load(path):
 
 
 records = load(CASES / "twotone_records.py")
+end_nulls = load(CASES / "end_nulls.py")
 
 
 # ----------------------------------------------------------------------------
@@ -48,7 +49,8 @@ class Curve:
     def __call__(self, code):
         self.calls.append(code)
         value = self.signed(code)
-        return {"im2_signed": value, "im2_dbc": 20 * math.log10(math.hypot(value, self.quadrature))}
+        return {"im2_signed": value, "quadrature": self.quadrature,
+                "im2_dbc": 20 * math.log10(math.hypot(value, self.quadrature))}
 
     def brute(self):
         """Code of the smallest IM2 over all 32 codes, the lower one on a tie."""
@@ -119,7 +121,7 @@ def test_no_crossing_reports_the_better_end(ends, best):
     first, last = ends
     curve = Curve(lambda code: first + (last - first) * code / 31)
     found = search.trim_search(curve)
-    assert found == {"best_code": best, "crossing": 0, "transients": 2, "results": found["results"]}
+    assert found == {"best_code": best, "crossing": 0, "bracket": None, "transients": 2, "results": found["results"]}
     assert curve.calls == [0, 31]
 
 
@@ -136,26 +138,31 @@ def test_curve_bowed_by_five_microamps_needs_the_correction(bow):
     assert curve.signed(first_pair[0]) * curve.signed(first_pair[1]) > 0
 
 
-def test_seven_transients_are_the_most():
+def test_the_budget_ends_the_search_on_a_wide_bracket():
     assert search.MOST_TRANSIENTS == 7
     curve = bowed(14.2, 5 / STEP_UA)
-    assert search.trim_search(curve, most=6)["transients"] == 6
-    with pytest.raises(search.SearchError, match="more than 5 transients"):
-        search.trim_search(bowed(14.2, 5 / STEP_UA), most=5)
+    found = search.trim_search(curve, most=6)
+    assert found["transients"] == 6 and found["bracket"] == 1
+    short = bowed(14.2, 5 / STEP_UA)
+    found = search.trim_search(short, most=5)
+    assert short.calls == [0, 31, 13, 12, 14]
+    assert found["transients"] == 5 and found["bracket"] == 31 - 14
 
 
 def test_flat_pair_falls_back_to_bisection():
     # flat up to code 20, so the first pair (3 and 2) gives no secant
     curve = Curve(lambda code: -1e-4 if code <= 20 else 1e-4 * (code - 20.5))
     found = search.trim_search(curve)
-    assert curve.calls == [0, 31, 3, 2, 17]
+    # then bisection from the single codes 17 and 24, until the seventh transient
+    assert curve.calls == [0, 31, 3, 2, 17, 24, 21]
     assert found["crossing"] == 1
-    assert found["best_code"] == 0
+    assert found["bracket"] == 4
+    assert found["best_code"] == 21
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_best_is_the_least_im2_in_either_order(order):
-    values = {0: -4e-4, 31: 6e-4}
+    values = {0: -4e-3, 31: 6e-3}
     picked = {order[0]: 1e-5, order[1]: -3e-5}
     codes = {}
 
@@ -172,17 +179,159 @@ def test_best_is_the_least_im2_in_either_order(order):
     assert abs(found["results"][best]["im2_signed"]) == 1e-5
 
 
+# ----------------------------------------------------------------------------
+# Final bracket
+# ----------------------------------------------------------------------------
+
+def test_narrowest_of_two_brackets_is_searched():
+    # codes 0 -, 15 +, 16 -, 31 +: three sign changes, the middle one between neighbours
+    values = {0: -1e-3, 15: 1e-4, 16: -1e-4, 31: 1e-3}
+    curve = Curve(lambda code: values.get(code, 5e-4))
+    found = search.trim_search(curve)
+    assert curve.calls == [0, 31, 16, 15]
+    assert found["bracket"] == 1
+
+
+def test_three_zeros_end_on_a_wide_bracket():
+    curve = Curve(lambda code: 1e-5 * (code - 4.2) * (code - 12.7) * (code - 25.4))
+    found = search.trim_search(curve)
+    # the secant through 10 and 11 points past the bracket 0 to 10, so it is bisected
+    assert curve.calls == [0, 31, 10, 11, 5, 3, 2]
+    assert found["crossing"] == 1 and found["bracket"] == 2
+    assert search.search_figures(dict(found, results=with_rows(found["results"])))["bracket"] == 2
+
+
+# Zero at 29.7, with the slope 5 or 20 times steeper ten codes further up. The first
+# is bracketed by neighbours within seven transients, the second is not.
+@pytest.mark.parametrize("steeper, bracket, best", [(5, 1, 30), (20, 2, 29)])
+def test_curve_bowed_like_an_exponential(steeper, bracket, best):
+    rise = math.log(steeper) / 10
+    curve = Curve(lambda code: 3e-4 * (math.exp(rise * (code - 29.7)) - 1), quadrature=2e-5)
+    found = search.trim_search(curve)
+    assert found["transients"] == 7
+    assert found["bracket"] == bracket and found["best_code"] == best
+    assert curve.brute() == 30
+
+
+def test_zero_exactly_on_the_nearest_code_takes_no_neighbour():
+    # the secant of the ends lands at 12.3 and the signed IM2 is zero at code 12
+    curve = Curve(lambda code: 1e-4 * (code - 12) if code <= 12 else 9.6e-5 * (code - 12))
+    found = search.trim_search(curve)
+    assert curve.calls == [0, 31, 12]
+    assert found["bracket"] == 0 and found["best_code"] == 12
+
+
+def with_rows(results):
+    row = {"im3_dbc": -50.0, "d1_max_v": 0.6, "m3_margin": 0.1}
+    return {code: dict(row, **found) for code, found in results.items()}
+
+
+def test_printed_figures_hold_the_bracket_only_after_a_crossing():
+    curve = line(17.3)
+    found = search.trim_search(curve)
+    printed = search.search_figures(dict(found, results=with_rows(found["results"])))
+    assert printed["crossing"] == 1 and printed["bracket"] == 1
+    flat = search.trim_search(Curve(lambda code: 3e-3 + 1e-5 * code))
+    printed = search.search_figures(dict(flat, results=with_rows(flat["results"])))
+    assert printed["crossing"] == 0 and "bracket" not in printed
+
+
+# ----------------------------------------------------------------------------
+# Axis check
+# ----------------------------------------------------------------------------
+
+class Measured:
+    """A table of figures by code, counting its calls."""
+
+    def __init__(self, table):
+        self.table = table
+        self.calls = []
+
+    def __call__(self, code):
+        self.calls.append(code)
+        return dict(self.table(code))
+
+
+@pytest.mark.parametrize("table, best, calls", [
+    (end_nulls.top_end, 29, [0, 31, 29, 30, 28]),
+    (end_nulls.bottom_end, 2, [0, 31, 2, 1, 3]),
+])
+def test_null_next_to_an_end_is_measured(table, best, calls):
+    measured = Measured(table)
+    found = search.trim_search(measured)
+    assert measured.calls == calls
+    assert found["best_code"] == best and found["crossing"] == 1 and found["bracket"] == 1
+    assert found["results"][best]["im2_dbc"] == pytest.approx(-73.113, abs=1e-3)
+
+
+# The end next to the null and the best code itself fail the check, so the check
+# can be made only at the far end.
+@pytest.mark.parametrize("table, near, best", [(end_nulls.top_end, 31, 29), (end_nulls.bottom_end, 0, 2)])
+def test_check_fails_next_to_the_null(table, near, best):
+    for code in (near, best):
+        with pytest.raises(search.twotone.QuadratureError):
+            search.twotone.check_quadrature(table(code))
+
+
+def rotated(table, degrees):
+    turn = complex(math.cos(math.radians(degrees)), math.sin(math.radians(degrees)))
+
+    def figures(code):
+        found = table(code)
+        product = complex(found["im2_signed"], found["quadrature"]) * turn
+        return end_nulls.figures(product.real, product.imag)
+    return figures
+
+
+@pytest.mark.parametrize("table, far", [(end_nulls.top_end, 0), (end_nulls.bottom_end, 31)])
+@pytest.mark.parametrize("degrees", [90, -90, 25])
+def test_record_on_the_wrong_axis_fails(table, far, degrees):
+    with pytest.raises(search.SearchError, match=f"code {far}: quadrature part"):
+        search.trim_search(rotated(table, degrees))
+
+
+# |quadrature| against |signed| at the far end, just below and just above a third
+@pytest.mark.parametrize("ratio, fails", [(0.333, False), (0.334, True)])
+@pytest.mark.parametrize("far", [0, 31])
+def test_axis_limit_at_the_far_end(ratio, fails, far):
+    near = 31 - far
+    ends = {far: end_nulls.figures(-3e-3 if far == 0 else 3e-3, ratio * 3e-3),
+            near: end_nulls.figures(1e-3 if far == 0 else -1e-3, 1e-3)}
+
+    def measure(code):
+        if code in ends:
+            return ends[code]
+        return end_nulls.figures(1e-4 * (code - 23.25 if far == 0 else 7.75 - code), 1e-5)
+
+    if fails:
+        with pytest.raises(search.SearchError, match=f"code {far}: quadrature part"):
+            search.trim_search(measure)
+    else:
+        assert search.trim_search(measure)["crossing"] == 1
+
+
+@pytest.mark.parametrize("bad_end", [0, 31])
+def test_ends_of_equal_size_are_both_checked(bad_end):
+    good, bad = end_nulls.figures(-2e-3, 0.0), end_nulls.figures(-1.2e-3, 1.6e-3)
+    assert good["im2_dbc"] == pytest.approx(bad["im2_dbc"], abs=1e-9)
+    ends = {bad_end: bad, 31 - bad_end: dict(good, im2_signed=-good["im2_signed"] if bad_end == 0 else 2e-3)}
+    with pytest.raises(search.SearchError, match=f"code {bad_end}: quadrature part"):
+        search.trim_search(lambda code: ends.get(code, end_nulls.figures(1e-4, 1e-5)))
+
+
 @pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "-60", True])
 def test_a_measure_without_a_finite_signed_im2_fails(bad):
     with pytest.raises(search.SearchError, match="no finite im2_signed"):
-        search.trim_search(lambda code: {"im2_signed": bad, "im2_dbc": -60.0})
+        search.trim_search(lambda code: {"im2_signed": bad, "quadrature": 1e-5, "im2_dbc": -60.0})
 
 
 def test_a_measure_without_figures_fails():
     with pytest.raises(search.SearchError, match="gave no figures"):
         search.trim_search(lambda code: None)
+    with pytest.raises(search.SearchError, match="no finite quadrature"):
+        search.trim_search(lambda code: {"im2_signed": 1e-4, "im2_dbc": -80.0})
     with pytest.raises(search.SearchError, match="no finite im2_dbc"):
-        search.trim_search(lambda code: {"im2_signed": 1e-4})
+        search.trim_search(lambda code: {"im2_signed": 1e-4, "quadrature": 1e-5})
 
 
 @pytest.mark.parametrize("top, best", [((0.65, 0.15), (0.60, 0.20)), ((0.60, 0.20), (0.65, 0.15))])
@@ -192,7 +341,8 @@ def test_drain_peak_and_margin_are_the_worse_of_code_31_and_the_best(top, best):
                 "quadrature": 1e-5, "d1_max_v": drain, "m3_margin": margin}
 
     results = {0: row(0.5, 0.3, -1e-3), 14: row(*best, 1e-5), 31: row(*top, 2e-3)}
-    found = search.search_figures({"results": results, "best_code": 14, "crossing": 1, "transients": 3})
+    found = search.search_figures({"results": results, "best_code": 14, "crossing": 1, "bracket": 1,
+                                   "transients": 3})
     assert found["d1_max_v"] == 0.65 and found["m3_margin"] == 0.15
     assert found["im2_dbc"] == pytest.approx(-100.0) and found["best_code"] == 14
 
@@ -219,6 +369,23 @@ def test_deck_sets_supply_and_code_after_the_template():
     added = " v(m3ref) v(xdut.vdd__label9xt4) v(xdut.xbuf_d1__a_1t0)"
     saves = [line for line in lines if line.startswith(("linearize", "wrdata"))]
     assert len(saves) == 2 and all(line.endswith(added) for line in saves)
+
+
+def test_header_parameters_follow_the_template():
+    header = "* tt\n.lib models mos_tt\n.param vdd=1.2\n.param tone=12.5m\n.option seed=1\n"
+    params = search.header_params(header)
+    assert params == [".param vdd=1.2", ".param tone=12.5m"]
+    lines = search.deck_text(DECK.read_text(), "h", "c", 9, 1.2, params=params).splitlines()
+    assert lines[-5:] == [".param vdd=1.2", ".param tone=12.5m", ".param vdd = 1.2", ".param code = 9", ".end"]
+    assert lines.index(".param tone=12.5m") > max(index for index, line in enumerate(lines)
+                                                  if re.match(r"\.param\s+tone\s*=\s*25m", line))
+
+
+@pytest.mark.parametrize("line", [".param code=14", ".PARAM tone=1m code = 3"])
+def test_header_that_sets_the_code_is_refused(line):
+    with pytest.raises(search.SearchError, match="sets the code"):
+        search.header_params(f"* tt\n{line}\n")
+    assert search.header_params("* tt\n.param barcode=3\n") == [".param barcode=3"]
 
 
 @pytest.mark.parametrize("template, message", [
@@ -282,8 +449,8 @@ def write_record(path, drain_level=0.65, drain_swing=0.03, probe=0.8, supply=1.2
     base = records.Record(settle=search.SETTLE, square=0.02, count=records.POINTS + 1)
     times = base.times()
     drain = drain_level + drain_swing * np.cos(2 * np.pi * 1e6 * (times - search.SETTLE))
-    columns = {"v(out)": base.output(), search.DRAIN: drain,
-               search.SUPPLY: np.full_like(times, supply), search.PROBE: np.full_like(times, probe)}
+    columns = {"v(out)": base.output(), search.DRAIN: drain, search.SUPPLY: np.full_like(times, supply),
+               search.PROBE: np.full_like(times, probe) if np.isscalar(probe) else probe}
     for name, values in (extra or {}).items():
         columns[name] = np.full_like(times, values) if np.isscalar(values) else values
     names = names or list(columns)
@@ -332,6 +499,11 @@ def test_record_without_a_column_fails(tmp_path):
 def test_probe_without_current_fails(tmp_path):
     with pytest.raises(search.SearchError, match="no positive V_SG"):
         search.measure_record(write_record(tmp_path / "r.txt", probe=1.2), FINGERS)
+    # at the supply for the last sample only
+    probe = np.full(records.POINTS + 1, 0.8)
+    probe[records.POINTS - 1:] = 1.2
+    with pytest.raises(search.SearchError, match="no positive V_SG"):
+        search.measure_record(write_record(tmp_path / "s.txt", probe=probe), FINGERS)
 
 
 # ----------------------------------------------------------------------------
@@ -378,6 +550,17 @@ def test_failed_or_garbled_simulation_fails_the_run(tmp_path, script, message):
     assert result.stderr.startswith("search: ") and message in result.stderr
 
 
+def test_record_of_an_earlier_run_is_not_read(tmp_path):
+    # a record left in the folder of code 0, then an ngspice that writes none
+    stale = tmp_path / "run" / "code_00"
+    stale.mkdir(parents=True)
+    write_record(stale / search.RECORD_FILE)
+    assert search.measure_record(stale / search.RECORD_FILE, FINGERS)["m3_margin"] > 0
+    result = command(tmp_path, fake_ngspice(tmp_path, "true\n"))
+    assert result.returncode == 1
+    assert f"cannot read {stale / search.RECORD_FILE}" in result.stderr
+
+
 def test_missing_ngspice_fails_the_run(tmp_path):
     result = command(tmp_path, dict(os.environ, PATH=str(tmp_path)))
     assert result.returncode == 1 and "ngspice is not on the path" in result.stderr
@@ -412,24 +595,26 @@ def table(path):
     return brute_force.read_table(path)
 
 
-def standin_sim(*options):
-    result = subprocess.run(["signoff", "sim", "tests/cases/search_standin.toml", "twotone", "--schematic",
-                             "--corner", "tt", *options],
+def standin_sim(label, *options, bench="twotone"):
+    """signoff sim of a bench of the stand-in at tt, in a folder of its own."""
+    out = ROOT / "build" / "signoff" / f"search_standin.{label}"
+    result = subprocess.run(["signoff", "sim", "tests/cases/search_standin.toml", bench, "--schematic",
+                             "--corner", "tt", "--out", str(out), *options],
                             cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert result.returncode == 0, result.stdout + result.stderr
-    return ROOT / "build/signoff/search_standin.sim.twotone"
+    return out
 
 
 @pytest.fixture(scope="module")
 def standin_runs():
-    folder = standin_sim("--samples", "2") / "spec" / "twotone"
+    folder = standin_sim("samples", "--samples", "2") / "spec" / "twotone"
     return {name: folder / name for name in ("tt_sample_1", "tt_sample_2")}
 
 
 # A second simulation of the probe alone: an operating point of the same PMOS
 # at 20 uA at tt. D1 of the stand-in peaks at 0.65 + 0.3 x 0.1 = 0.68 V.
 def test_margin_of_m3_against_a_second_simulation(tmp_path):
-    run = standin_sim("--samples", "0")
+    run = standin_sim("margin", "--samples", "0")
     found = figures((run / "spec" / "twotone" / "tt" / "command.log").read_text())
     deck = tmp_path / "probe.sp"
     deck.write_text("probe of m3_margin\n"
@@ -464,3 +649,26 @@ def test_every_code_of_a_sample_carries_its_draw(standin_runs):
     assert len(set(probes.values())) == 1, probes
     assert len({row["vsg_probe_v"] for row in second.values()}) == 1
     assert first[0]["vsg_probe_v"] != second[0]["vsg_probe_v"]
+
+
+# Tones of 12.5 mV peak per input: 37.5 mV per tone at OUT, and the cube term
+# 0.5 (2 x 12.5 mV)^3 x 3/4 against it gives IM3 at -76.12 dBc (-64.08 at 25 mV).
+TONE      = 12.5e-3
+TONE_OUT  = 1.5 * 2 * TONE
+IM3_DBC   = 20 * math.log10(0.5 * 0.75 * (2 * TONE) ** 3 / TONE_OUT)
+
+
+def test_tone_of_at_reaches_the_search_record():
+    run, = (standin_sim("tone", "--samples", "0", "--at", f"tone={TONE}") / "spec" / "twotone").iterdir()
+    rows = table(run / "search.txt")
+    assert sorted(rows) == [0, 17, 18, 31]
+    for row in rows.values():
+        assert row["tone_v"] == pytest.approx(TONE_OUT, rel=2e-3)
+    assert rows[17]["im3_dbc"] == pytest.approx(IM3_DBC, abs=0.05)
+
+
+def test_tone_of_at_reaches_the_record_bench():
+    run = standin_sim("record", "--at", f"tone={TONE}", "--at", "stop=2.8u", "--at", "code=17", bench="record")
+    folder, = (run / "spec" / "record").iterdir()
+    found = figures((folder / "post.log").read_text())
+    assert found["im3_dbc"] == pytest.approx(IM3_DBC, abs=0.05)

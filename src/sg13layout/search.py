@@ -31,6 +31,8 @@ PMOS            = "sg13_lv_pmos"
 DRAIN_NET       = "xbuf_d1"       # D1 of the buffer, as the extraction names it
 SUPPLY_NET      = "vdd"
 CODE_LINE       = re.compile(r"^\s*\.param\s+code\s*=", re.IGNORECASE | re.MULTILINE)
+PARAM_LINE      = re.compile(r"^\s*\.param\s.*$", re.IGNORECASE | re.MULTILINE)
+SETS_CODE       = re.compile(r"(?:^|\s)code\s*=", re.IGNORECASE)
 END_LINE        = re.compile(r"^\s*\.end\s*$", re.IGNORECASE | re.MULTILINE)
 SAVE_LINES      = {command: re.compile(rf"^\s*{command}\s", re.MULTILINE) for command in ("linearize", "wrdata")}
 ERROR_LINE      = re.compile(r"^[ \t]*error\b", re.IGNORECASE | re.MULTILINE)
@@ -79,13 +81,27 @@ def _bracket(results):
     return min(pairs, key=lambda pair: pair[1] - pair[0])
 
 
+def check_axis(results, ends):
+    """The quadrature check at the end code farther from the null, the one of larger |IM2|,
+    or at both on a tie. Next to a null the quadrature part is expected to dominate."""
+    size = {code: math.hypot(results[code]["im2_signed"], results[code]["quadrature"]) for code in ends}
+    for code in ends:
+        if size[code] == max(size.values()):
+            try:
+                twotone.check_quadrature(results[code])
+            except twotone.QuadratureError as error:
+                raise SearchError(f"code {code}: {error}") from None
+
+
 def trim_search(measure, first=FIRST_CODE, last=LAST_CODE, most=MOST_TRANSIENTS):
     """Code of the smallest IM2 found by a secant search on the signed IM2.
 
-    measure(code) runs one transient and returns its figures, at least im2_signed and
-    im2_dbc. Codes first and last are simulated, then the code nearest the secant zero
-    and its neighbour across the zero, then once more from a corrected zero if that
-    pair does not bracket it. Without a sign change the better end is returned."""
+    measure(code) runs one transient and returns its figures, at least im2_signed,
+    quadrature and im2_dbc. Codes first and last are simulated, then the code nearest
+    the secant zero and its neighbour across the zero, and so on from the secant through
+    the last such pair, until the zero is bracketed by neighbouring codes or `most`
+    transients are spent. A secant that is flat or falls outside the bracket is replaced
+    by bisection. Without a sign change the better end is returned."""
     if not first < last:
         raise SearchError(f"codes {first} to {last} are not a range")
     results = {}
@@ -98,7 +114,7 @@ def trim_search(measure, first=FIRST_CODE, last=LAST_CODE, most=MOST_TRANSIENTS)
         found = measure(code)
         if not isinstance(found, dict):
             raise SearchError(f"code {code} gave no figures")
-        for name in ("im2_signed", "im2_dbc"):
+        for name in ("im2_signed", "quadrature", "im2_dbc"):
             value = found.get(name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise SearchError(f"code {code} gave no finite {name} (got {value!r})")
@@ -106,33 +122,34 @@ def trim_search(measure, first=FIRST_CODE, last=LAST_CODE, most=MOST_TRANSIENTS)
 
     simulate(first)
     simulate(last)
+    check_axis(results, (first, last))
     crossing = results[first]["im2_signed"] * results[last]["im2_signed"] <= 0
 
+    bracket = None
     if crossing:
         low, high = _bracket(results)
-        pair = ()
-        for step in ("secant", "correction"):
-            if high - low <= 1:
-                break
-            zero = None
-            if step == "secant":
-                zero = _secant(low, high, results)
-            elif len(pair) == 2:
-                zero = _secant(*pair, results)
+        pair = (first, last)
+        while high - low > 1 and len(results) < most:
+            zero = _secant(*pair, results) if len(pair) == 2 else None
             if zero is None or not low < zero < high:
                 zero = (low + high) / 2
             nearest, across = _nearest_pair(zero, low, high)
+            before = len(results)
             simulate(nearest)
             pair = (nearest,)
-            if across is not None and results[nearest]["im2_signed"] != 0:
+            if across is not None and results[nearest]["im2_signed"] != 0 and len(results) < most:
                 simulate(across)
                 pair = (nearest, across)
+            if len(results) == before:
+                raise SearchError(f"the step to code {nearest} inside {low} to {high} simulated no new code")
             low, high = _bracket(results)
+        bracket = high - low
 
     best = min(results, key=lambda code: (results[code]["im2_dbc"], code))
     return {
         "best_code": best,
         "crossing": int(crossing),
+        "bracket": bracket,
         "transients": len(results),
         "results": results,
     }
@@ -188,10 +205,21 @@ def m3_fingers(netlist, top=TOP_CELL):
 # Transient of one code
 # ----------------------------------------------------------------------------
 
-def deck_text(template, header, netlist, code, vdd, fingers=()):
+def header_params(text):
+    """The .param lines of a corner header, which carry the run's --at values. The code is
+    the search's own, so a header that sets it is refused."""
+    params = [match.group(0).strip() for match in PARAM_LINE.finditer(text)]
+    for line in params:
+        if SETS_CODE.search(line):
+            raise SearchError(f"the header sets the code ('{line}'), which the search chooses")
+    return params
+
+
+def deck_text(template, header, netlist, code, vdd, fingers=(), params=()):
     """A runnable deck: the template's title, the corner header and cells, the template with
-    the nodes of XM3's fingers added to what it saves, and the corner's supply and the code
-    set after it."""
+    the nodes of XM3's fingers added to what it saves, then the header's parameters, the
+    corner's supply and the code. ngspice keeps the last definition of a parameter, so these
+    override the template's own values."""
     lines = template.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith((".", "*")):
         raise SearchError("the deck has no title line")
@@ -215,7 +243,8 @@ def deck_text(template, header, netlist, code, vdd, fingers=()):
             f".include {header}\n"
             f".include {netlist}\n"
             f"{body}\n"
-            f".param vdd = {vdd}\n"
+            + "".join(f"{line}\n" for line in params)
+            + f".param vdd = {vdd}\n"
             f".param code = {code}\n"
             f".end\n")
 
@@ -243,11 +272,11 @@ def measure_record(path, fingers, settle=SETTLE):
     return found
 
 
-def run_code(code, template, header, netlist, folder, vdd, fingers):
+def run_code(code, template, header, netlist, folder, vdd, fingers, params=()):
     """Run the deck at one code in folder/code_NN and return its figures."""
     where = Path(folder) / f"code_{code:02d}"
     where.mkdir(parents=True, exist_ok=True)
-    (where / "run.sp").write_text(deck_text(template, header, netlist, code, vdd, fingers))
+    (where / "run.sp").write_text(deck_text(template, header, netlist, code, vdd, fingers, params))
     (where / RECORD_FILE).unlink(missing_ok=True)
     try:
         with open(where / "run.log", "w") as log:
@@ -285,7 +314,8 @@ def _code(text):
 
 
 def _table(results, path):
-    names = ("im2_signed", "quadrature", "im2_dbc", "im3_dbc", "d1_max_v", "vsg3_min_v", "vsg_probe_v", "m3_margin")
+    names = ("im2_signed", "quadrature", "im2_dbc", "im3_dbc", "d1_max_v", "vsg3_min_v", "vsg_probe_v", "m3_margin",
+             "tone_v")
     lines = ["code " + " ".join(names)]
     for code in sorted(results):
         lines.append(f"{code} " + " ".join(f"{results[code][name]:.9g}" for name in names))
@@ -293,10 +323,12 @@ def _table(results, path):
 
 
 def search_figures(search):
-    """Printed figures of a search: those of the best code, and the worst of the highest
-    code and the best for the drain peak and the M3 margin."""
+    """Printed figures of a search: those of the best code, the width of the final bracket
+    in codes where the signed IM2 changed sign, and the worst of the highest code and the
+    best for the drain peak and the M3 margin."""
     results, best = search["results"], search["best_code"]
     ends = [results[code] for code in {best, max(results)}]
+    bracket = {} if search["bracket"] is None else {"bracket": search["bracket"]}
     return {
         "im2_dbc": results[best]["im2_dbc"],
         "im3_dbc": results[best]["im3_dbc"],
@@ -304,6 +336,7 @@ def search_figures(search):
         "quadrature": results[best]["quadrature"],
         "best_code": best,
         "crossing": search["crossing"],
+        **bracket,
         "transients": search["transients"],
         "d1_max_v": max(found["d1_max_v"] for found in ends),
         "m3_margin": min(found["m3_margin"] for found in ends),
@@ -327,16 +360,13 @@ def main(argv=None):
         try:
             template = Path(args.deck).read_text()
             cells = Path(args.netlist).read_text()
-            Path(args.header).read_text()
+            params = header_params(Path(args.header).read_text())
         except OSError as error:
             raise SearchError(f"cannot read {error.filename}: {error.strerror}") from None
         fingers = m3_fingers(cells)
 
         def measure(code):
-            found = run_code(code, template, args.header, args.netlist, args.folder, args.vdd, fingers)
-            if args.code is None and code in (FIRST_CODE, LAST_CODE):
-                twotone.check_quadrature(found)
-            return found
+            return run_code(code, template, args.header, args.netlist, args.folder, args.vdd, fingers, params)
 
         if args.code is not None:
             results = {args.code: measure(args.code)}

@@ -202,7 +202,7 @@ def analyse(values, record=RECORD, tones=TONES, resolution=0.0):
 
 
 # The schematic holds a quadrature part of about 2e-4 of the tone, so the check fails
-# near a null. It is applied only at the codes that start a trim search.
+# near a null. The trim search applies it at the end code farther from the null.
 def check_quadrature(result):
     """Refuse a 1 MHz product more than atan(1/3), about 18 degrees, off the real axis."""
     signed, quadrature = result["im2_signed"], result["quadrature"]

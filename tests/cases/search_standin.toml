@@ -50,3 +50,9 @@ cell    = "im2buf"
 samples = 2
 stretch = true
 about   = "code of the smallest IM2 found by the search"
+
+# The record bench of im2buf on the same stand-in, for the tone of --at
+[[bench]]
+name = "record"
+deck = "benches/im2buf_twotone.sp"
+post = "python3 src/sg13layout/twotone.py $SIGNOFF_DIR/twotone.txt --settle 3e-7 --compare 2e-6 --compare-settle 8e-7"
