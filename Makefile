@@ -2,8 +2,8 @@
 # Makefile   layouts, netlists, unit tests and sign-off
 # ============================================================================
 
-PYTHON ?= python3
 GDS    := build/gds
+VENV   ?= build/venv
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # The checks and measurements draw nothing, so they are left out of the layouts' inputs.
@@ -20,13 +20,28 @@ all: layouts
 # Python environment
 # ----------------------------------------------------------------------------
 
+# Without PYTHON the project installs into a virtual environment of its own,
+# because a distribution's python3 refuses pip installs. Its bin folder goes
+# first on PATH, so that the python3 of the benches' scripts is the same one.
+ifeq ($(origin PYTHON),undefined)
+PYTHON    := $(abspath $(VENV))/bin/python
+INSTALLED := $(VENV)/installed
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+else
 # The stamp is named after the interpreter's prefix, so that another PYTHON
 # gets its own install even when the stamp of python3 exists.
 PYTHON_KEY := $(shell $(PYTHON) -c 'import hashlib, sys; print(hashlib.sha1(sys.prefix.encode()).hexdigest()[:10])')
 INSTALLED  := build/installed-$(PYTHON_KEY)
+endif
 
-$(INSTALLED): pyproject.toml
-	@mkdir -p build
+ifneq ($(findstring /,$(PYTHON)),)
+export PATH := $(dir $(PYTHON)):$(PATH)
+endif
+
+$(INSTALLED): pyproject.toml | $(filter /%,$(PYTHON))
+	@mkdir -p $(dir $@)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 	@touch $@
 

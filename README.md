@@ -32,7 +32,7 @@ The machine needs Python 3.10 or newer, the IHP SG13G2 kit under `$PDK_ROOT/ihp-
 | Netgen   | LVS                                                      |
 | signoff  | sign-off of every configuration                          |
 
-The first `make` installs the package with its test extra into the Python it runs, which is `python3` unless `PYTHON` names another, and so brings in klayout, numpy and pytest.
+The first `make` creates a virtual environment of the project's own in build/venv from the `python3` on PATH and installs the package with its test extra into it, which brings in klayout, numpy, psutil and pytest. A distribution's own `python3` (Debian 12 and later, Ubuntu 23.04 and later) refuses pip installs outside such an environment. The environment's bin folder is put first on PATH for every step, so the `python3` of the bench scripts that signoff starts is the same interpreter. `make PYTHON=/path/to/python` installs into that interpreter instead. psutil is listed because the kit's PCell library imports it and prints "Warning: Python package 'psutil' not found!" for each PCell it draws without it.
 
 ## 2 Set-up commands
 
@@ -53,7 +53,7 @@ A further study configuration, analysis/dac5_dnl_points.toml, runs the earlier f
 
 Test inputs that the project writes are kept in tests/cases: stand-in subcircuits as SPICE files, and scripts that write the synthetic two-tone records, DAC code sweeps, null-study runs and guard-ring layouts, each runnable on its own with an output folder. Files taken from elsewhere go in tests/fixtures.
 
-`.ci/run` does the same from a clean clone, installing what is missing first, and prints the pending list at the end. Before the tests it also builds every layout in a new virtual environment from a copy of the tracked files, so that an install step missing from the Makefile fails CI. Unit tests that fail are kept as listed misses (pytest xfail with the reason), which pytest prints and which do not fail CI.
+`.ci/run` does the same from a clean clone, installing what is missing first (the tools, and python3-venv where `python3 -m venv` cannot run), and prints the pending list at the end. Every step runs in the virtual environment that make creates, which is new in a clean clone, so an install step missing from the Makefile fails CI. Unit tests that fail are kept as listed misses (pytest xfail with the reason), which pytest prints and which do not fail CI.
 
 ## 3 Sign-off
 
