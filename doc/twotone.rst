@@ -333,9 +333,9 @@ The trim search takes 27 s a transient here, and the fault 42 s, with the build 
 7 Trim search of im2buf
 =======================
 
-The bench twotone of signoff/im2buf.toml is the command ``python3 src/sg13layout/search.py benches/im2buf_twotone.sp``. signoff runs it once for each corner and each mismatch sample, and it starts ngspice once per code. Each run puts the corner's header, which carries the sample's seed, and the extracted cells in front of the deck and sets the code after it, so every transient of one sample carries the same mismatch draw. A test runs the command on a stand-in of im2buf in two samples and finds the V_SG of the bench's PMOS probe, which follows its own draw, the same at every code of a sample and different between the samples.
+The bench twotone of signoff/im2buf.toml is the command ``python3 src/sg13layout/search.py benches/im2buf_twotone.sp``. signoff runs it once for each corner and each mismatch sample, and it starts ngspice once per code. Each run puts the corner's header, which carries the sample's seed, and the extracted cells in front of the deck. After the deck it repeats the header's .param lines and then sets the supply and the code, because ngspice keeps the last definition of a parameter and the deck sets its own tone amplitude. Every transient of one sample therefore carries the same mismatch draw, and ``--at tone=12.5m`` reaches the deck as it does for the record bench. A header that sets the code is refused, since the search chooses it. A test runs the command on a stand-in of im2buf in two samples and finds the V_SG of the bench's PMOS probe, which follows its own draw, the same at every code of a sample and different between the samples.
 
-The search simulates codes 0 and 31. Where the signed IM2 changes sign between them, it takes the secant zero, simulates the nearest code and its neighbour across the zero, and stops if the two bracket the zero. Otherwise it corrects once, by the secant through that pair, or by bisection of the bracket where that secant is flat or falls outside it, and simulates the nearest code and its neighbour again. By construction it simulates at most six codes, and it refuses to run past seven. It reports the code of the least IM2 among the codes it simulated, with the IM3 at that code, and crossing = 1. Without a sign change it reports the better end with crossing = 0 after two transients and exits normally. A run fails when ngspice exits with an error or prints an error line, when a record is missing, short or garbled, or when the quadrature check of section 1 fails at code 0 or 31.
+The search simulates codes 0 and 31 and applies the quadrature check of section 1 at the one of larger IM2, or at both when they are equal. That end lies farther from the null, where the code has moved the product well along the real axis and the quadrature part of about 2·10⁻⁴ of the tone is small beside it. The end next to the null cannot be checked, because there the quadrature part may exceed the signed IM2 (section 7.4). Where the signed IM2 changes sign between the ends, the search takes the secant zero and simulates the nearest code and its neighbour across the zero. It then steps again from the secant through the last such pair, or by bisection of the bracket where that secant is flat or falls outside it, until the closest pair of simulated codes of opposite sign are neighbours or seven transients are spent. It reports the code of the least IM2 among the codes it simulated, with the IM3 at that code, crossing = 1 and the width of that final bracket in codes. Without a sign change it reports the better end with crossing = 0 after two transients, prints no bracket and exits normally. A run fails when ngspice exits with an error or prints an error line, when a record is missing, short or garbled, or when the quadrature check fails at the far end.
 
 The figures of the bench are given below.
 
@@ -348,6 +348,8 @@ The figures of the bench are given below.
    im3_dbc       IM3 at the best code
    best_code     code of the least IM2 among the simulated codes
    crossing      1 when the signed IM2 at codes 0 and 31 differ in sign, else 0
+   bracket       width in codes of the closest simulated pair of opposite sign at the end
+                 (0 for a zero exactly on a code), printed only when crossing is 1
    transients    transients simulated
    d1_max_v      highest V(D1) over the record, the larger of code 31 and the best code
    m3_margin     least V_SG of XM3 over its fingers and the record less the V_SG of a PMOS
@@ -355,12 +357,12 @@ The figures of the bench are given below.
    m3_fingers    fingers of XM3 found in the extracted netlist
    ============  =======================================================================
 
-V_SG of XM3 is read at each of its fingers, from the source node to the gate node that the extraction gives that finger. The search finds the fingers in the extracted netlist as the PMOS whose gate lies on D1 (net xbuf_d1 and its pieces) and whose two sides lie on D1 and VDD, and it finds 12, the finger count of XM3. An operating point at code 31, run on the extracted netlist of the brute-force run of section 7.2 with the node voltages of the 12 fingers printed, puts their V_SG 31.4 mV (tt) and 33.6 mV (ff_cold) below V(VDD) − V(D1) taken at the VDD port and the labelled piece of D1, because the supply wiring of the buffer drops that much, so the reading at the fingers is the one that decides whether XM3 keeps its current. d1_max_v stays at the labelled piece of D1, as in the buffer's own row. The probe is a schematic PMOS of XM3's size (60 µm / 0.5 µm, 12 fingers) in the bench, fed 20 µA, with its own mismatch draw in a sample. The unit tests cover a zero next to each end, a zero on a code and between two codes, rising and falling lines, every zero from 0.11 to 30.91 in steps of 0.1, no crossing with the ends in both orders, curves bowed by 5 µA either way, which need the correction, a flat pair that needs bisection, and the least IM2 in both orders. On the stand-in, m3_margin agrees within 0.2 mV with a hand value whose probe V_SG comes from a separate operating point of the same PMOS.
+V_SG of XM3 is read at each of its fingers, from the source node to the gate node that the extraction gives that finger. The search finds the fingers in the extracted netlist as the PMOS whose gate lies on D1 (net xbuf_d1 and its pieces) and whose two sides lie on D1 and VDD, and it finds 12, the finger count of XM3. An operating point at code 31, run on the extracted netlist of the brute-force run of section 7.2 with the node voltages of the 12 fingers printed, puts their V_SG 31.4 mV (tt) and 33.6 mV (ff_cold) below V(VDD) − V(D1) taken at the VDD port and the labelled piece of D1, because the supply wiring of the buffer drops that much, so the reading at the fingers is the one that decides whether XM3 keeps its current. d1_max_v stays at the labelled piece of D1, as in the buffer's own row. The probe is a schematic PMOS of XM3's size (60 µm / 0.5 µm, 12 fingers) in the bench, fed 20 µA, with its own mismatch draw in a sample. The unit tests cover a zero next to each end, a zero on a code and between two codes, rising and falling lines, every zero from 0.11 to 30.91 in steps of 0.1, no crossing with the ends in both orders, curves bowed by 5 µA either way, which need a second step, a flat pair that needs bisection, and the least IM2 in both orders. Further tests hold the measured draw of section 7.4 and its mirror with the null next to code 0, records turned off the axis by 25° and 90°, a far end just below and just above a third, ends of equal size, two brackets among the simulated codes, a curve with three zeros and curves bowed like an exponential, which end on brackets of 2 codes, a zero exactly on the code nearest the secant zero, a probe that loses its V_SG in the last sample of the record, and a record left in a run folder by an earlier run. On the stand-in, m3_margin agrees within 0.2 mV with a hand value whose probe V_SG comes from a separate operating point of the same PMOS.
 
 7.1 Corners and samples
 -----------------------
 
-signoff runs a row with samples in the ten tt mismatch samples alone, so the locked rows im2, im3 and im2_stretch hold the samples, and the project rows im2_corners, im3_corners and im2_stretch_corners hold the same limits at the five corners without mismatch. m3_margin holds the margin of XM3 at the corners and m3_margin_samples in the samples. The search at the five corners is given below, from the CI run of section 6.2 (commit 3ead936). The block is extracted with wire resistance.
+signoff runs a row with samples in the ten tt mismatch samples alone, so the locked rows im2, im3 and im2_stretch hold the samples, and the project rows im2_corners, im3_corners and im2_stretch_corners hold the same limits at the five corners without mismatch. m3_margin holds the margin of XM3 at the corners and m3_margin_samples in the samples. The project rows crossing and crossing_samples require crossing = 1, so a null outside the DAC range fails a row instead of ending quietly on an end code, and bracket and bracket_samples require a final bracket of at most one code. The search at the five corners is given below, from the CI run of section 6.2 (commit 3ead936). The block is extracted with wire resistance.
 
 .. table:: Trim search at the corners
 
@@ -419,3 +421,45 @@ The fault mirror_ratio_1to1 (tests/faults/mirror_ratio_1to1.patch) gives XS1 and
    ========  ==========  ==========
 
 Every sample misses the −55 dBc limit, by 3.2 dB (sample 3) to 6.3 dB (sample 7), so the im2 row fails under the fault. With wire resistance the miss is larger than the 0.5 to 3.3 dB of section 5, found on the buffer with capacitance only. The im2 row holds the ten tt samples, so the fault check runs the patched block in those samples alone, and the five corners of the patched block were not run.
+
+7.4 A null next to an end code
+------------------------------
+
+With seed 7919, ``signoff sim signoff/im2buf.toml twotone --corner ff_cold --samples 10 --seed 7919`` draws a sample (79190002) whose null lies between codes 28 and 29, 2.5 codes from the top of the range. At commit 8ece13f the search applied the quadrature check at both ends and stopped that sample at code 31, where the quadrature part was 2.24·10⁻⁴ against a signed IM2 of 4.17·10⁻⁴, so the rows read no value for a block that works. Codes 0 and 26 to 31 of the same draw were then run one at a time (``search.py --code`` on the run's own header and cells). The figures are given below. They are kept as a test case (tests/cases/end_nulls.py).
+
+.. table:: Signed IM2 of ff_cold sample 79190002 near the top of the range
+
+   ====  ===========  ===========  ==========
+   Code  Signed IM2   Quadrature   IM2 (dBc)
+         (10⁻⁴)       (10⁻⁴)
+   ====  ===========  ===========  ==========
+   0     −67.34       1.55         −43.43
+   26    −4.82        1.95         −65.68
+   27    −2.97        1.99         −68.93
+   28    −1.15        2.05         −72.57
+   29    0.66         2.11         −73.11
+   30    2.39         2.17         −69.82
+   31    4.17         2.24         −66.50
+   ====  ===========  ===========  ==========
+
+Between codes 0 and 31 the signed IM2 moves by 7.15·10⁻³ and the quadrature part by 0.7·10⁻⁴, so the code moves the product along the real axis, and code 0, the far end, passes the check with a ratio of 0.023. With the check at the far end the same command at commit 5f16f73 measured every sample. The results are given below.
+
+.. table:: Trim search at ff_cold, seed 7919
+
+   ========  ====  ==========  ==========  ==========  =======  ==========
+   Sample    Best  IM2 (dBc)   IM3 (dBc)   Transients  Bracket  m3_margin
+             code                                               (V)
+   ========  ====  ==========  ==========  ==========  =======  ==========
+   1         23    −74.20      −54.83      6           1        0.109
+   2         29    −73.14      −55.18      5           1        0.108
+   3         23    −73.71      −54.11      6           1        0.112
+   4         26    −73.49      −55.17      5           1        0.107
+   5         25    −73.06      −54.74      5           1        0.108
+   6         23    −73.66      −54.78      5           1        0.108
+   7         23    −72.92      −54.08      5           1        0.112
+   8         24    −72.72      −54.83      5           1        0.105
+   9         23    −73.80      −54.35      6           1        0.109
+   10        25    −74.26      −55.25      5           1        0.106
+   ========  ====  ==========  ==========  ==========  =======  ==========
+
+Sample 2 picks code 29 at −73.14 dBc, the least IM2 of the codes run one at a time, after five transients (0, 31, 29, 30 and 28). Every sample crosses zero and ends on neighbouring codes. The same run at the corner itself, without mismatch, gives code 24 at −73.81 dBc, as in section 7.1.

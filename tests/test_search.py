@@ -213,6 +213,23 @@ def test_curve_bowed_like_an_exponential(steeper, bracket, best):
     assert curve.brute() == 30
 
 
+# Listed misses: the search picks a worse code than the brute force on both curves.
+# The bracket rows fail such a run instead of letting it pass quietly.
+@pytest.mark.xfail(strict=True, reason="miss: with zeros at 4.2, 12.7 and 25.4 the search ends on the bracket 3 to 5 "
+                                       "after seven transients and picks code 5, 10.4 dB worse than code 13")
+def test_three_zeros_search_finds_the_least_im2():
+    curve = Curve(lambda code: 1e-5 * (code - 4.2) * (code - 12.7) * (code - 25.4))
+    assert search.trim_search(curve)["best_code"] == curve.brute()
+
+
+@pytest.mark.xfail(strict=True, reason="miss: with the zero at 29.7 and the slope 20 times steeper ten codes up, the "
+                                       "search ends on the bracket 29 to 31 and picks code 29, 4.8 dB worse than code 30")
+def test_steep_exponential_search_finds_the_least_im2():
+    rise = math.log(20) / 10
+    curve = Curve(lambda code: 3e-4 * (math.exp(rise * (code - 29.7)) - 1), quadrature=2e-5)
+    assert search.trim_search(curve)["best_code"] == curve.brute()
+
+
 def test_zero_exactly_on_the_nearest_code_takes_no_neighbour():
     # the secant of the ends lands at 12.3 and the signed IM2 is zero at code 12
     curve = Curve(lambda code: 1e-4 * (code - 12) if code <= 12 else 9.6e-5 * (code - 12))
