@@ -30,7 +30,7 @@ The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries twelve rev
      - Five corners and ten samples of twotone at ten transients of 2.5 µs each exceed the 60 minute CI budget, and the sample count is locked.
      - high
      - At most seven transients of 0.3 µs settling and a 1 µs record, used only after a 2 µs record agrees within 0.5 dB.
-     - One transient of the extracted buffer was timed and the CI budget was redone from it (section 6 of the two-tone study). The settle time is 0.6 µs and not 0.3 µs, because a 0.3 µs settle left the 1 µs record 2.7 dB away from the 2 µs record next to the null. The rows buffer_record_im2 and buffer_record_im3 hold the agreement within 0.5 dB at tt, at I_DAC 0 and at 42 µA next to the tt null. The trim search of im2buf runs a shorter transient, with the tones ramped in over 0.15 µs and a 0.3 µs settle, at most seven transients a run (4.3 on average over the fifteen runs of commit 3ead936), and the rows record_im2, record_im3, record_im2_ss_hot and record_im3_ss_hot hold it within 0.5 dB of a 2 µs record at tt and ss_hot (two-tone study, section 2.1). CI on 2 cores took 38 min 21 s with the search (section 6.2 of the two-tone study).
+     - One transient of the extracted buffer was timed and the CI budget was redone from it (section 6 of the two-tone study). The settle time is 0.6 µs and not 0.3 µs, because a 0.3 µs settle left the 1 µs record 2.7 dB away from the 2 µs record next to the null. The rows buffer_record_im2 and buffer_record_im3 hold the agreement within 0.5 dB at tt, at I_DAC 0 and at 42 µA next to the tt null. The trim search of im2buf runs a shorter transient, with the tones ramped in over 0.15 µs and a 0.3 µs settle, at most seven transients a run (4.3 on average over the fifteen runs of commit 3ead936), and the rows record_im2, record_im3, record_im2_ss_hot and record_im3_ss_hot hold it within 0.5 dB of a 2 µs record at tt and ss_hot (two-tone study, section 2.1). CI on 2 cores took 38 min 21 s with the search at commit 3ead936 and 39 min 20 s at commit 106c246 (section 6.2 of the two-tone study).
    * - R4
      - At code 31 with 220 µA per input device, M3 keeps 65 µA at DC and is cut off at each two-tone envelope peak from about code 28, and earlier for a sample whose pair current is low.
      - medium
@@ -60,7 +60,7 @@ The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries twelve rev
      - The CI table took 30 s for one transient of the extracted im2buf, which had not been timed, and four transients a run. With six transients a run and two a fault run, CI on 2 cores comes to about 13 + 64·T minutes for a transient of T minutes, and passes 60 minutes at 44 s a transient.
      - high
      - One transient of the extracted im2buf is timed on 2 cores at the block issue, and above 40 s each transient is shortened before the trim search lands.
-     - Timed when the block was drawn (two-tone study, section 6.1). With the block extracted with wire resistance, two 1.6 µs transients at codes 14 and 16 at tt, run at once on two cores, took 59 and 64 s. The transient of the trim search was then shortened to 1.3 µs with a ramp, a 1 ns step and reltol 1e-4 (section 2.1), and two of them at once under ``taskset -c 0,1`` took 28 and 29 s. The rows record_im2, record_im3, record_im2_ss_hot and record_im3_ss_hot compare it with a 2 µs record at tt (codes 0 and 14) and ss_hot (codes 0 and 9), within 0.20 dB at most. With the search, the fault and the rows at the five corners, .ci/run on a clean clone took 38 min 21 s and 66.8 CPU minutes under ``taskset -c 0,1`` (two-tone study, section 6.2).
+     - Timed when the block was drawn (two-tone study, section 6.1). With the block extracted with wire resistance, two 1.6 µs transients at codes 14 and 16 at tt, run at once on two cores, took 59 and 64 s. The transient of the trim search was then shortened to 1.3 µs with a ramp, a 1 ns step and reltol 1e-4 (section 2.1), and two of them at once under ``taskset -c 0,1`` took 28 and 29 s. The rows record_im2, record_im3, record_im2_ss_hot and record_im3_ss_hot compare it with a 2 µs record at tt (codes 0 and 14) and ss_hot (codes 0 and 9), within 0.20 dB at most. With the search, the fault and the rows at the five corners, .ci/run on a clean clone took 38 min 21 s and 66.8 CPU minutes under ``taskset -c 0,1`` at commit 3ead936, and 39 min 20 s and 67.8 CPU minutes at commit 106c246 with the crossing and bracket rows and the build in its own virtual environment (two-tone study, section 6.2).
    * - S2
      - A separate bias branch with a 20 µA PMOS leg puts the block at 1.470 mA at ff_cold and code 31, close to the 1.5 mA supply row.
      - medium

@@ -291,44 +291,45 @@ A transient of about one minute is above the 40 s at which finding S1 of the des
 6.2 CI run
 ----------
 
-.ci/run was timed on a clean clone of commit 3ead936 with an empty HOME, under ``taskset -c 0,1`` and with every line of its output stamped with the time. It ended with library and im2buf both SIGNOFF PASS. The wall times of its steps are given below. The CPU time is that of ``/usr/bin/time`` around the whole run.
+.ci/run was timed on clean clones of commits 3ead936 and 106c246, each with an empty HOME and under ``taskset -c 0,1``, and both ended with library and im2buf SIGNOFF PASS. The run of 106c246 had PATH set to /usr/local/bin:/usr/bin:/bin, so that make built its virtual environment from the distribution's python3 (3.13). The wall times of the steps are given below. Those of 3ead936 come from its output stamped line by line with the time, and those of 106c246 from the times at which each step wrote its last file, or from signoff's report where a check names its own time. The CPU time is that of ``time`` around the whole run.
 
 .. table:: Time of .ci/run on 2 cores
 
-   ==================================================  =================
-   Step                                                2 cores
-   ==================================================  =================
-   fresh-venv build, install and layouts               53 s
-   unit tests (798 and one listed miss)                88 s
-   guard-ring check                                    3 s
-   library: DRC, LVS and extraction                    20 s
-   library: rows                                       31 s
-   im2buf: DRC, LVS and extraction                     24 s
-   im2buf: rows                                        1646 s
-   im2buf: faults (mirror_ratio_1to1, guard_ring_open) 457 s
-   whole run, wall                                     38 min 21 s
-   whole run, CPU (user and system)                    66.8 min
-   ==================================================  =================
+   ==================================================  ============  ============
+   Step                                                3ead936       106c246
+   ==================================================  ============  ============
+   virtual environment, install and layouts            53 s          25 s
+   unit tests (798 or 826 passed, listed misses)       88 s          88 s
+   guard-ring check and library sign-off               54 s          47 s
+   im2buf: DRC, LVS and extraction                     24 s          48 s
+   im2buf: rows                                        1646 s        1655 s
+   im2buf: faults (mirror_ratio_1to1, guard_ring_open) 457 s         544 s
+   whole run, wall                                     38 min 21 s   39 min 20 s
+   whole run, CPU (user and system)                    66.8 min      67.8 min
+   ==================================================  ============  ============
 
-The run takes 38 min 21 s of the 60 minutes. The time of each group of rows is given below, summed over its runs from the deck written to the log closed (or from the command started to its log closed). Every run is one ngspice process on one thread, and the runs went two at a time on the two cores, so these sums are close to their CPU time.
+The run of 106c246 takes 39 min 20 s of the 60 minutes. At 3ead936 the layouts were built twice, once in a copy of the tracked files with a virtual environment of its own and once in the clone with the machine's python3, and at 106c246 they are built once, in the clone's own build/venv. The DRC, LVS and extraction of im2buf run side by side, so their sum (48 s) is more than their wall time. The time of each group of rows is given below, summed over its runs from the deck written to the log closed (or from the command started to its log closed). Every run is one ngspice process on one thread, and the runs went two at a time on the two cores, so these sums are close to their CPU time.
 
 .. table:: Run time of the groups of rows on 2 cores
 
-   ===============================================  ====  ==========  ==========
-   Group                                            Runs  Transients  Time (min)
-   ===============================================  ====  ==========  ==========
-   library rows (gallery characterisation)          125   −           1.6
-   buffer_op, buffer_ac (buffer)                    10    −           0.2
-   buffer_twotone, buffer_record (buffer)           12    12          3.2
-   dnl, monotonic, dac5_compliance (dac5)           35    −           9.2
-   supply_current (im2buf, op)                      5     −           6.3
-   bandwidth (im2buf, ac)                           5     −           2.1
-   im2, im3, im2_stretch, m3_margin (twotone)       15    65          29.6
-   record rows (im2buf, 2.8 µs)                     4     4           3.4
-   fault mirror_ratio_1to1 (im2 row, patched)       10    20          14.1
-   ===============================================  ====  ==========  ==========
+   ===============================================  ====  ==========  ==========  ==========
+   Group                                            Runs  Transients  3ead936     106c246
+                                                                      (min)       (min)
+   ===============================================  ====  ==========  ==========  ==========
+   library rows (gallery characterisation)          125   −           1.6         1.3
+   buffer_op, buffer_ac (buffer)                    10    −           0.2         0.2
+   buffer_twotone, buffer_record (buffer)           12    12          3.2         3.7
+   dnl, monotonic, dac5_compliance (dac5)           35    −           9.2         11.6
+   supply_current (im2buf, op)                      5     −           6.3         5.3
+   bandwidth (im2buf, ac)                           5     −           2.1         1.4
+   im2, im3, im2_stretch, m3_margin (twotone)       15    65          29.6        28.8
+   record rows (im2buf, 2.8 µs)                     4     4           3.4         3.4
+   fault mirror_ratio_1to1 (im2 row, patched)       10    20          14.1        16.8
+   ===============================================  ====  ==========  ==========  ==========
 
-The trim search takes 27 s a transient here, and the fault 42 s, with the build and extraction of the patched copy running beside it. The searches of the five corners and ten samples took 65 transients, 4.3 a run, against the six a run of the plan's budget. The dnl rows step their code in a transient since this commit (dac5 datasheet, section 3.1), which took them from 28.0 minutes in the run before it, at commit 98b2422, to 9.2. That run searched the ten samples only, because the rows at the five corners (section 7.1) came after it, and it took 43 min 21 s and 75.7 CPU minutes on 2 cores.
+Both runs did the same simulations, with 65 transients in the searches and 20 in the fault, and the groups moved by up to 2.7 minutes between them in both directions. The crossing and bracket rows of section 7.1 read figures that the search prints anyway and add no simulation.
+
+In the run of 3ead936 the trim search took 27 s a transient, and the fault 42 s, with the build and extraction of the patched copy running beside it. The searches of the five corners and ten samples took 65 transients, 4.3 a run, against the six a run of the plan's budget. The dnl rows step their code in a transient since commit 3ead936 (dac5 datasheet, section 3.1), which took them from 28.0 minutes in the run before it, at commit 98b2422, to 9.2. That run searched the ten samples only, because the rows at the five corners (section 7.1) came after it, and it took 43 min 21 s and 75.7 CPU minutes on 2 cores.
 
 7 Trim search of im2buf
 =======================
@@ -380,6 +381,8 @@ signoff runs a row with samples in the ten tt mismatch samples alone, so the loc
 Every corner crosses zero, and every search ends on a pair of neighbouring codes that brackets it. ss_hot has the least IM2 margin. Its zero falls about halfway between codes 9 and 10 (signed IM2 −3.1·10⁻⁴ and +3.9·10⁻⁴), and the quadrature part adds 2.3·10⁻⁴, so its best code gives −68.2 dBc, 13.2 dB inside the im2 limit and 1.8 dB short of the −70 dBc stretch row. The IM3 at its best code, −48.0 dBc, is the least IM3 margin, 3.0 dB. The margin of XM3 is least at ff_cold, 0.108 V at code 31, and at every corner it is least at code 31.
 
 Over the ten tt samples of the same run the best codes were 12 to 15, the IM2 −71.21 to −72.81 dBc (worst sample 9), the IM3 −51.13 to −52.42 dBc (worst sample 10) and m3_margin 0.126 to 0.132 V. Eight samples needed four transients and two needed five, so the fifteen searches used 65 transients.
+
+The timed CI run of commit 106c246 (section 6.2) gave crossing = 1 and bracket = 1 at the five corners and in the ten samples, so the rows crossing, crossing_samples, bracket and bracket_samples were met everywhere. Its best codes were those of the table above at every corner, with the IM2 within 0.02 dB, and in the samples the IM2 ranged from −71.20 to −72.81 dBc.
 
 7.2 Brute force at tt
 ---------------------
