@@ -19,7 +19,7 @@ The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries twelve rev
    * - R1
      - The IM2 phasor referred to the 21 MHz tone alone lies 90 degrees off its axis when the sources are sines or the record starts at half a period, so the trim search follows noise and can miss the im2 row by up to 4 dB.
      - high
-     - The sign is taken as ``s = Re{X1·X21·conj(X22)} / (|X21|²·|X22|)``, and the bench fails a run where the quadrature part is not below a third of the real part at the codes that start the search.
+     - The sign is taken as ``s = Re{X1·X21·conj(X22)} / (|X21|²·|X22|)``, and the bench fails a run where the quadrature part is not below a third of the real part at the code that starts the search farther from the null, the one of larger IM2.
      - The two-tone measurement takes s as in the fix (section 1 of the two-tone study). Unit tests on synthetic records of a1·x + a2·x² + a3·x³ with sine and cosine sources, record starts of 0.3 and 0.5125 µs, both signs of a2 and a phase offset on one tone give s with the sign of a2 and IM2 and IM3 within 0.01 dB of the hand calculation. Another test shows the plain ratio X1/X21 near zero or of the wrong sign in three of those cases. The bench buffer_twotone applies the quadrature check at I_DAC 0 and at the 93 µA full scale at every corner in ``signoff run signoff/im2buf.toml``, and the trim search of im2buf applies it at whichever of codes 0 and 31 has the larger IM2, the end farther from the null, in every corner and sample (two-tone study, sections 7 and 7.4). Unit tests turn a measured draw off the axis by 25° and 90° and fail it.
    * - R2
      - With the 1:1 mirror fault, codes 0 and 31 give IM2 of the same sign, and a search that has no branch for this crashes, which signoff does not count as a catch.
