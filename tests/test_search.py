@@ -331,7 +331,7 @@ def test_axis_limit_at_the_far_end(ratio, fails, far):
 def test_ends_of_equal_size_are_both_checked(bad_end):
     good, bad = end_nulls.figures(-2e-3, 0.0), end_nulls.figures(-1.2e-3, 1.6e-3)
     assert good["im2_dbc"] == pytest.approx(bad["im2_dbc"], abs=1e-9)
-    ends = {bad_end: bad, 31 - bad_end: dict(good, im2_signed=-good["im2_signed"] if bad_end == 0 else 2e-3)}
+    ends = {bad_end: bad, 31 - bad_end: dict(good, im2_signed=2e-3)}
     with pytest.raises(search.SearchError, match=f"code {bad_end}: quadrature part"):
         search.trim_search(lambda code: ends.get(code, end_nulls.figures(1e-4, 1e-5)))
 

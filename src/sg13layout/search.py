@@ -85,8 +85,9 @@ def check_axis(results, ends):
     """The quadrature check at the end code farther from the null, the one of larger |IM2|,
     or at both on a tie. Next to a null the quadrature part is expected to dominate."""
     size = {code: math.hypot(results[code]["im2_signed"], results[code]["quadrature"]) for code in ends}
+    largest = max(size.values())
     for code in ends:
-        if size[code] == max(size.values()):
+        if size[code] == largest:
             try:
                 twotone.check_quadrature(results[code])
             except twotone.QuadratureError as error:
