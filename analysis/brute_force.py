@@ -7,11 +7,13 @@
     signoff sim analysis/im2buf_study.toml im2buf_twotone --corner tt --samples 0 --at code=0,1,...,31
     signoff sim signoff/im2buf.toml twotone --corner tt --samples 0
     python3 analysis/brute_force.py BRUTE_BENCH_FOLDER [--corner tt] [--search SEARCH_RUN_FOLDER]
+        [--start benches/im2buf_nulls.toml]
 
 BRUTE_BENCH_FOLDER is the spec/im2buf_twotone folder of the first command, with
 one run folder per code (tt_code_14.0). The search is replayed on those 32
-runs, so both pick from the same transients. SEARCH_RUN_FOLDER is the run
-folder of the second command (spec/twotone/tt), whose extraction is its own.
+runs, so both pick from the same transients, from the corner's predicted null
+of --start and from the two end codes. SEARCH_RUN_FOLDER is the run folder of
+the second command (spec/twotone/tt), whose extraction is its own.
 """
 
 import argparse
@@ -81,17 +83,23 @@ def read_codes(folder, corner):
 # Comparison
 # ----------------------------------------------------------------------------
 
-def compare(codes, searched=None):
-    """The least IM2 over every code against the code the search picks from the same runs."""
+def compare(codes, searched=None, start=None):
+    """The least IM2 over every code against the code the search picks from the same runs,
+    from the predicted null `start` and from the end codes."""
     brute = min(codes, key=lambda code: (codes[code]["im2_dbc"], code))
-    replay = search.trim_search(lambda code: codes[code])
+    replay = search.trim_search(lambda code: codes[code], start=start)
+    ends = search.trim_search(lambda code: codes[code])
     found = {
         "brute_code": brute,
         "brute_im2_dbc": codes[brute]["im2_dbc"],
         "replay_code": replay["best_code"],
         "replay_im2_dbc": codes[replay["best_code"]]["im2_dbc"],
         "replay_transients": replay["transients"],
+        "replay_rounds": replay["rounds"],
         "same_code": int(replay["best_code"] == brute),
+        "ends_code": ends["best_code"],
+        "ends_transients": ends["transients"],
+        "ends_rounds": ends["rounds"],
     }
     if searched is not None:
         found["search_code"] = int(searched["best_code"])
@@ -106,6 +114,7 @@ def main(argv=None):
     parser.add_argument("folder", help="bench folder of the run over every code")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--search", help="run folder of the search (holding command.log)")
+    parser.add_argument("--start", help="TOML file with the predicted null of each corner")
     args = parser.parse_args(argv)
 
     try:
@@ -115,7 +124,8 @@ def main(argv=None):
             searched = twotone.read_figures(Path(args.search) / "command.log")
             if "best_code" not in searched or "im2_dbc" not in searched:
                 raise BruteError(f"{args.search} printed no best_code and im2_dbc")
-        found = compare(codes, searched)
+        start = search.read_nulls(args.start, args.corner) if args.start else None
+        found = compare(codes, searched, start)
     except (BruteError, search.SearchError, twotone.TwoToneError) as error:
         print(f"brute_force: {error}", file=sys.stderr)
         return 1

@@ -19,13 +19,13 @@ The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries twelve rev
    * - R1
      - The IM2 phasor referred to the 21 MHz tone alone lies 90 degrees off its axis when the sources are sines or the record starts at half a period, so the trim search follows noise and can miss the im2 row by up to 4 dB.
      - high
-     - The sign is taken as ``s = Re{X1·X21·conj(X22)} / (|X21|²·|X22|)``, and the bench fails a run where the quadrature part is not below a third of the real part at the code that starts the search farther from the null, the one of larger IM2.
-     - The two-tone measurement takes s as in the fix (section 1 of the two-tone study). Unit tests on synthetic records of a1·x + a2·x² + a3·x³ with sine and cosine sources, record starts of 0.3 and 0.5125 µs, both signs of a2 and a phase offset on one tone give s with the sign of a2 and IM2 and IM3 within 0.01 dB of the hand calculation. Another test shows the plain ratio X1/X21 near zero or of the wrong sign in three of those cases. The bench buffer_twotone applies the quadrature check at I_DAC 0 and at the 93 µA full scale at every corner in ``signoff run signoff/im2buf.toml``, and the trim search of im2buf applies it at whichever of codes 0 and 31 has the larger IM2, the end farther from the null, in every corner and sample (two-tone study, sections 7 and 7.4). Unit tests turn a measured draw off the axis by 25° and 90° and fail it.
+     - The sign is taken as ``s = Re{X1·X21·conj(X22)} / (|X21|²·|X22|)``, and the bench fails a run where the quadrature part of the step of the product between the two codes of the search's first round is not below a third of its real part.
+     - The two-tone measurement takes s as in the fix (section 1 of the two-tone study). Unit tests on synthetic records of a1·x + a2·x² + a3·x³ with sine and cosine sources, record starts of 0.3 and 0.5125 µs, both signs of a2 and a phase offset on one tone give s with the sign of a2 and IM2 and IM3 within 0.01 dB of the hand calculation. Another test shows the plain ratio X1/X21 near zero or of the wrong sign in three of those cases. The bench buffer_twotone applies the quadrature check at I_DAC 0 and at the 93 µA full scale at every corner in ``signoff run signoff/im2buf.toml``, and the trim search of im2buf applies it to the step of the product between code 31 and the code next to the predicted null, in every corner and sample (two-tone study, sections 7 and 7.4). A single code next to the null cannot be checked, and the step can. Unit tests turn a measured draw off the axis by 25° and 90° and fail it, from the end codes and from a start next to the null.
    * - R2
      - With the 1:1 mirror fault, codes 0 and 31 give IM2 of the same sign, and a search that has no branch for this crashes, which signoff does not count as a catch.
      - high
      - With no sign change the search reports the better end code with its figures, prints crossing = 0 and exits normally.
-     - The trim search of im2buf reports the better end with crossing = 0 after two transients, and the unit test test_no_crossing_reports_the_better_end covers both orders and both signs of the end values. Under the fault mirror_ratio_1to1 every tt sample took this branch, ended at code 31 and missed the im2 limit by 3.2 to 6.3 dB (two-tone study, section 7.3). The project rows crossing and crossing_samples fail any run that takes this branch, so a null outside the DAC range is a failed row and not a quiet end code.
+     - The trim search of im2buf reports the least IM2 of its codes with crossing = 0 once codes 0 and 31 gave one sign, after three transients from a predicted start, and the unit tests test_no_crossing_reports_the_better_end and test_no_crossing_from_a_start_simulates_both_ends cover both orders and both signs of the end values. Under the fault mirror_ratio_1to1 every tt sample took this branch, ended at code 31 and missed the im2 limit by 3.2 to 6.3 dB (two-tone study, section 7.3). The project rows crossing and crossing_samples fail any run that takes this branch, so a null outside the DAC range is a failed row and not a quiet end code.
    * - R3
      - Five corners and ten samples of twotone at ten transients of 2.5 µs each exceed the 60 minute CI budget, and the sample count is locked.
      - high
@@ -122,5 +122,5 @@ The table gives the signed IM2 s as a fraction of the 21 MHz tone at code 0 (I_D
 In ten tt mismatch samples, code 0 gave −66.3 to −73.1 dBc, and the 2:1 ratio crossed zero in three of them, at 1.2 to 4.5 µA. The probe raised three points. Each was settled by the two-tone study of buffer, as the items below say.
 
 - The floating current raises the signed IM2 at tt, ss_hot, sf and fs, where the untrimmed IM2 is already positive, so the 2:1 ratio has no null between 0 and 90 µA there. At ss_hot the best code is 0, at −53.4 dBc, which misses the im2 limit of −55 dBc. The output divider is now tapped at 0.55·VDD, which puts the untrimmed IM2 below zero at every corner, and the extracted buffer has its nulls between 25.7 and 60.9 µA (two-tone study, sections 3 and 4).
-- A quadrature part of 1.5 to 2.3·10⁻⁴ of the tone (about −74 dBc) is present at every point. The quadrature check of finding R1 therefore holds only where the IM2 is above about −65 dBc, and fails near a null. It is applied only at the end of the DAC range farther from the null, where the extracted buffer has an IM2 of about −50 dBc or more, and the quadrature part at the extracted nulls is 1.25 to 2.12·10⁻⁴ (two-tone study, section 4). A null 2.5 codes from the top end showed that the nearer end can fail the check (two-tone study, section 7.4).
+- A quadrature part of 1.5 to 2.3·10⁻⁴ of the tone (about −74 dBc) is present at every point. The quadrature check of finding R1 therefore holds only where the IM2 is above about −65 dBc, and fails near a null. The quadrature part at the extracted nulls is 1.25 to 2.12·10⁻⁴ (two-tone study, section 4), and it changes little from code to code. The trim search therefore applies the check to the step of the product between two codes, which the code moves along the real axis, and not to a single code. A null 2.5 codes from the top end showed that the nearer end code fails a check of the single code (two-tone study, section 7.4).
 - The coupling network settles with a time constant of 50 to 60 ns, and the output is periodic only after about 0.7 µs. After 0.3 µs of settling the 1 MHz bin still holds about 8·10⁻⁵ of the tone (about −80 dBc), which moves a null by 0.3 to 0.6 µA. On the extracted buffer a 0.3 µs settle left the 1 µs record 2.7 dB from the 2 µs record next to the null, so the settle is now 0.6 µs (two-tone study, section 2).

@@ -334,9 +334,11 @@ In the run of 3ead936 the trim search took 27 s a transient, and the fault 42 s,
 7 Trim search of im2buf
 =======================
 
-The bench twotone of signoff/im2buf.toml is the command ``python3 src/sg13layout/search.py benches/im2buf_twotone.sp``. signoff runs it once for each corner and each mismatch sample, and it starts ngspice once per code. Each run puts the corner's header, which carries the sample's seed, and the extracted cells in front of the deck. After the deck it repeats the header's .param lines and then sets the supply and the code, because ngspice keeps the last definition of a parameter and the deck sets its own tone amplitude. Every transient of one sample therefore carries the same mismatch draw, and ``--at tone=12.5m`` reaches the deck as it does for the record bench. A header that sets the code is refused, since the search chooses it. A test runs the command on a stand-in of im2buf in two samples and finds the V_SG of the bench's PMOS probe, which follows its own draw, the same at every code of a sample and different between the samples.
+The bench twotone of signoff/im2buf.toml is the command ``python3 src/sg13layout/search.py benches/im2buf_twotone.sp --start benches/im2buf_nulls.toml --jobs 2``. signoff runs it once for each corner and each mismatch sample, and it starts ngspice once per code. Each run puts the corner's header, which carries the sample's seed, and the extracted cells in front of the deck. After the deck it repeats the header's .param lines and then sets the supply and the code, because ngspice keeps the last definition of a parameter and the deck sets its own tone amplitude. Every transient of one sample therefore carries the same mismatch draw, and ``--at tone=12.5m`` reaches the deck as it does for the record bench. A header that sets the code is refused, since the search chooses it. A test runs the command on a stand-in of im2buf in two samples and finds the V_SG of the bench's PMOS probe, which follows its own draw, the same at every code of a sample and different between the samples.
 
-The search simulates codes 0 and 31 and applies the quadrature check of section 1 at the one of larger IM2, or at both when they are equal. That end lies farther from the null, where the code has moved the product well along the real axis and the quadrature part of about 2·10⁻⁴ of the tone is small beside it. The end next to the null cannot be checked, because there the quadrature part may exceed the signed IM2 (section 7.4). Where the signed IM2 changes sign between the ends, the search takes the secant zero and simulates the nearest code and its neighbour across the zero. It then steps again from the secant through the last such pair, or by bisection of the bracket where that secant is flat or falls outside it, until the closest pair of simulated codes of opposite sign are neighbours or seven transients are spent. It reports the code of the least IM2 among the codes it simulated, with the IM3 at that code, crossing = 1 and the width of that final bracket in codes. Without a sign change it reports the better end with crossing = 0 after two transients, prints no bracket and exits normally. A run fails when ngspice exits with an error or prints an error line, when a record is missing, short or garbled, or when the quadrature check fails at the far end.
+The search runs in rounds of one or two codes, and the two codes of a round run at once, each in an ngspice process of one thread. The first round is code 31, which the margin of XM3 needs in every run, and the code nearest the corner's predicted null, which benches/im2buf_nulls.toml gives for each corner (the tt samples take the tt null). The predictions are the zeros of the final brackets at the five corners in the CI run of commit 7183505. A corner that the file does not list starts from codes 0 and 31. The quadrature check of section 1 is applied to the step of the product between the lowest and the highest code of the first round. The code moves the product along the real axis, while the quadrature part of about 2·10⁻⁴ of the tone changes by a few per cent of that over the range, so the step passes with a ratio of about 0.03 wherever the two codes lie. A single code next to the null cannot be checked, because there the quadrature part may exceed the signed IM2 (section 7.4).
+
+Each later round takes the zero of a secant and simulates the code nearest it and its neighbour across it, unless one of them is simulated already. Where the simulated codes change sign, the secant runs through the last round's pair, and the bracket is bisected where that secant is flat or falls outside it. Where they do not, the secant runs through the two codes of least signed IM2, and a missing end code is simulated where its zero falls outside the range, or where the transients left would not reach the ends otherwise. The search ends when the closest pair of simulated codes of opposite sign are neighbours, when codes 0 and 31 give one sign, or when seven transients are spent. It reports the code of the least IM2 among the codes it simulated, with the IM3 at that code, crossing = 1 and the width of the final bracket in codes after a sign change, or crossing = 0 without a bracket once both end codes gave one sign. A prediction that is wrong costs transients and never the reported code. A run fails when ngspice exits with an error or prints an error line, when a record is missing, short or garbled, when the step of the first round fails the quadrature check, or when the predictions file is missing or garbled.
 
 The figures of the bench are given below.
 
@@ -348,17 +350,20 @@ The figures of the bench are given below.
    im2_dbc       IM2 at the best code, as in section 1
    im3_dbc       IM3 at the best code
    best_code     code of the least IM2 among the simulated codes
-   crossing      1 when the signed IM2 at codes 0 and 31 differ in sign, else 0
+   crossing      1 when two simulated codes differ in sign, 0 when codes 0 and 31 have one
+                 sign and no simulated code differs
    bracket       width in codes of the closest simulated pair of opposite sign at the end
                  (0 for a zero exactly on a code), printed only when crossing is 1
    transients    transients simulated
+   rounds        rounds of the search, each of one or two transients run at once
+   start_code    code of the first round next to code 31, −1 without a prediction
    d1_max_v      highest V(D1) over the record, the larger of code 31 and the best code
    m3_margin     least V_SG of XM3 over its fingers and the record less the V_SG of a PMOS
                  of XM3's size carrying 20 µA, the smaller of code 31 and the best code
    m3_fingers    fingers of XM3 found in the extracted netlist
    ============  =======================================================================
 
-V_SG of XM3 is read at each of its fingers, from the source node to the gate node that the extraction gives that finger. The search finds the fingers in the extracted netlist as the PMOS whose gate lies on D1 (net xbuf_d1 and its pieces) and whose two sides lie on D1 and VDD, and it finds 12, the finger count of XM3. An operating point at code 31, run on the extracted netlist of the brute-force run of section 7.2 with the node voltages of the 12 fingers printed, puts their V_SG 31.4 mV (tt) and 33.6 mV (ff_cold) below V(VDD) − V(D1) taken at the VDD port and the labelled piece of D1, because the supply wiring of the buffer drops that much, so the reading at the fingers is the one that decides whether XM3 keeps its current. d1_max_v stays at the labelled piece of D1, as in the buffer's own row. The probe is a schematic PMOS of XM3's size (60 µm / 0.5 µm, 12 fingers) in the bench, fed 20 µA, with its own mismatch draw in a sample. The unit tests cover a zero next to each end, a zero on a code and between two codes, rising and falling lines, every zero from 0.11 to 30.91 in steps of 0.1, no crossing with the ends in both orders, curves bowed by 5 µA either way, which need a second step, a flat pair that needs bisection, and the least IM2 in both orders. Further tests hold the measured draw of section 7.4 and its mirror with the null next to code 0, records turned off the axis by 25° and 90°, a far end just below and just above a third, ends of equal size, two brackets among the simulated codes, a curve with three zeros and curves bowed like an exponential, which end on brackets of 2 codes, a zero exactly on the code nearest the secant zero, a probe that loses its V_SG in the last sample of the record, and a record left in a run folder by an earlier run. On the stand-in, m3_margin agrees within 0.2 mV with a hand value whose probe V_SG comes from a separate operating point of the same PMOS.
+V_SG of XM3 is read at each of its fingers, from the source node to the gate node that the extraction gives that finger. The search finds the fingers in the extracted netlist as the PMOS whose gate lies on D1 (net xbuf_d1 and its pieces) and whose two sides lie on D1 and VDD, and it finds 12, the finger count of XM3. An operating point at code 31, run on the extracted netlist of the brute-force run of section 7.2 with the node voltages of the 12 fingers printed, puts their V_SG 31.4 mV (tt) and 33.6 mV (ff_cold) below V(VDD) − V(D1) taken at the VDD port and the labelled piece of D1, because the supply wiring of the buffer drops that much, so the reading at the fingers is the one that decides whether XM3 keeps its current. d1_max_v stays at the labelled piece of D1, as in the buffer's own row. The probe is a schematic PMOS of XM3's size (60 µm / 0.5 µm, 12 fingers) in the bench, fed 20 µA, with its own mismatch draw in a sample. The unit tests cover a zero next to each end, a zero on a code and between two codes, rising and falling lines, every zero from 0.11 to 30.91 in steps of 0.1 from the ends and from the tt prediction (at most four transients in two rounds), no crossing with the ends in both orders, curves bowed by 5 µA either way from three starts, a flat pair that needs bisection, and the least IM2 in both orders. The start is tested below, on and above the zero, at each end code, and on a curve without a crossing, from which both end codes are simulated before crossing = 0 is reported. Further tests hold the measured draw of section 7.4 and its mirror with the null next to code 0, from the ends and from a start next to the null, records turned off the axis by 25° and 90°, a step just below and just above a third in both senses, a step taken between the outer codes whichever of them is off the axis, two brackets among the simulated codes, a curve with three zeros and curves bowed like an exponential, which end on brackets of 2 codes, a zero exactly on the code nearest the secant zero, the two codes of a round run at once, a failed code in either place of a round, a missing or garbled predictions file, a probe that loses its V_SG in the last sample of the record, and a record left in a run folder by an earlier run. On the stand-in, m3_margin agrees within 0.2 mV with a hand value whose probe V_SG comes from a separate operating point of the same PMOS.
 
 7.1 Corners and samples
 -----------------------
@@ -387,19 +392,20 @@ The timed CI run of commit 106c246 (section 6.2) gave crossing = 1 and bracket =
 7.2 Brute force at tt
 ---------------------
 
-The search was compared once with every code at tt. ``signoff sim analysis/im2buf_study.toml im2buf_twotone --corner tt --samples 0 --at code=0,1,...,31`` runs the same command at each code alone, on an extraction of its own. ``python3 analysis/brute_force.py FOLDER --search SEARCH_RUN`` reads the 32 runs, picks the least IM2, replays the search on the same 32 runs and compares both with the tt run of the search in section 7.1 (``--search`` on its run folder). The results are given below.
+The search was compared with every code at tt. ``signoff sim analysis/im2buf_study.toml im2buf_twotone --corner tt --samples 0 --at code=0,1,...,31`` runs the same command at each code alone, on an extraction of its own. ``python3 analysis/brute_force.py FOLDER --search SEARCH_RUN --start benches/im2buf_nulls.toml`` reads the 32 runs, picks the least IM2, replays the search on the same 32 runs, once from the tt prediction and once from the end codes, and compares them with a tt run of the search (``--search`` on its run folder). The comparison was first made with the search from the end codes (commit 3ead936) and was made again with the search from the predicted null, on the working tree of this change, with the search run as ``signoff sim signoff/im2buf.toml twotone --corner tt,ss_hot,ff_cold,sf,fs --samples 0``. The results of the second comparison are given below.
 
 .. table:: Search against brute force at tt
 
-   =========================================  ====  ==========
-   Run                                        Code  IM2 (dBc)
-   =========================================  ====  ==========
-   brute force, least of 32 codes             14    −72.768
-   search replayed on the 32 runs, 5 codes    14    −72.768
-   search of section 7.1, own extraction      14    −72.770
-   =========================================  ====  ==========
+   ==================================================  ====  ==========  ==========  ======
+   Run                                                 Code  IM2 (dBc)   Transients  Rounds
+   ==================================================  ====  ==========  ==========  ======
+   brute force, least of 32 codes                      14    −72.767     32          −
+   search replayed on the 32 runs, from the tt null    14    −72.767     3           2
+   search replayed on the 32 runs, from codes 0, 31    14    −72.767     5           3
+   search of the corner run, own extraction            14    −72.768     3           2
+   ==================================================  ====  ==========  ==========  ======
 
-The search picks the same code as the brute force, and on the same runs the same figure. Each signoff command extracts the block anew, and the extraction numbers its nets and devices differently from run to run, so the search of section 7.1 solved the same circuit in another order. Its IM2 differs by 0.002 dB at code 14 and by 0.002 and 0.003 dB at codes 13 and 15, which is the rounding left by a Newton tolerance of 1e-4. Codes 13 and 15 give −67.60 and −67.07 dBc, more than 5 dB above code 14, so no code is close to a tie.
+Both starts pick the same code as the brute force, and on the same runs the same figure. The start from the tt null (13.97, code 14 next to code 31) needs code 13 alone in its second round. From the end codes the first secant lands at 14.5, so codes 14 and 15 are run, and the secant through them sends a third round to code 13. Each signoff command extracts the block anew, and the extraction numbers its nets and devices differently from run to run, so the corner run solved the same circuit in another order. Its IM2 at code 14 differs by 0.002 dB, which is the rounding left by a Newton tolerance of 1e-4. Codes 13 and 15 give −67.62 and −67.06 dBc, more than 5 dB above code 14, so no code is close to a tie. The first comparison, at commit 3ead936, picked code 14 in all three runs, at −72.768 dBc on the 32 runs and −72.770 dBc in the search on its own extraction.
 
 7.3 The 1:1 fault
 -----------------

@@ -41,6 +41,24 @@ def test_line_gives_one_code_for_both(tmp_path):
     assert found["brute_code"] == found["replay_code"] == 17
     assert found["replay_im2_dbc"] == found["brute_im2_dbc"]
     assert found["replay_transients"] == 4 and found["same_code"] == 1
+    assert found["ends_code"] == 17 and found["ends_transients"] == 4
+
+
+# Predicted at 17.4, on the zero's side of code 17, the replay needs one code fewer.
+def test_replay_from_the_predicted_null(tmp_path):
+    (tmp_path / "nulls.toml").write_text("[null]\ntt = 17.4\n")
+    result, found = run(write_runs(tmp_path / "brute", lambda code: 1e-4 * (code - 17.3)),
+                        "--start", tmp_path / "nulls.toml")
+    assert result.returncode == 0, result.stderr
+    assert found["replay_code"] == found["ends_code"] == found["brute_code"] == 17
+    assert found["replay_transients"] == 3 and found["ends_transients"] == 4
+
+
+def test_garbled_start_file_fails(tmp_path):
+    (tmp_path / "nulls.toml").write_text("[null]\ntt = 40\n")
+    result, _ = run(write_runs(tmp_path / "brute", lambda code: 1e-4 * (code - 17.3)),
+                    "--start", tmp_path / "nulls.toml")
+    assert result.returncode == 1 and "not a code" in result.stderr
 
 
 @pytest.mark.parametrize("low, high", [(3e-5, -4e-5), (4e-5, -3e-5)])

@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -121,7 +122,8 @@ def test_no_crossing_reports_the_better_end(ends, best):
     first, last = ends
     curve = Curve(lambda code: first + (last - first) * code / 31)
     found = search.trim_search(curve)
-    assert found == {"best_code": best, "crossing": 0, "bracket": None, "transients": 2, "results": found["results"]}
+    assert found == {"best_code": best, "crossing": 0, "bracket": None, "transients": 2, "rounds": 1,
+                     "results": found["results"]}
     assert curve.calls == [0, 31]
 
 
@@ -230,11 +232,11 @@ def test_steep_exponential_search_finds_the_least_im2():
     assert search.trim_search(curve)["best_code"] == curve.brute()
 
 
-def test_zero_exactly_on_the_nearest_code_takes_no_neighbour():
+def test_zero_exactly_on_the_nearest_code_ends_on_it():
     # the secant of the ends lands at 12.3 and the signed IM2 is zero at code 12
     curve = Curve(lambda code: 1e-4 * (code - 12) if code <= 12 else 9.6e-5 * (code - 12))
     found = search.trim_search(curve)
-    assert curve.calls == [0, 31, 12]
+    assert curve.calls == [0, 31, 12, 13]
     assert found["bracket"] == 0 and found["best_code"] == 12
 
 
@@ -251,6 +253,149 @@ def test_printed_figures_hold_the_bracket_only_after_a_crossing():
     flat = search.trim_search(Curve(lambda code: 3e-3 + 1e-5 * code))
     printed = search.search_figures(dict(flat, results=with_rows(flat["results"])))
     assert printed["crossing"] == 0 and "bracket" not in printed
+
+
+# ----------------------------------------------------------------------------
+# Predicted start
+# ----------------------------------------------------------------------------
+
+# zero at 17.3, predicted below it, on it and above it
+@pytest.mark.parametrize("start, calls", [(16.2, [16, 31, 17, 18]), (17.4, [17, 31, 18]), (18.6, [19, 31, 17, 18])])
+def test_start_on_either_side_of_the_zero(start, calls):
+    curve = line(17.3)
+    found = search.trim_search(curve, start=start)
+    assert curve.calls == calls
+    assert found["best_code"] == 17 and found["crossing"] == 1 and found["bracket"] == 1
+    assert found["rounds"] == 2
+
+
+def test_start_at_the_first_code_is_the_search_from_the_ends():
+    ends, first = line(17.3), line(17.3)
+    assert search.trim_search(first, start=0.2)["best_code"] == search.trim_search(ends)["best_code"] == 17
+    assert first.calls == ends.calls == [0, 31, 17, 18]
+
+
+@pytest.mark.parametrize("zero, calls", [(30.2, [30, 31]), (3.4, [30, 31, 3, 4])])
+def test_start_at_the_last_code(zero, calls):
+    curve = line(zero)
+    found = search.trim_search(curve, start=31)
+    assert curve.calls == calls
+    assert found["best_code"] == curve.brute() and found["bracket"] == 1
+
+
+def test_every_straight_line_is_trimmed_from_the_tt_start():
+    for tenth in range(1, 310):
+        curve = line(tenth / 10 + 0.01)
+        found = search.trim_search(curve, start=13.97)
+        assert found["best_code"] == curve.brute(), tenth
+        assert found["transients"] <= 4 and found["rounds"] <= 2, tenth
+
+
+@pytest.mark.parametrize("start", [2.0, 13.97, 29.0])
+@pytest.mark.parametrize("bow", [5 / STEP_UA, -5 / STEP_UA])
+def test_bowed_curve_from_any_start(start, bow):
+    curve = bowed(14.2, bow)
+    found = search.trim_search(curve, start=start)
+    assert found["best_code"] == 14 and found["bracket"] == 1
+    assert found["transients"] <= 6
+
+
+# The equal sources of the mirror-ratio fault keep the sign over the range, so
+# the first code is simulated too before the search reports no crossing.
+@pytest.mark.parametrize("ends, best", [((-5.7e-3, -3.1e-3), 31), ((3.1e-3, 5.7e-3), 0)])
+def test_no_crossing_from_a_start_simulates_both_ends(ends, best):
+    first, last = ends
+    curve = Curve(lambda code: first + (last - first) * code / 31)
+    found = search.trim_search(curve, start=13.97)
+    assert curve.calls == [14, 31, 0]
+    assert found["crossing"] == 0 and found["bracket"] is None and found["best_code"] == best
+
+
+def test_no_crossing_with_a_minimum_inside_ends_on_both_ends():
+    curve = Curve(lambda code: 1e-4 + 1e-6 * (code - 14) ** 2)
+    found = search.trim_search(curve, start=13.97)
+    assert {0, 31} <= set(curve.calls) and found["crossing"] == 0
+    assert found["best_code"] == 14
+
+
+def test_the_last_transients_go_to_the_missing_end():
+    curve = Curve(lambda code: 1e-4 + 1e-6 * (code - 14) ** 2)
+    found = search.trim_search(curve, start=13.97, most=3)
+    assert curve.calls == [14, 31, 0] and found["crossing"] == 0
+
+
+def test_a_search_without_sign_change_or_both_ends_fails():
+    curve = Curve(lambda code: 1e-4 + 1e-6 * (code - 14) ** 2)
+    with pytest.raises(search.SearchError, match="no sign change and no end code 0 after 2 transients"):
+        search.trim_search(curve, start=13.97, most=2)
+
+
+@pytest.mark.parametrize("start", [float("nan"), float("inf"), True, "14"])
+def test_start_that_is_no_number_is_refused(start):
+    with pytest.raises(search.SearchError, match="predicted null"):
+        search.trim_search(line(17.3), start=start)
+
+
+def test_a_round_runs_its_codes_at_once():
+    meeting = threading.Barrier(2, timeout=20)
+    curve = line(17.3)
+
+    def measure(code):
+        if code in (16, 31):
+            meeting.wait()
+        return curve(code)
+
+    found = search.trim_search(measure, start=16.2, jobs=2)
+    assert sorted(curve.calls) == [16, 17, 18, 31] and found["best_code"] == 17
+    alone = line(17.3)
+    assert search.trim_search(alone, start=16.2, jobs=1)["results"] == found["results"]
+
+
+@pytest.mark.parametrize("failing", [16, 31])
+def test_a_failed_code_of_a_round_fails_the_search(failing):
+    def measure(code):
+        if code == failing:
+            raise search.SearchError(f"ngspice stopped at code {code}")
+        return line(17.3)(code)
+
+    with pytest.raises(search.SearchError, match=f"at code {failing}"):
+        search.trim_search(measure, start=16.2, jobs=2)
+
+
+NULLS = "[null]\ntt      = 13.97\nss_hot  = 9.45\n"
+
+
+def test_nulls_of_the_corners_are_read(tmp_path):
+    path = tmp_path / "nulls.toml"
+    path.write_text(NULLS)
+    assert search.read_nulls(path, "tt") == 13.97 and search.read_nulls(path, "ss_hot") == 9.45
+    assert search.read_nulls(path, "ff_cold") is None
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("[null\ntt = 1\n", "is not TOML"),
+    ("tt = 13.97\n", "no \\[null\\] table"),
+    ("[null]\n", "no \\[null\\] table"),
+    ("[null]\ntt = 31.5\n", "not a code"),
+    ("[null]\ntt = -0.1\n", "not a code"),
+    ("[null]\ntt = '14'\n", "not a code"),
+    ("[null]\ntt = true\n", "not a code"),
+])
+def test_missing_or_garbled_nulls_fail(tmp_path, text, message):
+    path = tmp_path / "nulls.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(search.SearchError, match=message):
+        search.read_nulls(path, "tt")
+
+
+def test_committed_nulls_are_codes_of_every_corner():
+    limits = (ROOT / "signoff" / "im2buf.limits.toml").read_text()
+    corners = re.findall(r'^name\s*=\s*"(\w+)"', limits.split("[[spec]]")[0], re.M)
+    assert corners == ["tt", "ss_hot", "ff_cold", "sf", "fs"]
+    for corner in corners:
+        assert search.FIRST_CODE <= search.read_nulls(ROOT / "benches" / "im2buf_nulls.toml", corner) <= search.LAST_CODE
 
 
 # ----------------------------------------------------------------------------
@@ -281,13 +426,25 @@ def test_null_next_to_an_end_is_measured(table, best, calls):
     assert found["results"][best]["im2_dbc"] == pytest.approx(-73.113, abs=1e-3)
 
 
-# The end next to the null and the best code itself fail the check, so the check
-# can be made only at the far end.
+# Next to the null the quadrature part exceeds the signed IM2, so no single code
+# there can be checked, while the step between two codes stays on the real axis.
 @pytest.mark.parametrize("table, near, best", [(end_nulls.top_end, 31, 29), (end_nulls.bottom_end, 0, 2)])
-def test_check_fails_next_to_the_null(table, near, best):
+def test_single_codes_next_to_the_null_fail_the_check(table, near, best):
     for code in (near, best):
         with pytest.raises(search.twotone.QuadratureError):
             search.twotone.check_quadrature(table(code))
+    search.check_step({near: table(near), best: table(best)})
+
+
+@pytest.mark.parametrize("table, start, best, calls", [
+    (end_nulls.top_end, 28.6, 29, [29, 31, 28]),
+    (end_nulls.bottom_end, 2.4, 2, [2, 31, 3]),
+])
+def test_start_next_to_the_null_is_checked_on_the_step(table, start, best, calls):
+    measured = Measured(table)
+    found = search.trim_search(measured, start=start)
+    assert measured.calls == calls
+    assert found["best_code"] == best and found["bracket"] == 1
 
 
 def rotated(table, degrees):
@@ -300,40 +457,37 @@ def rotated(table, degrees):
     return figures
 
 
-@pytest.mark.parametrize("table, far", [(end_nulls.top_end, 0), (end_nulls.bottom_end, 31)])
+@pytest.mark.parametrize("table, start, first", [(end_nulls.top_end, None, 0), (end_nulls.top_end, 28.6, 29),
+                                                 (end_nulls.bottom_end, None, 0), (end_nulls.bottom_end, 2.4, 2)])
 @pytest.mark.parametrize("degrees", [90, -90, 25])
-def test_record_on_the_wrong_axis_fails(table, far, degrees):
-    with pytest.raises(search.SearchError, match=f"code {far}: quadrature part"):
-        search.trim_search(rotated(table, degrees))
+def test_record_on_the_wrong_axis_fails(table, start, first, degrees):
+    with pytest.raises(search.SearchError, match=f"step from code {first} to 31: quadrature part"):
+        search.trim_search(rotated(table, degrees), start=start)
 
 
-# |quadrature| against |signed| at the far end, just below and just above a third
+# |quadrature| against |signed| of the step, just below and just above a third,
+# with the signed IM2 rising and falling over the step
 @pytest.mark.parametrize("ratio, fails", [(0.333, False), (0.334, True)])
-@pytest.mark.parametrize("far", [0, 31])
-def test_axis_limit_at_the_far_end(ratio, fails, far):
-    near = 31 - far
-    ends = {far: end_nulls.figures(-3e-3 if far == 0 else 3e-3, ratio * 3e-3),
-            near: end_nulls.figures(1e-3 if far == 0 else -1e-3, 1e-3)}
-
-    def measure(code):
-        if code in ends:
-            return ends[code]
-        return end_nulls.figures(1e-4 * (code - 23.25 if far == 0 else 7.75 - code), 1e-5)
-
+@pytest.mark.parametrize("sense", [1, -1])
+def test_axis_limit_on_the_step(ratio, fails, sense):
+    low = end_nulls.figures(-1e-3 * sense, 2e-4)
+    high = end_nulls.figures(2e-3 * sense, 2e-4 + ratio * 3e-3)
+    results = {0: low, 31: high}
     if fails:
-        with pytest.raises(search.SearchError, match=f"code {far}: quadrature part"):
-            search.trim_search(measure)
+        with pytest.raises(search.SearchError, match="step from code 0 to 31: quadrature part"):
+            search.check_step(results)
     else:
-        assert search.trim_search(measure)["crossing"] == 1
+        search.check_step(results)
 
 
-@pytest.mark.parametrize("bad_end", [0, 31])
-def test_ends_of_equal_size_are_both_checked(bad_end):
-    good, bad = end_nulls.figures(-2e-3, 0.0), end_nulls.figures(-1.2e-3, 1.6e-3)
-    assert good["im2_dbc"] == pytest.approx(bad["im2_dbc"], abs=1e-9)
-    ends = {bad_end: bad, 31 - bad_end: dict(good, im2_signed=2e-3)}
-    with pytest.raises(search.SearchError, match=f"code {bad_end}: quadrature part"):
-        search.trim_search(lambda code: ends.get(code, end_nulls.figures(1e-4, 1e-5)))
+# The step runs from the lowest to the highest code, whichever of them is off the axis.
+@pytest.mark.parametrize("bad", [3, 20])
+def test_step_is_taken_between_the_outer_codes(bad):
+    good = {3: end_nulls.figures(-1e-3, 2e-4), 11: end_nulls.figures(0.0, 9e-4), 20: end_nulls.figures(1e-3, 2e-4)}
+    search.check_step(good)
+    turned = {**good, bad: end_nulls.figures(good[bad]["im2_signed"], 2e-4 + (7e-4 if bad == 20 else -7e-4))}
+    with pytest.raises(search.SearchError, match="step from code 3 to 20"):
+        search.check_step(turned)
 
 
 @pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "-60", True])
@@ -359,7 +513,7 @@ def test_drain_peak_and_margin_are_the_worse_of_code_31_and_the_best(top, best):
 
     results = {0: row(0.5, 0.3, -1e-3), 14: row(*best, 1e-5), 31: row(*top, 2e-3)}
     found = search.search_figures({"results": results, "best_code": 14, "crossing": 1, "bracket": 1,
-                                   "transients": 3})
+                                   "transients": 3, "rounds": 2})
     assert found["d1_max_v"] == 0.65 and found["m3_margin"] == 0.15
     assert found["im2_dbc"] == pytest.approx(-100.0) and found["best_code"] == 14
 
@@ -368,6 +522,20 @@ def test_drain_peak_and_margin_are_the_worse_of_code_31_and_the_best(top, best):
 def test_code_outside_the_dac_is_refused(tmp_path, code):
     result = command(tmp_path, None, "--code", code)
     assert result.returncode == 2 and "is not a code" in result.stderr
+
+
+def test_start_without_a_corner_is_refused(tmp_path):
+    nulls = tmp_path / "nulls.toml"
+    nulls.write_text(NULLS)
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_CORNER"}
+    result = command(tmp_path, environment, "--start", str(nulls))
+    assert result.returncode == 1 and "no corner for the predicted null" in result.stderr
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1", "two", ""])
+def test_jobs_that_are_no_count_are_refused(tmp_path, jobs):
+    result = command(tmp_path, None, "--jobs", jobs)
+    assert result.returncode == 2 and "is not a count" in result.stderr
 
 
 # ----------------------------------------------------------------------------
@@ -403,6 +571,18 @@ def test_header_that_sets_the_code_is_refused(line):
     with pytest.raises(search.SearchError, match="sets the code"):
         search.header_params(f"* tt\n{line}\n")
     assert search.header_params("* tt\n.param barcode=3\n") == [".param barcode=3"]
+
+
+# the study of every code sets the code of each run with --at code=N
+@pytest.mark.parametrize("line, code, agrees", [(".param code=14.0", 14, True), (".param tone=1m code = 3", 3, True),
+                                                (".param code=14.0", 13, False), (".param code=x", 14, False),
+                                                (".param code=", 14, False)])
+def test_header_code_of_a_single_code_run(line, code, agrees):
+    if agrees:
+        assert search.header_params(f"* tt\n{line}\n", code) == [line]
+    else:
+        with pytest.raises(search.SearchError, match="sets the code"):
+            search.header_params(f"* tt\n{line}\n", code)
 
 
 @pytest.mark.parametrize("template, message", [
@@ -649,23 +829,25 @@ def test_margin_of_m3_against_a_second_simulation(tmp_path):
     assert found["m3_margin"] == pytest.approx(1.2 - 0.68 - vsg, abs=2e-4)
 
 
+# The stand-in's start file predicts the null at 16.2, 1.1 codes low.
 def test_search_finds_the_standin_null(standin_runs):
     for folder in standin_runs.values():
         found = figures((folder / "command.log").read_text())
         assert found["best_code"] == 17
         assert found["crossing"] == 1
-        assert found["transients"] == 4
+        assert found["start_code"] == 16
+        assert found["transients"] == 4 and found["rounds"] == 2
         # signed IM2 of the stand-in, 0.02 (c - 17.3) x 50 mV / 1.5
         assert found["im2_signed"] == pytest.approx(0.02 * (17 - 17.3) * 0.05 / 1.5, rel=0.02)
 
 
 def test_every_code_of_a_sample_carries_its_draw(standin_runs):
     first, second = (table(folder / "search.txt") for folder in standin_runs.values())
-    assert sorted(first) == [0, 17, 18, 31]
+    assert sorted(first) == [16, 17, 18, 31]
     probes = {code: row["vsg_probe_v"] for code, row in first.items()}
     assert len(set(probes.values())) == 1, probes
     assert len({row["vsg_probe_v"] for row in second.values()}) == 1
-    assert first[0]["vsg_probe_v"] != second[0]["vsg_probe_v"]
+    assert first[31]["vsg_probe_v"] != second[31]["vsg_probe_v"]
 
 
 # Tones of 12.5 mV peak per input: 37.5 mV per tone at OUT, and the cube term
@@ -678,7 +860,7 @@ IM3_DBC   = 20 * math.log10(0.5 * 0.75 * (2 * TONE) ** 3 / TONE_OUT)
 def test_tone_of_at_reaches_the_search_record():
     run, = (standin_sim("tone", "--samples", "0", "--at", f"tone={TONE}") / "spec" / "twotone").iterdir()
     rows = table(run / "search.txt")
-    assert sorted(rows) == [0, 17, 18, 31]
+    assert sorted(rows) == [16, 17, 18, 31]
     for row in rows.values():
         assert row["tone_v"] == pytest.approx(TONE_OUT, rel=2e-3)
     assert rows[17]["im3_dbc"] == pytest.approx(IM3_DBC, abs=0.05)

@@ -8,6 +8,8 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,7 +34,7 @@ DRAIN_NET       = "xbuf_d1"       # D1 of the buffer, as the extraction names it
 SUPPLY_NET      = "vdd"
 CODE_LINE       = re.compile(r"^\s*\.param\s+code\s*=", re.IGNORECASE | re.MULTILINE)
 PARAM_LINE      = re.compile(r"^\s*\.param\s.*$", re.IGNORECASE | re.MULTILINE)
-SETS_CODE       = re.compile(r"(?:^|\s)code\s*=", re.IGNORECASE)
+CODE_VALUE      = re.compile(r"(?:^|\s)code\s*=\s*([^\s]*)", re.IGNORECASE)
 END_LINE        = re.compile(r"^\s*\.end\s*$", re.IGNORECASE | re.MULTILINE)
 SAVE_LINES      = {command: re.compile(rf"^\s*{command}\s", re.MULTILINE) for command in ("linearize", "wrdata")}
 ERROR_LINE      = re.compile(r"^[ \t]*error\b", re.IGNORECASE | re.MULTILINE)
@@ -81,77 +83,114 @@ def _bracket(results):
     return min(pairs, key=lambda pair: pair[1] - pair[0])
 
 
-def check_axis(results, ends):
-    """The quadrature check at the end code farther from the null, the one of larger |IM2|,
-    or at both on a tie. Next to a null the quadrature part is expected to dominate."""
-    size = {code: math.hypot(results[code]["im2_signed"], results[code]["quadrature"]) for code in ends}
-    largest = max(size.values())
-    for code in ends:
-        if size[code] == largest:
-            try:
-                twotone.check_quadrature(results[code])
-            except twotone.QuadratureError as error:
-                raise SearchError(f"code {code}: {error}") from None
+def check_step(results):
+    """The quadrature check on the step of the product between the lowest and the highest
+    simulated code. The code moves the product along the real axis, while the quadrature
+    part, which may exceed the signed IM2 next to the null, hardly changes with it."""
+    low, high = min(results), max(results)
+    step = {name: results[high][name] - results[low][name] for name in ("im2_signed", "quadrature")}
+    try:
+        twotone.check_quadrature(step)
+    except twotone.QuadratureError as error:
+        raise SearchError(f"step from code {low} to {high}: {error}") from None
 
 
-def trim_search(measure, first=FIRST_CODE, last=LAST_CODE, most=MOST_TRANSIENTS):
+def start_codes(start, first, last):
+    """Codes of the first round: the last code, which the M3 margin reads, and the code
+    nearest the predicted null, or the first code without a prediction."""
+    if start is None:
+        return [first, last]
+    if isinstance(start, bool) or not isinstance(start, (int, float)) or not math.isfinite(start):
+        raise SearchError(f"the predicted null {start!r} is not a number")
+    nearest = min(max(math.floor(start + 0.5), first), last - 1)
+    return [nearest, last]
+
+
+def _next_round(results, pair, first, last, left):
+    """The pair that the next round aims at and its codes not yet simulated, at most `left`
+    of them. No codes means that the search is done."""
+    bracket = _bracket(results)
+    if bracket is not None:
+        low, high = bracket
+        if high - low <= 1:
+            return (), []
+        zero = _secant(*pair, results) if len(pair) == 2 else None
+        if zero is None or not low < zero < high:
+            zero = (low + high) / 2
+        aimed = tuple(code for code in _nearest_pair(zero, low, high) if code is not None)
+        codes = [code for code in aimed if code not in results]
+        if not codes:
+            raise SearchError(f"the step to code {aimed[0]} inside {low} to {high} simulated no new code")
+        return aimed, codes[:left]
+
+    ends = [code for code in (first, last) if code not in results]
+    if not ends or not left:
+        return (), []
+    closest = sorted(results, key=lambda code: (abs(results[code]["im2_signed"]), code))[:2]
+    zero = _secant(*closest, results)
+    codes = []
+    if zero is not None and first <= zero <= last and left > len(ends):
+        aimed = tuple(code for code in _nearest_pair(zero, first, last) if code is not None)
+        codes = [code for code in aimed if code not in results]
+    if not codes:
+        aimed, codes = tuple(ends), ends
+    return aimed, codes[:left]
+
+
+def trim_search(measure, first=FIRST_CODE, last=LAST_CODE, most=MOST_TRANSIENTS, start=None, jobs=1):
     """Code of the smallest IM2 found by a secant search on the signed IM2.
 
     measure(code) runs one transient and returns its figures, at least im2_signed,
-    quadrature and im2_dbc. Codes first and last are simulated, then the code nearest
-    the secant zero and its neighbour across the zero, and so on from the secant through
-    the last such pair, until the zero is bracketed by neighbouring codes or `most`
-    transients are spent. A secant that is flat or falls outside the bracket is replaced
-    by bisection. Without a sign change the better end is returned."""
+    quadrature and im2_dbc. The search runs in rounds of one or two codes, up to `jobs`
+    of them at once. The first round is the last code and the code nearest the predicted
+    null `start`, or the first and last codes without one. Each later round is the code
+    nearest the secant zero and its neighbour across that zero. Inside a sign change the
+    secant runs through the last round's pair, or the bracket is bisected where that
+    secant is flat or falls outside it. Without a sign change it runs through the two codes
+    of least signed IM2, and an end code is taken where its zero falls outside the range.
+    The search ends once the zero is bracketed by neighbouring codes, when both end codes
+    give one sign (no crossing), or when `most` transients are spent, and returns the code
+    of least IM2 among those simulated."""
     if not first < last:
         raise SearchError(f"codes {first} to {last} are not a range")
+    if most < 2:
+        raise SearchError(f"a search needs at least two transients, not {most}")
     results = {}
 
-    def simulate(code):
-        if code in results:
-            return
-        if len(results) >= most:
-            raise SearchError(f"the search needs more than {most} transients")
-        found = measure(code)
-        if not isinstance(found, dict):
-            raise SearchError(f"code {code} gave no figures")
-        for name in ("im2_signed", "quadrature", "im2_dbc"):
-            value = found.get(name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise SearchError(f"code {code} gave no finite {name} (got {value!r})")
-        results[code] = found
+    def simulate(codes):
+        with ThreadPoolExecutor(max(1, min(jobs, len(codes)))) as pool:
+            futures = [pool.submit(measure, code) for code in codes]
+        for code, future in zip(codes, futures):
+            found = future.result()
+            if not isinstance(found, dict):
+                raise SearchError(f"code {code} gave no figures")
+            for name in ("im2_signed", "quadrature", "im2_dbc"):
+                value = found.get(name)
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise SearchError(f"code {code} gave no finite {name} (got {value!r})")
+            results[code] = found
 
-    simulate(first)
-    simulate(last)
-    check_axis(results, (first, last))
-    crossing = results[first]["im2_signed"] * results[last]["im2_signed"] <= 0
+    pair = codes = start_codes(start, first, last)
+    rounds = 0
+    while codes:
+        simulate(codes)
+        rounds += 1
+        if rounds == 1:
+            check_step(results)
+        pair = tuple(code for code in pair if code in results)
+        pair, codes = _next_round(results, pair, first, last, most - len(results))
 
-    bracket = None
-    if crossing:
-        low, high = _bracket(results)
-        pair = (first, last)
-        while high - low > 1 and len(results) < most:
-            zero = _secant(*pair, results) if len(pair) == 2 else None
-            if zero is None or not low < zero < high:
-                zero = (low + high) / 2
-            nearest, across = _nearest_pair(zero, low, high)
-            before = len(results)
-            simulate(nearest)
-            pair = (nearest,)
-            if across is not None and results[nearest]["im2_signed"] != 0 and len(results) < most:
-                simulate(across)
-                pair = (nearest, across)
-            if len(results) == before:
-                raise SearchError(f"the step to code {nearest} inside {low} to {high} simulated no new code")
-            low, high = _bracket(results)
-        bracket = high - low
-
+    bracket = _bracket(results)
+    if bracket is None and not (first in results and last in results):
+        raise SearchError(f"no sign change and no end code {first if first not in results else last} "
+                          f"after {most} transients")
     best = min(results, key=lambda code: (results[code]["im2_dbc"], code))
     return {
         "best_code": best,
-        "crossing": int(crossing),
-        "bracket": bracket,
+        "crossing": int(bracket is not None),
+        "bracket": None if bracket is None else bracket[1] - bracket[0],
         "transients": len(results),
+        "rounds": rounds,
         "results": results,
     }
 
@@ -206,13 +245,20 @@ def m3_fingers(netlist, top=TOP_CELL):
 # Transient of one code
 # ----------------------------------------------------------------------------
 
-def header_params(text):
-    """The .param lines of a corner header, which carry the run's --at values. The code is
-    the search's own, so a header that sets it is refused."""
+def header_params(text, code=None):
+    """The .param lines of a corner header, which carry the run's --at values. The search
+    chooses the code, so a header that sets it is refused, unless a single code is run and
+    the header sets that one (a study of every code passes it with --at)."""
     params = [match.group(0).strip() for match in PARAM_LINE.finditer(text)]
     for line in params:
-        if SETS_CODE.search(line):
-            raise SearchError(f"the header sets the code ('{line}'), which the search chooses")
+        for value in CODE_VALUE.findall(line):
+            try:
+                agrees = code is not None and float(value) == code
+            except ValueError:
+                agrees = False
+            if not agrees:
+                raise SearchError(f"the header sets the code ('{line}'), which "
+                                  + ("the search chooses" if code is None else f"differs from code {code}"))
     return params
 
 
@@ -314,6 +360,30 @@ def _code(text):
     return int(value)
 
 
+def read_nulls(path, corner):
+    """Predicted null of a corner, in codes, from the [null] table of a TOML file, or None
+    where the table does not list the corner."""
+    try:
+        with open(path, "rb") as file:
+            nulls = tomllib.load(file).get("null")
+    except OSError as error:
+        raise SearchError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SearchError(f"{path} is not TOML: {error}") from None
+    if not isinstance(nulls, dict) or not nulls:
+        raise SearchError(f"{path} has no [null] table")
+    for name, value in nulls.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not FIRST_CODE <= value <= LAST_CODE:
+            raise SearchError(f"{path}: the null of {name} ({value!r}) is not a code from {FIRST_CODE} to {LAST_CODE}")
+    return nulls.get(corner)
+
+
+def _jobs(text):
+    if not text.isdigit() or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a count of transients")
+    return int(text)
+
+
 def _table(results, path):
     names = ("im2_signed", "quadrature", "im2_dbc", "im3_dbc", "d1_max_v", "vsg3_min_v", "vsg_probe_v", "m3_margin",
              "tone_v")
@@ -339,6 +409,7 @@ def search_figures(search):
         "crossing": search["crossing"],
         **bracket,
         "transients": search["transients"],
+        "rounds": search["rounds"],
         "d1_max_v": max(found["d1_max_v"] for found in ends),
         "m3_margin": min(found["m3_margin"] for found in ends),
     }
@@ -352,6 +423,9 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="corner header (SIGNOFF_HEADER)")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="cells (SIGNOFF_NETLIST)")
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), help="supply, V (SIGNOFF_VDD)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="corner (SIGNOFF_CORNER)")
+    parser.add_argument("--start", help="TOML file with the predicted null of each corner")
+    parser.add_argument("--jobs", type=_jobs, default=1, help="transients at once, one thread each")
     args = parser.parse_args(argv)
 
     try:
@@ -361,10 +435,15 @@ def main(argv=None):
         try:
             template = Path(args.deck).read_text()
             cells = Path(args.netlist).read_text()
-            params = header_params(Path(args.header).read_text())
+            params = header_params(Path(args.header).read_text(), args.code)
         except OSError as error:
             raise SearchError(f"cannot read {error.filename}: {error.strerror}") from None
         fingers = m3_fingers(cells)
+        start = None
+        if args.start and args.code is None:
+            if not args.corner:
+                raise SearchError("no corner for the predicted null: give --corner or run under signoff")
+            start = read_nulls(args.start, args.corner)
 
         def measure(code):
             return run_code(code, template, args.header, args.netlist, args.folder, args.vdd, fingers, params)
@@ -373,9 +452,10 @@ def main(argv=None):
             results = {args.code: measure(args.code)}
             found = dict(results[args.code], code=args.code)
         else:
-            search = trim_search(measure)
+            search = trim_search(measure, start=start, jobs=args.jobs)
             results = search["results"]
-            found = dict(search_figures(search), m3_fingers=len(fingers))
+            start_code = -1 if start is None else start_codes(start, FIRST_CODE, LAST_CODE)[0]
+            found = dict(search_figures(search), start_code=start_code, m3_fingers=len(fingers))
         _table(results, Path(args.folder) / "search.txt")
     except (SearchError, twotone.TwoToneError) as error:
         print(f"search: {error}", file=sys.stderr)

@@ -5,7 +5,8 @@
 # Not a sign-off configuration. The test runs the search command of the im2buf
 # twotone bench on the stand-in of im2buf_search_standin.spice, whose null is
 # at code 17.3, as `signoff sim tests/cases/search_standin.toml twotone
-# --schematic`, at tt and in two mismatch samples.
+# --schematic`, at tt and in two mismatch samples. Its start file predicts
+# the null at 16.2, so the search needs a second round of two codes.
 
 kind = "analog"
 kit  = "ihp-sg13g2"
@@ -40,7 +41,7 @@ schematic = "tests/cases/{cell}_search_standin.spice"
 
 [[bench]]
 name    = "twotone"
-command = "python3 src/sg13layout/search.py benches/im2buf_twotone.sp"
+command = "python3 src/sg13layout/search.py benches/im2buf_twotone.sp --start tests/cases/search_standin_nulls.toml --jobs 2"
 cell    = "im2buf"
 
 [[spec]]
