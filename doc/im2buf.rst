@@ -33,7 +33,7 @@ The copy ratio I(IBDAC)/IBIAS of the buffer schematic at tt is 0.9946, 0.9958 an
 3 Supply and bandwidth
 ======================
 
-The supply current is the VDD current with IBIAS fed from VDD, so it includes the 20 µA reference. The bench op (benches/im2buf_op.sp) runs an operating point at each of the 32 codes and prints the largest current as idd_ma. dac5 draws its full scale at every code, through IREF or through its VDD-side switches, so the supply rises only slowly with the code, and it is largest at code 31 at every corner. The bench ac (benches/im2buf_ac.sp) runs an AC analysis from the differential input to OUT with 1 pF on OUT at codes 0, 16 and 31. It prints bw_mhz, the least of the three upper −3 dB frequencies against the gain at 21 MHz, and gain_db, the least of the three gains at 21 MHz.
+The supply current is the VDD current with IBIAS fed from VDD, so it includes the 20 µA reference. The bench op (benches/im2buf_op.sp) steps the code from 0 to 31 in one transient and prints the largest current as idd_ma, with its code as idd_code (section 3.1). dac5 draws its full scale at every code, through IREF or through its VDD-side switches, so the supply rises only slowly with the code, and it is largest at code 31 at every corner. The bench ac (benches/im2buf_ac.sp) runs an AC analysis from the differential input to OUT with 1 pF on OUT at codes 0, 16 and 31. It prints bw_mhz, the least of the three upper −3 dB frequencies against the gain at 21 MHz, and gain_db, the least of the three gains at 21 MHz.
 
 The figures after extraction with wire resistance are given below, from the spec table of ``signoff run signoff/im2buf.toml`` in .ci/run on a clean clone of commit 3d6e700, whose code, benches and layouts are those of this datasheet. The limits are 1.5 mA and 60 MHz.
 
@@ -52,7 +52,76 @@ The figures after extraction with wire resistance are given below, from the spec
 
 The supply row is the block's thinnest. Its least margin is 84.1 µA (5.6 %) at ff_cold, where the pair and the divider carry the most current. The bandwidth is least at ss_hot and at code 31, where the floating current has taken the most current from XM3 and XM4, and it stays more than twice the limit.
 
-The op bench does not sweep the code in one DC analysis. On the block extracted with wire resistance, a DC sweep of the code fell back from gmin stepping to source stepping and transient op at a few steps of every corner. At tt and sf it left single codes about 16 µA above their neighbours, and at ff_cold one run ran for more than ten minutes before it was stopped. Ramping the bits between codes in steps of a tenth of a code and solving with KLU removed the wrong codes in one layout, but not in the next. A separate operating point at each code solved all 32 codes at all five corners with no fallback, in 31 to 41 s a corner, and its currents follow the code smoothly. The cell dac5, extracted with capacitance only, steps its code in a transient (dac5 datasheet, section 3.1).
+3.1 Code stepping and run time
+------------------------------
+
+The bench op holds each code for 2 µs. A pulse source on each code input, placed only in the bench, toggles bit k every 2^k code periods with edges of 5 ns, so the transient runs for 64 µs. The VDD current is interpolated onto a 2 µs grid, whose points fall at the end of each code period, where the next edges begin. The bench writes the 32 currents to idd.txt, a header line and one line per code (code, current in A), and prints the figures from them. A transient that stops early, which includes an operating point at code 0 that fails, a grid without 33 readings of the current, or a reading that is not a number makes the bench print an error and exit with 1 before it prints a figure. tests/test_im2buf_benches.py checks each case on stand-in cells, the last two on copies of the deck with one line changed.
+
+The bench first swept the code in one DC analysis. On the block extracted with wire resistance the sweep fell back from gmin stepping to source stepping and transient op at a few steps of every corner. At tt and sf it left single codes about 16 µA above their neighbours, and at ff_cold one run ran for more than ten minutes before it was stopped. Ramping the bits between codes in steps of a tenth of a code and solving with KLU removed the wrong codes in one layout, but not in the next. The bench then ran a separate operating point at each code, which solved every code at every corner, but Newton iteration failed at 159 of the 160 operating points of the five corners, and each of them was solved by gmin stepping. In the transient only the operating point at code 0 needs gmin stepping, because the capacitance of the extracted block carries Newton iteration across each edge.
+
+The integration method, the solver, the hold and the edges were chosen from the trials listed below. Each ran on a copy of the tt run folder of the bench, with the lines changed and a ten-digit print of each current added, as ``/usr/bin/time taskset -c 4 ngspice -b run.sp`` (or core 5). The last column is the largest difference from the operating points of the study deck over the 32 codes, from the same print. The trials ran two at a time beside other work, so their times are rough and the iteration counts are the better measure.
+
+.. table:: Trials at tt
+
+   ================  =======  ======  ======  ==========  ==========  ===================
+   Method            Solver   Hold    Edges   Newton      CPU time    Largest difference
+                              (µs)    (ns)    iterations  (s)         (nA)
+   ================  =======  ======  ======  ==========  ==========  ===================
+   gear              sparse   2       5       4,320       66.9, 77.8  0.04
+   gear              KLU      2       5       4,320       32.3        0.04
+   gear              KLU      1       5       4,256       29.5        0.27
+   gear              KLU      0.5     5       4,188       28.4        1.35
+   gear              KLU      0.25    5       4,107       28.1        8.1
+   trapezoidal       KLU      2       5       3,315       20.7        1,558 (code 16)
+   gear, trtol=20    KLU      2       5       3,276       20.0        0.05
+   gear, trtol=20    KLU      1       5       3,210       21.0        0.33
+   gear, trtol=20    KLU      0.5     5       3,144       20.3        2.45
+   gear, trtol=20    KLU      2       2       3,341       21.8        0.09
+   gear, trtol=20    KLU      2       20      4,255       23.6        0.09
+   ================  =======  ======  ======  ==========  ==========  ===================
+
+The trapezoidal rule rang after the edges, left code 16 1.56 µA off and put the largest current at code 30, so the bench integrates with gear. KLU halves the time of an iteration against the default sparse solver, and trtol=20 takes a quarter fewer iterations with the same currents. The hold changes the iteration count little, because the time step grows long once a code has settled. Over the five corners a hold of 0.5 µs read codes up to 4.4 nA from their operating points (fs, code 16), which moved the printed idd_ma by one unit in its sixth digit at ff_cold and fs. Holds of 1 µs and 2 µs stayed within 0.47 nA (ss_hot) and 0.081 nA (fs). The 2 µs hold takes 2 % more iterations than 1 µs over the five corners (16,167 against 15,841) and is kept for its margin. Edges of 2 and 20 ns read the same currents as 5 ns, and 20 ns took 30 % more iterations. The method, the solver and the edges were tried at tt only.
+
+The earlier bench is kept as the study deck analysis/im2buf_op_points.sp with the configuration analysis/im2buf_op_points.toml. It runs a separate operating point at each code and writes idd.txt in the same form. The two benches were run at the five corners and compared by the commands below, where RUN stands for the run folder. The last command pairs the runs by name and exits with 1 when the current of any code, or idd_ma, of any run differs by more than 1 µA, which is 0.07 % of the limit and about 1 % of the least margin.
+
+::
+
+   taskset -c 4,5 signoff sim analysis/im2buf_op_points.toml op_points --corner tt,ss_hot,ff_cold,sf,fs --samples 0 -j 2 --out RUN/points
+   taskset -c 4,5 signoff sim signoff/im2buf.toml op --corner tt,ss_hot,ff_cold,sf,fs --samples 0 -j 2 --out RUN/transient
+   python3 analysis/op_compare.py RUN/points/spec/op_points RUN/transient/spec/op
+
+Both benches printed the same six digits at every code of every corner, so op_compare.py reported no difference in any current or in idd_ma. The figures of the transient and the differences at ten digits, from the copies of the trials (gear, trtol=20, KLU, 2 µs, 5 ns), are given below.
+
+.. table:: Transient against operating points, five corners
+
+   =======  ========  ========  ==================  ==================  ================
+   Corner   idd_ma    idd_code  op_compare largest  Largest difference  idd_ma
+            (mA)                difference (µA)     at ten digits (nA)  difference (nA)
+   =======  ========  ========  ==================  ==================  ================
+   tt       1.33531   31        0                   0.052 (code 1)      0.020
+   ss_hot   1.26453   31        0                   0.044 (code 1)      0.020
+   ff_cold  1.41588   31        0                   0.039 (code 2)      0.010
+   sf       1.33494   31        0                   0.047 (code 1)      0.040
+   fs       1.33547   31        0                   0.081 (code 1)      0.019
+   =======  ========  ========  ==================  ==================  ================
+
+The idd_ma and idd_code of the transient agree with the table of section 3 at every corner. The largest differences fall at codes 1 and 2.
+
+The CPU time of ngspice for each corner is given below for both benches. It is the user and system time of ``/usr/bin/time taskset -c 4 ngspice -b run.sp`` (and core 5) on copies of the run folders of the two ``signoff sim`` commands above, with ``SPICE_USERINIT_DIR`` set to the run's spice folder and ``PDK=ihp-sg13g2``, two runs at a time with each bench on both cores.
+
+.. table:: CPU time of ngspice per corner
+
+   ==========  ==================  ==========
+   Corner      Operating points    Transient
+               (s)                 (s)
+   ==========  ==================  ==========
+   tt          69.6                20.4
+   ss_hot      61.7                16.6
+   ff_cold     63.2                20.6
+   sf          56.1                22.3
+   fs          63.2                20.5
+   total       313.8               100.4
+   ==========  ==================  ==========
 
 4 Headroom
 ==========

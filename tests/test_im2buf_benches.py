@@ -2,6 +2,7 @@
 # test_im2buf_benches.py   im2buf benches on stand-in cells
 # ============================================================================
 
+import importlib.util
 import math
 import re
 from pathlib import Path
@@ -13,6 +14,7 @@ from standins import wrapped
 
 ROOT    = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
+POINTS  = ROOT / "analysis" / "im2buf_op_points.sp"
 BLOCK   = ROOT / "blocks" / "im2buf" / "im2buf.spice"
 CLOAD   = 1e-12      # the decks' load on OUT
 CARRIER = 21e6       # reference frequency of the bandwidth
@@ -58,18 +60,44 @@ def dac_current(code, weights):
 # The stand-in dac5 sinks its bit weights, so
 #   I_DD(code) = 1.62 mA + sum of the weights of the set bits
 # Each weight exceeds the sum of those below it, so every code has its own
-# current, and a swapped, inverted or short bit moves it by 1 uA or more.
+# current, and a swapped, inverted or short bit moves it by 1 uA or more. A
+# reading taken inside an edge would be off by half a weight or more.
 BASE_MA = 1.62
 WEIGHTS = (1, 3, 7, 17, 41)      # uA
 CODE    = re.compile(r"^code (\S+) idd (\S+) mA\s*$", re.M)
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+op_compare = load("op_compare", ROOT / "analysis" / "op_compare.py")
 
 
 def supply_ma(code, weights):
     return BASE_MA + dac_current(code, weights) / 1000
 
 
-def sweep(ran):
-    return [(float(code), float(idd)) for code, idd in CODE.findall(ran.output)]
+def sweep(folder):
+    """VDD current in mA of each code, from the deck's idd.txt."""
+    return [1000 * current for current in op_compare.read_currents(folder / "idd.txt")]
+
+
+def run_points(tmp_path, *cells):
+    return standins.run_deck(POINTS, tmp_path, [BLOCK.read_text(), *cells])
+
+
+# The stand-in dac5_diverge_standin has no working point once D4 is set. With
+# D4 inverted in front of it, code 0 has none either.
+def inverted_diverging_dac5():
+    return ((standins.CASES / "dac5_diverge_standin.spice").read_text()
+            + f".subckt dac5 {DAC_PORTS}\n"
+            + "binvert d4n vss v = v(vdd,vss) - v(d4,vss)\n"
+            + "xstandin d0 d1 d2 d3 d4n iout ibias vdd vss dac5_diverge_standin\n"
+            + ".ends dac5\n")
 
 
 # last-code-high   every weight draws, 1.62 + 69 uA = 1.689 mA at code 31
@@ -95,10 +123,8 @@ def test_op_sweep_sets_the_bits_of_every_code(tmp_path):
     ran = run_deck(tmp_path, "im2buf_op.sp", buffer("buffer_supply_standin"), dac5(WEIGHTS))
     assert not failed(ran), ran.output
 
-    points = sweep(ran)
-    assert [code for code, _ in points] == list(range(32))
-    for code, idd in points:
-        assert idd == pytest.approx(supply_ma(int(code), WEIGHTS), abs=2e-5), f"code {code}"
+    for code, idd in enumerate(sweep(tmp_path)):
+        assert idd == pytest.approx(supply_ma(code, WEIGHTS), abs=2e-5), f"code {code}"
 
 
 def test_op_missing_cell_fails(tmp_path):
@@ -106,18 +132,95 @@ def test_op_missing_cell_fails(tmp_path):
     assert failed(ran), ran.output
     assert "idd_ma" not in ran.figures
     assert "idd_code" not in ran.figures
+    assert not (tmp_path / "idd.txt").exists()
+
+
+# The transient stops in the edge to code 16, between 16 and 16.0025 code
+# periods of 2 us, and the 16 codes before it must not give a figure.
+def test_op_stopped_transient_fails(tmp_path):
+    ran = run_deck(tmp_path, "im2buf_op.sp", buffer("buffer_supply_standin"),
+                   dac5(case="dac5_diverge_standin"))
+    assert ran.returncode != 0, ran.output
+    stopped = re.search(r"Error: the transient stopped at (\S+) s, before the end of code 31", ran.output)
+    assert stopped, ran.output
+    assert 32e-6 <= float(stopped.group(1)) < 32.005e-6
+    assert not ran.figures
+    assert not (tmp_path / "idd.txt").exists()
+
+
+# With no operating point at code 0 the transient never starts.
+def test_op_code_without_operating_point_fails(tmp_path):
+    ran = run_deck(tmp_path, "im2buf_op.sp", buffer("buffer_supply_standin"), inverted_diverging_dac5())
+    assert ran.returncode != 0, ran.output
+    assert "Error: the transient stopped at 0 s, before the end of code 31" in ran.output
+    assert not ran.figures
+    assert not (tmp_path / "idd.txt").exists()
+
+
+# The two guards below can't be reached from a stand-in cell. Each is checked
+# on a copy of the deck with one line changed, a deliberate test bug that the
+# product never carries: a linearize of a source that does not exist, and
+# code 5 made not a number after the linearize.
+@pytest.mark.parametrize("line, change, message", [
+    pytest.param("linearize i(vsupply)\n", "linearize i(vmissing)\n",
+                 "Error: the code grid holds 0 readings of the VDD current, not 33", id="no-grid"),
+    pytest.param("linearize i(vsupply)\n",
+                 "linearize i(vsupply)\nlet huge = 1e308*10\nlet vsupply#branch[6] = huge - huge\n",
+                 "Error: only 31 of the 32 codes have a reading", id="not-a-number"),
+])
+def test_op_code_without_reading_fails(tmp_path, line, change, message):
+    text = (BENCHES / "im2buf_op.sp").read_text()
+    assert text.count(line) == 1
+    (tmp_path / "changed").mkdir()
+    deck = tmp_path / "changed" / "im2buf_op.sp"
+    deck.write_text(text.replace(line, change))
+
+    ran = standins.run_deck(deck, tmp_path, [BLOCK.read_text(), buffer("buffer_supply_standin"), dac5(WEIGHTS)])
+    assert ran.returncode != 0, ran.output
+    assert message in ran.output
+    assert not ran.figures
+
+
+# ----------------------------------------------------------------------------
+# Study deck of one operating point per code
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("weights", [
+    pytest.param(WEIGHTS, id="last-code-high"),
+    pytest.param((1, -3, 7, -17, 41), id="inner-code-high"),
+])
+def test_points_deck_matches_the_sweep(tmp_path, weights):
+    (tmp_path / "sweep").mkdir()
+    (tmp_path / "points").mkdir()
+    ran = run_deck(tmp_path / "sweep", "im2buf_op.sp", buffer("buffer_supply_standin"), dac5(weights))
+    points = run_points(tmp_path / "points", buffer("buffer_supply_standin"), dac5(weights))
+    assert not failed(ran), ran.output
+    assert not failed(points), points.output
+
+    assert sweep(tmp_path / "points") == pytest.approx(sweep(tmp_path / "sweep"), abs=2e-5)
+    assert [float(idd) for _, idd in CODE.findall(points.output)] == pytest.approx(sweep(tmp_path / "points"), abs=2e-5)
+    assert points.figures["idd_ma"] == pytest.approx(ran.figures["idd_ma"], abs=2e-5)
+    assert points.figures["idd_code"] == ran.figures["idd_code"]
+
+
+def test_points_missing_cell_fails(tmp_path):
+    ran = run_points(tmp_path, buffer("buffer_supply_standin"))
+    assert failed(ran), ran.output
+    assert "idd_ma" not in ran.figures
+    assert "idd_code" not in ran.figures
 
 
 # Codes 16 to 31 have no operating point, and the 16 codes before them must
-# not give a figure.
-def test_op_code_without_operating_point_fails(tmp_path):
-    ran = run_deck(tmp_path, "im2buf_op.sp", buffer("buffer_supply_standin"),
-                   dac5(case="dac5_diverge_standin"))
+# not give a figure. idd.txt then holds those 16 codes only.
+def test_points_code_without_operating_point_fails(tmp_path):
+    ran = run_points(tmp_path, buffer("buffer_supply_standin"), dac5(case="dac5_diverge_standin"))
     assert failed(ran), ran.output
     assert "only 16 of the 32 codes have an operating point" in ran.output
     assert "idd_ma" not in ran.figures
     assert "idd_code" not in ran.figures
-    assert [code for code, _ in sweep(ran)] == list(range(16))
+    assert [float(code) for code, _ in CODE.findall(ran.output)] == list(range(16))
+    with pytest.raises(op_compare.CompareError, match="holds 16 of 32 codes"):
+        op_compare.read_currents(tmp_path / "idd.txt")
 
 
 # ----------------------------------------------------------------------------

@@ -51,6 +51,8 @@ The block im2buf has two study configurations of its own. analysis/im2buf_headro
 
 A further study configuration, analysis/dac5_dnl_points.toml, runs the earlier form of the dac5 DNL bench, a separate operating point for each code, and analysis/dnl_compare.py compares its DNL run by run with that of the bench dnl (dac5 datasheet, section 3.1).
 
+In the same way analysis/im2buf_op_points.toml runs the earlier form of the im2buf supply bench, and analysis/op_compare.py compares its current at every code run by run with that of the bench op (im2buf datasheet, section 3.1).
+
 Test inputs that the project writes are kept in tests/cases: stand-in subcircuits as SPICE files, and scripts that write the synthetic two-tone records, DAC code sweeps, null-study runs and guard-ring layouts, each runnable on its own with an output folder. Files taken from elsewhere go in tests/fixtures.
 
 `.ci/run` does the same from a clean clone, installing what is missing first (the tools, and python3-venv where `python3 -m venv` cannot run), and prints the pending list at the end. Every step runs in the virtual environment that make creates, which is new in a clean clone, so an install step missing from the Makefile fails CI. Unit tests that fail are kept as listed misses (pytest xfail with the reason), which pytest prints and which do not fail CI.
