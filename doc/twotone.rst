@@ -331,6 +331,13 @@ Both runs did the same simulations, with 65 transients in the searches and 20 in
 
 In the run of 3ead936 the trim search took 27 s a transient, and the fault 42 s, with the build and extraction of the patched copy running beside it. The searches of the five corners and ten samples took 65 transients, 4.3 a run, against the six a run of the plan's budget. The dnl rows step their code in a transient since commit 3ead936 (dac5 datasheet, section 3.1), which took them from 28.0 minutes in the run before it, at commit 98b2422, to 9.2. That run searched the ten samples only, because the rows at the five corners (section 7.1) came after it, and it took 43 min 21 s and 75.7 CPU minutes on 2 cores.
 
+6.3 Cores of the rows and the faults
+------------------------------------
+
+signoff hands its cores out one per run, and it runs the runs of all rows from one pool, so on 2 cores two runs go at a time. A command bench, such as the trim search, takes one core from that count and is started with OMP_NUM_THREADS=1. It is told nothing else of the cores it may use. Each [[fault]] is run in a copy of the project as a signoff run of its own with ``--only`` on the check that it must fail, and ``-j`` set to the run's cores divided by the number of faults, at least one. With two faults on 2 cores each copy has one core, so the mirror-ratio fault ran its ten tt samples one at a time, two transients each, while guard_ring_open ended within about a minute and left the second core idle.
+
+The search therefore runs the codes of a round at once, each in an ngspice process of one thread (``--jobs 2``). In the fault the second transient of a round uses the idle core. In the main run, where both cores carry a run already, the two processes of a round share one core, which costs no CPU time and leaves the wall time of the rows set by their total.
+
 7 Trim search of im2buf
 =======================
 
