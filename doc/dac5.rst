@@ -158,6 +158,30 @@ The CPU time of the 35 runs that the rows dnl, monotonic and dac5_compliance nee
 
 The two ``signoff sim`` commands, with extraction, the nominal tt run of the sample command and the post steps, took 29.3 min of CPU time with the DC sweep and 8.2 min with the transient, run as ``/usr/bin/time taskset -c 6,7 signoff sim ...``. The load of the machine sets the absolute times. The operating-point bench of the comparison above took 25.8 min of CPU time alongside these measurements, against 18.2 min in an earlier one, in which the DC sweep and the operating-point bench cost the same (30.3 s and 30.8 s a run).
 
+The bench was tried again for a shorter run, on copies of the run folders of ``signoff sim signoff/im2buf.toml dnl --corner tt,ss_hot,ff_cold,sf,fs --samples 0`` and ``--corner tt --samples 30``, with each change judged over the 35 runs against the bounds of the table above. In a run of the bench, 78 % of the CPU time goes to the transient, 9 % to start-up and 6 and 7 % to the operating points at code 0 and of the compliance check. Of the transient's time points, 74 % fall within 50 ns after a code edge, so a shorter hold removes few of them. The trials are given below. The ratio of iterations is that of the Newton iterations summed over the runs that finished, and the CPU ratio is that of the two decks run together on two cores and then swapped, which repeats within about 5 %.
+
+.. table:: Trials for a shorter dnl run, 35 runs
+
+   ==================================  ===========  ==========  =========  ================================
+   Change                              Runs         Iterations  CPU ratio  Outcome
+                                       finished     ratio
+   ==================================  ===========  ==========  =========  ================================
+   tcode = 1 µs                        35           0.984       1.022      within bounds, no saving
+   tcode = 0.5 µs                      35           0.968       −          iout_drop_pct 3.0e-4 % off
+   tcode = 0.25 µs (4 runs)            4            0.95        −          DNL 1.4e-3 LSB off
+   trtol = 30                          35           0.869       −          within bounds
+   trtol = 50, 100, 200                34, 31, 31   0.72–0.77   −          time step too small
+   chgtol = 3e-14                      35           0.829       −          within bounds
+   chgtol = 1e-13                      34           0.72        −          tt sample 23 stops
+   gminfactor = 100                    35           0.956       −          within bounds
+   klu                                 35           0.998       −          within bounds
+   trtol = 30, gminfactor = 100        35           0.826       0.820      within bounds
+   chgtol = 3e-14, gminfactor = 100    35           0.786       0.777      within bounds
+   all three of the rows above         34           0.73        −          tt sample 23 stops
+   ==================================  ===========  ==========  =========  ================================
+
+The best set that stays within the bounds saves 22 % of the CPU time, and one step further stops tt sample 23, so the bench was left as it is. The 30 samples take about 86 % of its CPU time. They also run the compliance operating point, which only the corners' row dac5_compliance reads, at about 6 % of the bench.
+
 4 Unit spread
 =============
 

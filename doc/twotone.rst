@@ -291,50 +291,55 @@ A transient of about one minute is above the 40 s at which finding S1 of the des
 6.2 CI run
 ----------
 
-.ci/run was timed on clean clones of commits 3ead936 and 106c246, each with an empty HOME and under ``taskset -c 0,1``, and both ended with library and im2buf SIGNOFF PASS. The run of 106c246 had PATH set to /usr/local/bin:/usr/bin:/bin, so that make built its virtual environment from the distribution's python3 (3.13). The wall times of the steps are given below. Those of 3ead936 come from its output stamped line by line with the time, and those of 106c246 from the times at which each step wrote its last file, or from signoff's report where a check names its own time. The CPU time is that of ``time`` around the whole run.
+.ci/run was timed on clean clones, each with an empty HOME and under ``taskset -c 0,1``, and every run ended with library and im2buf SIGNOFF PASS. From commit 106c246 on, PATH was set to /usr/local/bin:/usr/bin:/bin, so that make built its virtual environment from the distribution's python3 (3.13). Commit 106c246 is the last before the changes of this section. b7a27a1 starts the trim search from the predicted null and runs two transients at once (section 7), and 9d7c189 adds the op bench that steps the code in a transient (im2buf datasheet, section 3.1). The wall times of the steps are given below. Those of 3ead936, b7a27a1 and 9d7c189 come from their output stamped line by line with the time, and those of 106c246 from the times at which each step wrote its last file, or from signoff's report where a check names its own time. The CPU time is that of ``time`` around the whole run.
 
 .. table:: Time of .ci/run on 2 cores
 
-   ==================================================  ============  ============
-   Step                                                3ead936       106c246
-   ==================================================  ============  ============
-   virtual environment, install and layouts            53 s          25 s
-   unit tests (798 or 826 passed, listed misses)       88 s          88 s
-   guard-ring check and library sign-off               54 s          47 s
-   im2buf: DRC, LVS and extraction                     24 s          48 s
-   im2buf: rows                                        1646 s        1655 s
-   im2buf: faults (mirror_ratio_1to1, guard_ring_open) 457 s         544 s
-   whole run, wall                                     38 min 21 s   39 min 20 s
-   whole run, CPU (user and system)                    66.8 min      67.8 min
-   ==================================================  ============  ============
+   ==================================================  ============  ============  ============  ============
+   Step                                                3ead936       106c246       b7a27a1       9d7c189
+   ==================================================  ============  ============  ============  ============
+   virtual environment, install and layouts            53 s          25 s          24 s          25 s
+   unit tests (passed, listed misses)                  88 s          88 s          84 s          86 s
+   guard-ring check and library sign-off               54 s          47 s          45 s          50 s
+   im2buf: DRC, LVS and extraction                     24 s          48 s          20 s          21 s
+   im2buf: rows                                        1646 s        1655 s        1412 s        1298 s
+   im2buf: faults (mirror_ratio_1to1, guard_ring_open) 457 s         544 s         484 s         605 s
+   whole run, wall                                     38 min 21 s   39 min 20 s   34 min 11 s   34 min 25 s
+   whole run, CPU (user and system)                    66.8 min      67.8 min      62.4 min      61.8 min
+   ==================================================  ============  ============  ============  ============
 
-The run of 106c246 takes 39 min 20 s of the 60 minutes. At 3ead936 the layouts were built twice, once in a copy of the tracked files with a virtual environment of its own and once in the clone with the machine's python3, and at 106c246 they are built once, in the clone's own build/venv. The DRC, LVS and extraction of im2buf run side by side, so their sum (48 s) is more than their wall time. The time of each group of rows is given below, summed over its runs from the deck written to the log closed (or from the command started to its log closed). Every run is one ngspice process on one thread, and the runs went two at a time on the two cores, so these sums are close to their CPU time.
+The runs of b7a27a1 and 9d7c189 were not made on an idle machine. During the run of b7a27a1 the trials of the op bench and of the dnl bench ran on cores 4 to 7, and during the first 21 minutes of the run of 9d7c189 those of the dnl bench ran on cores 6 and 7. The DRC, LVS and extraction of im2buf run side by side, so their sum is more than their wall time. The fault took 605 s at 9d7c189 against 484 s at b7a27a1 with the same 30 transients, at 28.9 s of CPU time a transient against 20 to 26 s of wall time, so the speed of the machine moved it by a fifth between the two runs.
+
+The time of each group of rows is given below. For 3ead936 and 106c246 it is summed over its runs from the deck written to the log closed (or from the command started to its log closed). Every run was then one ngspice process on one thread, and the runs went two at a time on the two cores, so these sums are close to their CPU time. The search now runs two processes at once, which share a core in the main run, so their wall time no longer gives their CPU time. For 9d7c189 the CPU time of every ngspice process was therefore logged by a wrapper on PATH, ``/usr/bin/time -f "%U %S %e $PWD"`` around ngspice, and summed by its run folder.
 
 .. table:: Run time of the groups of rows on 2 cores
 
-   ===============================================  ====  ==========  ==========  ==========
-   Group                                            Runs  Transients  3ead936     106c246
-                                                                      (min)       (min)
-   ===============================================  ====  ==========  ==========  ==========
-   library rows (gallery characterisation)          125   −           1.6         1.3
-   buffer_op, buffer_ac (buffer)                    10    −           0.2         0.2
-   buffer_twotone, buffer_record (buffer)           12    12          3.2         3.7
-   dnl, monotonic, dac5_compliance (dac5)           35    −           9.2         11.6
-   supply_current (im2buf, op)                      5     −           6.3         5.3
-   bandwidth (im2buf, ac)                           5     −           2.1         1.4
-   im2, im3, im2_stretch, m3_margin (twotone)       15    65          29.6        28.8
-   record rows (im2buf, 2.8 µs)                     4     4           3.4         3.4
-   fault mirror_ratio_1to1 (im2 row, patched)       10    20          14.1        16.8
-   ===============================================  ====  ==========  ==========  ==========
+   ===============================================  =========  ==========  ==========  ==========  ==========
+   Group                                            Runs       Transients  3ead936     106c246     9d7c189
+                                                    (before,   (before,    run time    run time    CPU time
+                                                    after)     after)      (min)       (min)       (min)
+   ===============================================  =========  ==========  ==========  ==========  ==========
+   library rows (gallery characterisation)          125        −           1.6         1.3         0.9
+   buffer_op, buffer_ac (buffer)                    10         −           0.2         0.2         0.2
+   buffer_twotone, buffer_record (buffer)           12         12          3.2         3.7         3.0
+   dnl, monotonic, dac5_compliance (dac5)           35         −           9.2         11.6        9.1
+   supply_current (im2buf, op)                      5          −           6.3         5.3         1.9
+   bandwidth (im2buf, ac)                           5          −           2.1         1.4         2.0
+   im2, im3, im2_stretch, m3_margin (twotone)       15         65, 47      29.6        28.8        22.5
+   record rows (im2buf, 2.8 µs)                     4          4           3.4         3.4         3.5
+   fault mirror_ratio_1to1 (im2 row, patched)       10         20, 30      14.1        16.8        14.4
+   ===============================================  =========  ==========  ==========  ==========  ==========
 
-Both runs did the same simulations, with 65 transients in the searches and 20 in the fault, and the groups moved by up to 2.7 minutes between them in both directions. The crossing and bracket rows of section 7.1 read figures that the search prints anyway and add no simulation.
+The searches of the five corners and ten samples took 47 transients at 9d7c189, against 65 before, and every search ended after two rounds. At the five corners each search needed three transients, code 31, the predicted code and one neighbour, and in the samples three in eight and four in two (section 7.1). The fault's searches take three transients each, code 31 and code 14 at once and then code 0, against two before, because code 0 is simulated only once the first round finds no sign change (section 7.3). Its two rounds take about as long as the two transients did one after the other, so the fault's wall time stayed about where it was, and its second core now carries the transient of code 31. The op bench takes 1.9 CPU minutes against 5.3. The ac bench and the record rows did not change, and their times moved by up to 0.6 minutes between the runs. The crossing and bracket rows read figures that the search prints anyway and add no simulation.
+
+The dnl bench was tried for a shorter run and kept as it is, because the best change within its comparison bounds saved 22 % of its CPU time (dac5 datasheet, section 3.1). No other group takes a time out of proportion to its rows. The search is now close to its least, three transients a run, and a transient of the block takes 20 to 29 s of CPU time depending on the machine's speed. On a host 1.58 times slower, as the one that took 60 min 26 s for commit 8ece13f, the run of 9d7c189 would take about 54 minutes. The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" (section 7.7) asks for about 40 minutes on that host before the calibration loop adds its 15, which would need about 25 minutes here, so that budget is not met yet.
 
 In the run of 3ead936 the trim search took 27 s a transient, and the fault 42 s, with the build and extraction of the patched copy running beside it. The searches of the five corners and ten samples took 65 transients, 4.3 a run, against the six a run of the plan's budget. The dnl rows step their code in a transient since commit 3ead936 (dac5 datasheet, section 3.1), which took them from 28.0 minutes in the run before it, at commit 98b2422, to 9.2. That run searched the ten samples only, because the rows at the five corners (section 7.1) came after it, and it took 43 min 21 s and 75.7 CPU minutes on 2 cores.
 
 6.3 Cores of the rows and the faults
 ------------------------------------
 
-signoff hands its cores out one per run, and it runs the runs of all rows from one pool, so on 2 cores two runs go at a time. A command bench, such as the trim search, takes one core from that count and is started with OMP_NUM_THREADS=1. It is told nothing else of the cores it may use. Each [[fault]] is run in a copy of the project as a signoff run of its own with ``--only`` on the check that it must fail, and ``-j`` set to the run's cores divided by the number of faults, at least one. With two faults on 2 cores each copy has one core, so the mirror-ratio fault ran its ten tt samples one at a time, two transients each, while guard_ring_open ended within about a minute and left the second core idle.
+signoff hands its cores out one per run, and it runs the runs of all rows from one pool, so on 2 cores two runs go at a time. A command bench, such as the trim search, takes one core from that count and is started with OMP_NUM_THREADS=1. It is told nothing else of the cores it may use. Each [[fault]] is run in a copy of the project as a signoff run of its own with ``--only`` on the check that it must fail, and ``-j`` set to the run's cores divided by the number of faults, at least one. With two faults on 2 cores each copy has one core. In the run of 106c246 the mirror-ratio fault therefore ran its ten tt samples one at a time, two transients each one after the other, while guard_ring_open ended within about a minute and left the second core idle.
 
 The search therefore runs the codes of a round at once, each in an ngspice process of one thread (``--jobs 2``). In the fault the second transient of a round uses the idle core. In the main run, where both cores carry a run already, the two processes of a round share one core, which costs no CPU time and leaves the wall time of the rows set by their total.
 
@@ -343,7 +348,7 @@ The search therefore runs the codes of a round at once, each in an ngspice proce
 
 The bench twotone of signoff/im2buf.toml is the command ``python3 src/sg13layout/search.py benches/im2buf_twotone.sp --start benches/im2buf_nulls.toml --jobs 2``. signoff runs it once for each corner and each mismatch sample, and it starts ngspice once per code. Each run puts the corner's header, which carries the sample's seed, and the extracted cells in front of the deck. After the deck it repeats the header's .param lines and then sets the supply and the code, because ngspice keeps the last definition of a parameter and the deck sets its own tone amplitude. Every transient of one sample therefore carries the same mismatch draw, and ``--at tone=12.5m`` reaches the deck as it does for the record bench. A header that sets the code is refused, since the search chooses it. A test runs the command on a stand-in of im2buf in two samples and finds the V_SG of the bench's PMOS probe, which follows its own draw, the same at every code of a sample and different between the samples.
 
-The search runs in rounds of one or two codes, and the two codes of a round run at once, each in an ngspice process of one thread. The first round is code 31, which the margin of XM3 needs in every run, and the code nearest the corner's predicted null, which benches/im2buf_nulls.toml gives for each corner (the tt samples take the tt null). The predictions are the zeros of the final brackets at the five corners in the CI run of commit 7183505. A corner that the file does not list starts from codes 0 and 31. The quadrature check of section 1 is applied to the step of the product between the lowest and the highest code of the first round. The code moves the product along the real axis, while the quadrature part of about 2·10⁻⁴ of the tone changes by a few per cent of that over the range, so the step passes with a ratio of about 0.03 wherever the two codes lie. A single code next to the null cannot be checked, because there the quadrature part may exceed the signed IM2 (section 7.4).
+The search runs in rounds of one or two codes, and the two codes of a round run at once, each in an ngspice process of one thread. The first round is code 31, which the margin of XM3 needs in every run, and the code nearest the corner's predicted null, which benches/im2buf_nulls.toml gives for each corner (the tt samples take the tt null). The predictions are the zeros of the final brackets at the five corners in the CI run of commit 7183505. A corner that the file does not list starts from codes 0 and 31. The quadrature check of section 1 is applied to the step of the product between the lowest and the highest code of the first round. The code moves the product along the real axis, while the quadrature part of about 2·10⁻⁴ of the tone changes only a few per cent as much, so the step passes with a ratio of about 0.03 wherever the two codes lie. A single code next to the null cannot be checked, because there the quadrature part may exceed the signed IM2 (section 7.4).
 
 Each later round takes the zero of a secant and simulates the code nearest it and its neighbour across it, unless one of them is simulated already. Where the simulated codes change sign, the secant runs through the last round's pair, and the bracket is bisected where that secant is flat or falls outside it. Where they do not, the secant runs through the two codes of least signed IM2, and a missing end code is simulated where its zero falls outside the range, or where the transients left would not reach the ends otherwise. The search ends when the closest pair of simulated codes of opposite sign are neighbours, when codes 0 and 31 give one sign, or when seven transients are spent. It reports the code of the least IM2 among the codes it simulated, with the IM3 at that code, crossing = 1 and the width of the final bracket in codes after a sign change, or crossing = 0 without a bracket once both end codes gave one sign. A prediction that is wrong costs transients and never the reported code. A run fails when ngspice exits with an error or prints an error line, when a record is missing, short or garbled, when the step of the first round fails the quadrature check, or when the predictions file is missing or garbled.
 
@@ -375,26 +380,26 @@ V_SG of XM3 is read at each of its fingers, from the source node to the gate nod
 7.1 Corners and samples
 -----------------------
 
-signoff runs a row with samples in the ten tt mismatch samples alone, so the locked rows im2, im3 and im2_stretch hold the samples, and the project rows im2_corners, im3_corners and im2_stretch_corners hold the same limits at the five corners without mismatch. m3_margin holds the margin of XM3 at the corners and m3_margin_samples in the samples. The project rows crossing and crossing_samples require crossing = 1, so a null outside the DAC range fails a row instead of ending quietly on an end code, and bracket and bracket_samples require a final bracket of at most one code. The search at the five corners is given below, from the CI run of section 6.2 (commit 3ead936). The block is extracted with wire resistance.
+signoff runs a row with samples in the ten tt mismatch samples alone, so the locked rows im2, im3 and im2_stretch hold the samples, and the project rows im2_corners, im3_corners and im2_stretch_corners hold the same limits at the five corners without mismatch. m3_margin holds the margin of XM3 at the corners and m3_margin_samples in the samples. The project rows crossing and crossing_samples require crossing = 1, so a null outside the DAC range fails a row instead of ending quietly on an end code, and bracket and bracket_samples require a final bracket of at most one code. The search at the five corners is given below, from the CI run of commit 9d7c189 (section 6.2). The block is extracted with wire resistance.
 
 .. table:: Trim search at the corners
 
    =======  ====  ========  ========  ===========  ===========  ==========  ========  ========
    Corner   Best  IM2       IM3       Signed IM2   Quadrature   Transients  V(D1)     m3_margin
-            code  (dBc)     (dBc)     (10⁻⁴)       (10⁻⁴)                   max (V)   (V)
+            code  (dBc)     (dBc)     (10⁻⁴)       (10⁻⁴)       (rounds)    max (V)   (V)
    =======  ====  ========  ========  ===========  ===========  ==========  ========  ========
-   tt       14    −72.77    −51.95    0.109        2.30         5           0.655     0.128
-   ss_hot   9     −68.16    −48.00    −3.144       2.32         4           0.633     0.144
-   ff_cold  24    −73.81    −54.77    −0.408       2.00         5           0.686     0.108
-   sf       13    −71.33    −52.48    −1.445       2.30         4           0.680     0.128
-   fs       15    −72.55    −51.40    0.751        2.24         5           0.631     0.129
+   tt       14    −72.77    −51.95    0.107        2.30         3 (2)       0.655     0.128
+   ss_hot   9     −68.16    −48.00    −3.143       2.33         3 (2)       0.633     0.144
+   ff_cold  24    −73.81    −54.77    −0.413       2.00         3 (2)       0.686     0.108
+   sf       13    −71.33    −52.48    −1.447       2.30         3 (2)       0.680     0.128
+   fs       15    −72.55    −51.40    0.749        2.24         3 (2)       0.631     0.129
    =======  ====  ========  ========  ===========  ===========  ==========  ========  ========
 
-Every corner crosses zero, and every search ends on a pair of neighbouring codes that brackets it. ss_hot has the least IM2 margin. Its zero falls about halfway between codes 9 and 10 (signed IM2 −3.1·10⁻⁴ and +3.9·10⁻⁴), and the quadrature part adds 2.3·10⁻⁴, so its best code gives −68.2 dBc, 13.2 dB inside the im2 limit and 1.8 dB short of the −70 dBc stretch row. The IM3 at its best code, −48.0 dBc, is the least IM3 margin, 3.0 dB. The margin of XM3 is least at ff_cold, 0.108 V at code 31, and at every corner it is least at code 31.
+Every corner crosses zero, and every search ends on a pair of neighbouring codes that brackets it. Each started from its predicted code and code 31, and the secant through them fell next to the predicted code, so a single neighbour closed the bracket. The best codes are those of the CI run of commit 3ead936, which searched from the end codes with four or five transients a corner, and the IM2 agrees with it within 0.01 dB. ss_hot has the least IM2 margin. Its zero falls about halfway between codes 9 and 10 (signed IM2 −3.1·10⁻⁴ and +3.9·10⁻⁴), and the quadrature part adds 2.3·10⁻⁴, so its best code gives −68.2 dBc, 13.2 dB inside the im2 limit and 1.8 dB short of the −70 dBc stretch row. The IM3 at its best code, −48.0 dBc, is the least IM3 margin, 3.0 dB. The margin of XM3 is least at ff_cold, 0.108 V at code 31, and at every corner it is least at code 31.
 
-Over the ten tt samples of the same run the best codes were 12 to 15, the IM2 −71.21 to −72.81 dBc (worst sample 9), the IM3 −51.13 to −52.42 dBc (worst sample 10) and m3_margin 0.126 to 0.132 V. Eight samples needed four transients and two needed five, so the fifteen searches used 65 transients.
+Over the ten tt samples of the same run the best codes were 12 to 15, the IM2 −71.20 to −72.81 dBc (worst sample 9), the IM3 −51.13 to −52.42 dBc (worst sample 10) and m3_margin 0.126 to 0.132 V. Every sample crossed zero and ended on a bracket of one code. Eight samples needed three transients and two needed four (samples 1 and 2, with nulls at 12.2 and 12.0, two codes below the tt prediction), all in two rounds, so the fifteen searches used 47 transients. From the end codes, in the CI runs before this change, eight samples had needed four transients and two five, 65 transients with the corners, and they picked the same best code in every sample.
 
-The timed CI run of commit 106c246 (section 6.2) gave crossing = 1 and bracket = 1 at the five corners and in the ten samples, so the rows crossing, crossing_samples, bracket and bracket_samples were met everywhere. Its best codes were those of the table above at every corner, with the IM2 within 0.02 dB, and in the samples the IM2 ranged from −71.20 to −72.81 dBc.
+In sample 2 the signed IM2 at code 12 is about 3·10⁻⁷ of the tone, a null almost exactly on the code. Its sign came out negative in this run and positive in a ``signoff sim`` run of the twotone bench with the same search on another extraction of the block, which then needed a third round for code 11. Both runs picked code 12 at −72.65 dBc.
 
 7.2 Brute force at tt
 ---------------------
@@ -417,7 +422,7 @@ Both starts pick the same code as the brute force, and on the same runs the same
 7.3 The 1:1 fault
 -----------------
 
-The fault mirror_ratio_1to1 (tests/faults/mirror_ratio_1to1.patch) gives XS1 and XS1C the size of XS2 and XS2C in the schematic and draws the mirror 1:1 in the layout, so D1 and OUT receive equal floating currents. The patched buffer and im2buf pass DRC, LVS and extraction (``signoff run signoff/im2buf.toml --only drc,lvs,pex`` in a patched copy). Its [[fault]] entry in signoff/im2buf.toml simulates the im2 row alone on the patched block, which must then fail. In the CI run of section 6.2 the fault check passed, and the patched block gave the figures below in the ten tt samples, each search ending after two transients without a sign change, at code 31.
+The fault mirror_ratio_1to1 (tests/faults/mirror_ratio_1to1.patch) gives XS1 and XS1C the size of XS2 and XS2C in the schematic and draws the mirror 1:1 in the layout, so D1 and OUT receive equal floating currents. The patched buffer and im2buf pass DRC, LVS and extraction (``signoff run signoff/im2buf.toml --only drc,lvs,pex`` in a patched copy). Its [[fault]] entry in signoff/im2buf.toml simulates the im2 row alone on the patched block, which must then fail. In the CI run of commit 9d7c189 (section 6.2) the fault check passed, and the patched block gave the figures below in the ten tt samples. Each search ran code 14, next to the tt prediction, and code 31 at once, found no sign change, ran code 0 and ended without a sign change at code 31 after three transients. The figures agree, to the two decimals given, with those of the CI run of commit 3ead936, where the search ran the two end codes alone.
 
 .. table:: Trim search with the 1:1 fault, tt samples
 
@@ -458,7 +463,7 @@ With seed 7919, ``signoff sim signoff/im2buf.toml twotone --corner ff_cold --sam
    31    4.17         2.24         −66.50
    ====  ===========  ===========  ==========
 
-Between codes 0 and 31 the signed IM2 moves by 7.15·10⁻³ and the quadrature part by 0.7·10⁻⁴, so the code moves the product along the real axis, and code 0, the far end, passes the check with a ratio of 0.023. With the check at the far end the same command at commit 5f16f73 measured every sample. The results are given below.
+Between codes 0 and 31 the signed IM2 moves by 7.15·10⁻³ and the quadrature part by 0.7·10⁻⁴, so the code moves the product along the real axis, and code 0, the far end, passes the check with a ratio of 0.023. The search now checks the step between the two codes of its first round instead. From a start at 28.6 that step runs from code 29 to 31, where the signed IM2 moves by 3.5·10⁻⁴ and the quadrature part by 0.13·10⁻⁴, a ratio of 0.04, while codes 29 and 31 alone both fail (tests/test_search.py). With the check at the far end the same command at commit 5f16f73 measured every sample. The results are given below.
 
 .. table:: Trim search at ff_cold, seed 7919
 
