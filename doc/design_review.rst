@@ -30,7 +30,7 @@ The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries twelve rev
      - Five corners and ten samples of twotone at ten transients of 2.5 µs each exceed the 60 minute CI budget, and the sample count is locked.
      - high
      - At most seven transients of 0.3 µs settling and a 1 µs record, used only after a 2 µs record agrees within 0.5 dB.
-     - One transient of the extracted buffer was timed and the CI budget was redone from it (section 6 of the two-tone study). The settle time is 0.6 µs and not 0.3 µs, because a 0.3 µs settle left the 1 µs record 2.7 dB away from the 2 µs record next to the null. The rows buffer_record_im2 and buffer_record_im3 hold the agreement within 0.5 dB at tt, at I_DAC 0 and at 42 µA next to the tt null. The trim search of im2buf runs a shorter transient, with the tones ramped in over 0.15 µs and a 0.3 µs settle, at most seven transients a run (4.3 on average over the fifteen runs of commit 3ead936 from the end codes, and 3.1 at commit 9d7c189 from the predicted null), and the rows record_im2, record_im3, record_im2_ss_hot and record_im3_ss_hot hold it within 0.5 dB of a 2 µs record at tt and ss_hot (two-tone study, section 2.1). CI on 2 cores took 38 min 21 s with the search at commit 3ead936, 39 min 20 s at commit 106c246 and 34 min 25 s at commit 9d7c189 (section 6.2 of the two-tone study).
+     - One transient of the extracted buffer was timed and the CI budget was redone from it (section 6 of the two-tone study). The settle time is 0.6 µs and not 0.3 µs, because a 0.3 µs settle left the 1 µs record 2.7 dB away from the 2 µs record next to the null. The rows buffer_record_im2 and buffer_record_im3 hold the agreement within 0.5 dB at tt, at I_DAC 0 and at 42 µA next to the tt null. The trim search of im2buf runs a shorter transient, with the tones ramped in over 0.15 µs and a 0.3 µs settle, at most seven transients a run (4.3 on average over the fifteen runs of commit 3ead936 from the end codes, and 3.1 at commit 9d7c189 from the predicted null), and the rows record_im2, record_im3, record_im2_ss_hot and record_im3_ss_hot hold it within 0.5 dB of a 2 µs record at tt and ss_hot (two-tone study, section 2.1). CI on 2 cores took 38 min 21 s with the search at commit 3ead936, 39 min 20 s at commit 106c246 and 31 min 25 s at commit 8274ccd, on an idle machine (section 6.2 of the two-tone study).
    * - R4
      - At code 31 with 220 µA per input device, M3 keeps 65 µA at DC and is cut off at each two-tone envelope peak from about code 28, and earlier for a sample whose pair current is low.
      - medium

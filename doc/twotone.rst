@@ -291,48 +291,48 @@ A transient of about one minute is above the 40 s at which finding S1 of the des
 6.2 CI run
 ----------
 
-.ci/run was timed on clean clones, each with an empty HOME and under ``taskset -c 0,1``, and every run ended with library and im2buf SIGNOFF PASS. From commit 106c246 on, PATH was set to /usr/local/bin:/usr/bin:/bin, so that make built its virtual environment from the distribution's python3 (3.13). Commit 106c246 is the last before the changes of this section. b7a27a1 starts the trim search from the predicted null and runs two transients at once (section 7), and 9d7c189 adds the op bench that steps the code in a transient (im2buf datasheet, section 3.1). The wall times of the steps are given below. Those of 3ead936, b7a27a1 and 9d7c189 come from their output stamped line by line with the time, and those of 106c246 from the times at which each step wrote its last file, or from signoff's report where a check names its own time. The CPU time is that of ``time`` around the whole run.
+.ci/run was timed on clean clones, each with an empty HOME and under ``taskset -c 0,1``, and every run ended with library and im2buf SIGNOFF PASS. From commit 106c246 on, PATH was set to /usr/local/bin:/usr/bin:/bin, so that make built its virtual environment from the distribution's python3 (3.13). Commit 106c246 is the last before the changes of this section. b7a27a1 starts the trim search from the predicted null and runs two transients at once (section 7), and 9d7c189 adds the op bench that steps the code in a transient (im2buf datasheet, section 3.1). 8274ccd differs from 9d7c189 in its documents only. The wall times of the steps are given below. Those of 3ead936, b7a27a1, 9d7c189 and 8274ccd come from their output stamped line by line with the time, and those of 106c246 from the times at which each step wrote its last file, or from signoff's report where a check names its own time. The CPU time is that of ``time`` around the whole run.
 
 .. table:: Time of .ci/run on 2 cores
 
-   ==================================================  ============  ============  ============  ============
-   Step                                                3ead936       106c246       b7a27a1       9d7c189
-   ==================================================  ============  ============  ============  ============
-   virtual environment, install and layouts            53 s          25 s          24 s          25 s
-   unit tests (passed, listed misses)                  88 s          88 s          84 s          86 s
-   guard-ring check and library sign-off               54 s          47 s          45 s          50 s
-   im2buf: DRC, LVS and extraction                     24 s          48 s          20 s          21 s
-   im2buf: rows                                        1646 s        1655 s        1412 s        1298 s
-   im2buf: faults (mirror_ratio_1to1, guard_ring_open) 457 s         544 s         484 s         605 s
-   whole run, wall                                     38 min 21 s   39 min 20 s   34 min 11 s   34 min 25 s
-   whole run, CPU (user and system)                    66.8 min      67.8 min      62.4 min      61.8 min
-   ==================================================  ============  ============  ============  ============
+   ==================================================  ===========  ===========  ===========  ===========  ===========
+   Step                                                3ead936      106c246      b7a27a1      9d7c189      8274ccd
+   ==================================================  ===========  ===========  ===========  ===========  ===========
+   virtual environment, install and layouts            53 s         25 s         24 s         25 s         26 s
+   unit tests (passed, listed misses)                  88 s         88 s         84 s         86 s         102 s
+   guard-ring check and library sign-off               54 s         47 s         45 s         50 s         51 s
+   im2buf: DRC, LVS and extraction                     24 s         48 s         20 s         21 s         20 s
+   im2buf: rows                                        1646 s       1655 s       1412 s       1298 s       1238 s
+   im2buf: faults (mirror_ratio_1to1, guard_ring_open) 457 s        544 s        484 s        605 s        466 s
+   whole run, wall                                     38 min 21 s  39 min 20 s  34 min 11 s  34 min 25 s  31 min 25 s
+   whole run, CPU (user and system)                    66.8 min     67.8 min     62.4 min     61.8 min     56.7 min
+   ==================================================  ===========  ===========  ===========  ===========  ===========
 
-The runs of b7a27a1 and 9d7c189 were not made on an idle machine. During the run of b7a27a1 the trials of the op bench and of the dnl bench ran on cores 4 to 7, and during the first 21 minutes of the run of 9d7c189 those of the dnl bench ran on cores 6 and 7. The DRC, LVS and extraction of im2buf run side by side, so their sum is more than their wall time. The fault took 605 s at 9d7c189 against 484 s at b7a27a1 with the same 30 transients, at 28.9 s of CPU time a transient against 20 to 26 s of wall time, so the speed of the machine moved it by a fifth between the two runs.
+The run of 8274ccd was made with nothing else running on the machine, and it ended with exit 0. The runs of b7a27a1 and 9d7c189 were not. During the run of b7a27a1 the trials of the op bench and of the dnl bench ran on cores 4 to 7, and during the first 21 minutes of the run of 9d7c189 those of the dnl bench ran on cores 6 and 7. The DRC, LVS and extraction of im2buf run side by side, so their sum is more than their wall time. The fault took 605 s at 9d7c189 and 466 s at 8274ccd with the same 30 transients, at 28.9 and 22.1 s of CPU time a transient, so the speed of the machine moved it by a quarter between the two runs.
 
-The time of each group of rows is given below. For 3ead936 and 106c246 it is summed over its runs from the deck written to the log closed (or from the command started to its log closed). Every run was then one ngspice process on one thread, and the runs went two at a time on the two cores, so these sums are close to their CPU time. The search now runs two processes at once, which share a core in the main run, so their wall time no longer gives their CPU time. For 9d7c189 the CPU time of every ngspice process was therefore logged by a wrapper on PATH, ``/usr/bin/time -f "%U %S %e $PWD"`` around ngspice, and summed by its run folder.
+The time of each group of rows is given below. For 3ead936 and 106c246 it is summed over its runs from the deck written to the log closed (or from the command started to its log closed). Every run was then one ngspice process on one thread, and the runs went two at a time on the two cores, so these sums are close to their CPU time. The search now runs two processes at once, which share a core in the main run, so their wall time no longer gives their CPU time. For 8274ccd the CPU time of every ngspice process was therefore logged by a wrapper on PATH, ``/usr/bin/time -f "%U %S %e $PWD"`` around ngspice, and summed by its run folder.
 
 .. table:: Run time of the groups of rows on 2 cores
 
    ===============================================  =========  ==========  ==========  ==========  ==========
-   Group                                            Runs       Transients  3ead936     106c246     9d7c189
+   Group                                            Runs       Transients  3ead936     106c246     8274ccd
                                                     (before,   (before,    run time    run time    CPU time
                                                     after)     after)      (min)       (min)       (min)
    ===============================================  =========  ==========  ==========  ==========  ==========
-   library rows (gallery characterisation)          125        −           1.6         1.3         0.9
+   library rows (gallery characterisation)          125        −           1.6         1.3         1.0
    buffer_op, buffer_ac (buffer)                    10         −           0.2         0.2         0.2
-   buffer_twotone, buffer_record (buffer)           12         12          3.2         3.7         3.0
+   buffer_twotone, buffer_record (buffer)           12         12          3.2         3.7         2.8
    dnl, monotonic, dac5_compliance (dac5)           35         −           9.2         11.6        9.1
-   supply_current (im2buf, op)                      5          −           6.3         5.3         1.9
-   bandwidth (im2buf, ac)                           5          −           2.1         1.4         2.0
-   im2, im3, im2_stretch, m3_margin (twotone)       15         65, 47      29.6        28.8        22.5
-   record rows (im2buf, 2.8 µs)                     4          4           3.4         3.4         3.5
-   fault mirror_ratio_1to1 (im2 row, patched)       10         20, 30      14.1        16.8        14.4
+   supply_current (im2buf, op)                      5          −           6.3         5.3         1.7
+   bandwidth (im2buf, ac)                           5          −           2.1         1.4         1.9
+   im2, im3, im2_stretch, m3_margin (twotone)       15         65, 47      29.6        28.8        21.2
+   record rows (im2buf, 2.8 µs)                     4          4           3.4         3.4         3.3
+   fault mirror_ratio_1to1 (im2 row, patched)       10         20, 30      14.1        16.8        11.1
    ===============================================  =========  ==========  ==========  ==========  ==========
 
-The searches of the five corners and ten samples took 47 transients at 9d7c189, against 65 before, and every search ended after two rounds. At the five corners each search needed three transients, code 31, the predicted code and one neighbour, and in the samples three in eight and four in two (section 7.1). The fault's searches take three transients each, code 31 and code 14 at once and then code 0, against two before, because code 0 is simulated only once the first round finds no sign change (section 7.3). Its two rounds take about as long as the two transients did one after the other, so the fault's wall time stayed about where it was, and its second core now carries the transient of code 31. The op bench takes 1.9 CPU minutes against 5.3. The ac bench and the record rows did not change, and their times moved by up to 0.6 minutes between the runs. The crossing and bracket rows read figures that the search prints anyway and add no simulation.
+The searches of the five corners and ten samples took 47 transients at 9d7c189 and at 8274ccd, against 65 before, and every search ended after two rounds. At the five corners each search needed three transients, code 31, the predicted code and one neighbour, and in the samples three in eight and four in two (section 7.1). The fault's searches take three transients each, code 31 and code 14 at once and then code 0, against two before, because code 0 is simulated only once the first round finds no sign change (section 7.3). Its two rounds take about as long as the two transients did one after the other, so the fault's wall time changed little (466 s against 544 s), and its second core now carries the transient of code 31. The op bench takes 1.7 CPU minutes against 5.3. The ac bench and the record rows did not change, and their times moved by up to 0.5 minutes between the runs. The crossing and bracket rows read figures that the search prints anyway and add no simulation.
 
-The dnl bench was tried for a shorter run and kept as it is, because the best change within its comparison bounds saved 22 % of its CPU time (dac5 datasheet, section 3.1). No other group takes a time out of proportion to its rows. The search is now close to its least, three transients a run, and a transient of the block takes 20 to 29 s of CPU time depending on the machine's speed. On a host 1.58 times slower, as the one that took 60 min 26 s for commit 8ece13f, the run of 9d7c189 would take about 54 minutes. The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" (section 7.7) asks for about 40 minutes on that host before the calibration loop adds its 15, which would need about 25 minutes here, so that budget is not met yet.
+The dnl bench was tried for a shorter run and kept as it is, because the best change within its comparison bounds saved 22 % of its CPU time (dac5 datasheet, section 3.1). No other group takes a time out of proportion to its rows. The search is now close to its least, three transients a run, and a transient of the block takes 22 to 29 s of CPU time depending on the machine's speed. On a host 1.58 times slower, as the one that took 60 min 26 s for commit 8ece13f, the run of 8274ccd would take about 50 minutes. The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" (section 7.7) asks for about 40 minutes on that host before the calibration loop adds its 15, which would need about 25 minutes here, so that budget is not met yet. The run of 8274ccd meets the 40 minutes on 2 cores of this machine that CI is held to now.
 
 In the run of 3ead936 the trim search took 27 s a transient, and the fault 42 s, with the build and extraction of the patched copy running beside it. The searches of the five corners and ten samples took 65 transients, 4.3 a run, against the six a run of the plan's budget. The dnl rows step their code in a transient since commit 3ead936 (dac5 datasheet, section 3.1), which took them from 28.0 minutes in the run before it, at commit 98b2422, to 9.2. That run searched the ten samples only, because the rows at the five corners (section 7.1) came after it, and it took 43 min 21 s and 75.7 CPU minutes on 2 cores.
 
