@@ -123,7 +123,7 @@ def test_no_crossing_reports_the_better_end(ends, best):
     curve = Curve(lambda code: first + (last - first) * code / 31)
     found = search.trim_search(curve)
     assert found == {"best_code": best, "crossing": 0, "bracket": None, "transients": 2, "rounds": 1,
-                     "results": found["results"]}
+                     "start_code": -1, "results": found["results"]}
     assert curve.calls == [0, 31]
 
 
@@ -266,7 +266,7 @@ def test_start_on_either_side_of_the_zero(start, calls):
     found = search.trim_search(curve, start=start)
     assert curve.calls == calls
     assert found["best_code"] == 17 and found["crossing"] == 1 and found["bracket"] == 1
-    assert found["rounds"] == 2
+    assert found["rounds"] == 2 and found["start_code"] == calls[0]
 
 
 def test_start_at_the_first_code_is_the_search_from_the_ends():

@@ -170,7 +170,7 @@ def trim_search(measure, first=FIRST_CODE, last=LAST_CODE, most=MOST_TRANSIENTS,
                     raise SearchError(f"code {code} gave no finite {name} (got {value!r})")
             results[code] = found
 
-    pair = codes = start_codes(start, first, last)
+    pair = codes = first_round = start_codes(start, first, last)
     rounds = 0
     while codes:
         simulate(codes)
@@ -191,6 +191,7 @@ def trim_search(measure, first=FIRST_CODE, last=LAST_CODE, most=MOST_TRANSIENTS,
         "bracket": None if bracket is None else bracket[1] - bracket[0],
         "transients": len(results),
         "rounds": rounds,
+        "start_code": -1 if start is None else first_round[0],
         "results": results,
     }
 
@@ -454,8 +455,7 @@ def main(argv=None):
         else:
             search = trim_search(measure, start=start, jobs=args.jobs)
             results = search["results"]
-            start_code = -1 if start is None else start_codes(start, FIRST_CODE, LAST_CODE)[0]
-            found = dict(search_figures(search), start_code=start_code, m3_fingers=len(fingers))
+            found = dict(search_figures(search), start_code=search["start_code"], m3_fingers=len(fingers))
         _table(results, Path(args.folder) / "search.txt")
     except (SearchError, twotone.TwoToneError) as error:
         print(f"search: {error}", file=sys.stderr)
