@@ -758,3 +758,94 @@ def test_stretched_columns_meet_a_taller_block(layout):
     top.connect("VSS")
     with pytest.raises(RouteError, match="already runs past"):
         top.stretch(short, floor + 1000, ceiling)
+
+
+# ----------------------------------------------------------------------------
+# Wide nets
+# ----------------------------------------------------------------------------
+
+WIDE = {"VSS": 2.0, "D1": 1.0}
+
+
+def wide_pair(layout, name, w, wide=WIDE, gate="split"):
+    gates = ("G1", "G2") if gate == "split" else ("D1", "D1")
+    pattern = arrays.dummy_flanked(arrays.common_centroid({"A": 2, "B": 2}), columns=1)
+    return matched_array(layout, name, "nmos", w, 0.5, 2, pattern, nets={
+        "A": {"D": "D1", "G": gates[0], "S": "VSS"},
+        "B": {"D": "D2", "G": gates[1], "S": "VSS"},
+    }, bulk="VSS", right=["D1", "D2", "VSS"], left=[] if gate != "split" else ["G1", "G2"], wide=wide)
+
+
+def metal_of(block, layer, net):
+    return [box for box, owner in block.router.shapes.get(layer, []) if owner == net]
+
+
+def trunk_heights(block, net):
+    # horizontal Metal2 pieces longer than 5 um: the trunks
+    return sorted({box.height() for box in metal_of(block, "Metal2", net) if box.width() > 5000})
+
+
+@pytest.mark.parametrize("w", [0.5, 5.0])
+def test_wide_nets_take_wide_trunks_and_columns(layout, w):
+    block = wide_pair(layout, "pair", w)
+
+    assert trunk_heights(block, "VSS") == [2000]
+    assert trunk_heights(block, "D1") == [1000]
+    assert trunk_heights(block, "D2") == [260]
+    columns = {net: box for net, shapes in block.terminals.items() for layer, box in shapes if layer == "Metal3"}
+    assert (columns["VSS"].width(), columns["D1"].width(), columns["D2"].width()) == (2000, 1000, 260)
+    assert columns["D1"].right < columns["D2"].left < columns["D2"].right < columns["VSS"].left
+    assert columns["D2"].left - columns["D1"].right >= round(tech().metal["Metal3"].wide_space * 1000)
+
+
+@pytest.mark.parametrize("w", [0.5, 5.0])
+def test_wide_trunks_keep_their_space(layout, w):
+    block = wide_pair(layout, "pair", w)
+
+    trunks = [(net, box) for net in ("VSS", "D1", "D2") for box in metal_of(block, "Metal2", net) if box.width() > 5000]
+    wide_space = round(tech().metal["Metal2"].wide_space * 1000)
+    for net, box in trunks:
+        for other, other_box in trunks:
+            if other != net and other_box.left < box.right and box.left < other_box.right:
+                gap = max(other_box.bottom - box.top, box.bottom - other_box.top)
+                assert gap >= wide_space, (net, other, gap)
+
+
+def test_wide_column_joins_its_trunks_by_cut_arrays(layout):
+    block = wide_pair(layout, "pair", 0.5)
+
+    column = next(box for layer, box in block.terminals["VSS"] if layer == "Metal3")
+    under = [box for box, owner in block.router.shapes["Via2"] if owner == "VSS" and column.contains(box.p1)]
+    assert len(under) >= 4
+
+
+def test_wide_net_on_a_gate_keeps_a_narrow_gate_trunk(layout):
+    block = wide_pair(layout, "mirror", 5.0, gate="drain")
+
+    assert trunk_heights(block, "D1") == [260, 1000]
+
+
+def test_without_wide_nets_every_trunk_is_narrow(layout):
+    block = wide_pair(layout, "pair", 0.5, wide=None)
+
+    for net in ("VSS", "D1", "D2"):
+        assert trunk_heights(block, net) == [260]
+
+
+def test_connect_and_link_wide_columns(layout):
+    top = Assembly(layout, "TOP", wide={"D1": 1.0})
+    first = wide_pair(layout, "first", 0.5)
+    second = wide_pair(layout, "second", 0.5)
+    top.place(first, 0, 0)
+    top.place(second, first.bbox().right + 3000 - second.bbox().left, 40000)
+
+    low = top.connect("D1", blocks=[first])
+    high = top.connect("D1", blocks=[second])
+    assert low.height() == high.height() == 1000
+    span = first.bbox()
+    x = top.link("D1", [low, high], range(span.left + 1000, span.right, 100))
+
+    trunk_cuts = [box for box, owner in top.router.shapes["Via3"] if owner == "D1"]
+    at_link = [box for box in trunk_cuts if x - 500 <= box.left and box.right <= x + 500]
+    assert len(trunk_cuts) - len(at_link) >= 8
+    assert len(at_link) >= 8

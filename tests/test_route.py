@@ -251,3 +251,110 @@ NAMED = [
 def test_refusal_names_net(router, route):
     with pytest.raises(RouteError, match=r"net A\b"):
         route(router)
+
+
+# ----------------------------------------------------------------------------
+# Wide nets and cut arrays
+# ----------------------------------------------------------------------------
+
+def cuts(router, layer, net="A"):
+    return [box for box, owner in router.shapes.get(layer, []) if owner == net]
+
+
+def test_wide_net_width_by_layer(cell):
+    router = Router(cell, wide={"A": 1.0})
+
+    assert router.width_of("Metal2", "A") == 1000
+    assert router.width_of("Metal4", "A") == 1000
+    assert router.width_of("Metal1", "A") == router.width["Metal1"]
+    assert router.width_of("Metal2", "B") == router.width["Metal2"]
+
+
+def test_wide_net_not_narrower_than_the_layer(cell):
+    router = Router(cell, width={"Metal3": 0.5}, wide={"A": 0.3})
+
+    assert router.width_of("Metal3", "A") == 500
+    assert router.width_of("Metal2", "A") == 300
+
+
+@pytest.mark.parametrize("microns", [1.005, 0.333])
+def test_wide_net_off_grid_is_refused(cell, microns):
+    with pytest.raises(Exception, match=r"width of net A"):
+        Router(cell, wide={"A": microns})
+
+
+def test_space_between_wide_and_narrow(router):
+    narrow, space, wide_space = 260, space2(), dbu(tech().metal["Metal2"].wide_space)
+
+    assert router.space_between("Metal2", narrow, narrow) == space
+    assert router.space_between("Metal2", narrow, 1000) == wide_space
+    assert router.space_between("Metal2", 1000, narrow) == wide_space
+
+
+def test_cut_array_fills_a_square(router):
+    box = db.Box(0, 0, 1000, 1000)
+    router.draw_all("A", router.cut_array("Metal3", "Metal4", box))
+
+    placed = cuts(router, "Via3")
+    rules = tech().via["Via3"]
+    margin = dbu(max(rules.lower_end, rules.upper_end))
+    assert len(placed) == 4
+    assert all(box.enlarged(-margin, -margin).contains(c.p1) and box.enlarged(-margin, -margin).contains(c.p2)
+               for c in placed)
+    gaps = {max(b.left - a.right, b.bottom - a.top) for a in placed for b in placed if a != b}
+    assert min(gap for gap in gaps if gap > 0) >= dbu(tech().rule("Vn_b1"))
+
+
+def test_cut_array_on_a_long_overlap(router):
+    # 1 um by 3 um: two cuts across, six along
+    router.draw_all("A", router.cut_array("Metal2", "Metal3", db.Box(0, 0, 1000, 3000)))
+
+    xs = {c.left for c in cuts(router, "Via2")}
+    ys = {c.bottom for c in cuts(router, "Via2")}
+    assert (len(xs), len(ys)) == (2, 6)
+
+
+@pytest.mark.parametrize("box, along", [
+    (db.Box(0, 0, 260, 1000), "y"),
+    (db.Box(0, 0, 1000, 260), "x"),
+])
+def test_cut_array_too_narrow_takes_one_via_along_the_overlap(router, box, along):
+    router.draw_all("A", router.cut_array("Metal3", "Metal4", box))
+
+    assert len(cuts(router, "Via3")) == 1
+    pad = max((b for b in cuts(router, "Metal3")), key=lambda b: b.area())
+    assert (pad.height() > pad.width()) == (along == "y")
+
+
+def test_cut_array_refuses_layers_without_a_via(router):
+    with pytest.raises(RouteError, match=r"no via joins Metal2 and Metal4"):
+        router.cut_array("Metal2", "Metal4", db.Box(0, 0, 1000, 1000))
+
+
+def test_wide_trunk_over_a_wide_column(cell):
+    router = Router(cell, wide={"A": 1.0})
+    router.draw("A", "Metal3", db.Box(-500, -3000, 500, 3000))
+
+    trunk = router.trunk("A", "Metal4", 0, -3000, 3000, taps=[(0, "y", 1000)], tap_layer="Metal3")
+
+    assert trunk.height() == 1000
+    assert len(cuts(router, "Via3")) == 4
+
+
+def test_wide_strap_over_a_wide_trunk(cell):
+    router = Router(cell, wide={"A": 1.0})
+    router.draw("A", "Metal2", db.Box(-3000, -500, 3000, 500))
+
+    strap = router.strap("A", "Metal3", 0, -3000, 3000, taps=[(0, 1000)])
+
+    assert strap.width() == 1000
+    assert len(cuts(router, "Via2")) == 4
+
+
+def test_wide_trunk_keeps_its_space_to_another_net(cell):
+    router = Router(cell, wide={"A": 1.0})
+    router.draw("B", "Metal2", db.Box(-1000, 600, 1000, 860))
+
+    # 0.1 um from the top edge of a 1 um trunk at y = 0
+    with pytest.raises(RouteError, match=r"net A: .*net B"):
+        router.trunk("A", "Metal2", 0, -1000, 1000)

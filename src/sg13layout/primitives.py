@@ -146,13 +146,15 @@ def _floor(mos, below):
     return mos.active.bottom
 
 
-def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), left=(), ring=True):
+def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), left=(), ring=True,
+                  wide=None):
     """Units of nf fingers placed by pattern, wired by Metal2 trunks to Metal3 columns.
 
     nets maps each device of the pattern to its D, G and S nets; dummies are tied to bulk.
     right and left list the nets that get a Metal3 column on each side of the array.
     Source and drain trunks run across the active where the finger width holds them all,
-    and otherwise below each row, reached by Metal1 extensions of the stripes.
+    and otherwise below each row, reached by Metal1 extensions of the stripes. wide maps a net
+    to the width, um, of its Metal2 trunks and Metal3 column, for nets that carry much current.
     """
     kit = tech()
     if kind not in MOS_MODELS:
@@ -169,7 +171,7 @@ def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), l
     nets = dict(nets)
     nets[DUMMY] = {"D": bulk, "G": bulk, "S": bulk}
     cell = layout.create_cell(name)
-    router = Router(cell)
+    router = Router(cell, wide=wide)
     block = Block(name, cell, router, pattern=pattern)
 
     # units
@@ -189,18 +191,26 @@ def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), l
     height = kit.dbu_of(w)
 
     # source and drain tracks, over the active or below it
-    low = pad_half
-    high = min(height - pad_half,
-               height + gate_track0 - router.width["Metal2"] - kit.dbu_of(kit.rule("Mn_b")))
-    span = (len(sd_nets) - 1) * pitch2
+    widths = [router.width_of("Metal2", net) for net in sd_nets]
+    offsets = [0]
+    for before, after in zip(widths, widths[1:]):
+        offsets.append(offsets[-1] + before // 2 + router.space_between("Metal2", before, after) + after // 2)
+    first_half = max(pad_half, widths[0] // 2)
+    last_half = max(pad_half, widths[-1] // 2)
+    default2 = router.width["Metal2"]
+    low = first_half
+    high = min(height - last_half,
+               height + gate_track0 - widths[-1] // 2 - default2 // 2
+               - router.space_between("Metal2", widths[-1], default2))
+    span = offsets[-1]
     if high - low >= span:
         first = low + (high - low - span) // 2
         first -= first % 5
-        sd_track = {net: first + index * pitch2 for index, net in enumerate(sd_nets)}
+        sd_track = {net: first + offset for net, offset in zip(sd_nets, offsets)}
         below = 0
     else:
-        sd_track = {net: -pad_half - index * pitch2 for index, net in enumerate(sd_nets)}
-        below = span + 2 * pad_half
+        sd_track = {net: -first_half - offset for net, offset in zip(sd_nets, offsets)}
+        below = span + first_half + last_half
     gate_track = {net: gate_track0 + index * pitch2 for index, net in enumerate(gate_nets)}
     row_pitch = below + height + gate_region + row_space
 
@@ -270,20 +280,23 @@ def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), l
     else:
         edge = array_box
 
-    # columns
-    pitch3 = router.pitch("Metal3")
+    # columns, outwards from the ring, an empty slot where a side lists None
     space3 = kit.dbu_of(0.5)
     column_x = {}
-    for index, net in enumerate(right):
-        if net is None:
-            continue
-        x = edge.right + space3 + router.width["Metal3"] // 2 + index * pitch3
-        column_x[net] = x - x % 5
-    for index, net in enumerate(left):
-        if net is None:
-            continue
-        x = edge.left - space3 - router.width["Metal3"] // 2 - index * pitch3
-        column_x[net] = x - x % 5
+    for side, nets_of_side in ((1, right), (-1, left)):
+        reach = space3
+        previous = None
+        for net in nets_of_side:
+            width3 = router.width_of("Metal3", net) if net else router.width["Metal3"]
+            if previous is not None:
+                reach += router.space_between("Metal3", previous, width3)
+            centre = reach + width3 // 2
+            reach += width3
+            previous = width3
+            if net is None:
+                continue
+            x = edge.right + centre if side > 0 else edge.left - centre
+            column_x[net] = x - x % 5
     wired = set(column_x) | ({bulk} if ring else set())
     for net in set(sd_nets) | set(gate_nets):
         if net not in wired:
@@ -303,7 +316,7 @@ def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), l
                         x = box.center().x
                         taps.append((x - x % 5, "y"))
             if taps:
-                taps_by_net.setdefault(net, []).append((floor + sd_track[net], taps))
+                taps_by_net.setdefault(net, []).append((floor + sd_track[net], taps, router.width_of("Metal2", net)))
         for net in gate_nets:
             taps = []
             for _, _, device, mos in row_units:
@@ -312,10 +325,11 @@ def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), l
                     x -= x % 5
                     taps.append((x, "x" if gate_track[net] == gate_track0 else "y"))
             if taps:
-                taps_by_net.setdefault(net, []).append((base + height + gate_track[net], taps))
+                taps_by_net.setdefault(net, []).append((base + height + gate_track[net], taps, router.width["Metal2"]))
 
+    # gate trunks keep the narrow width, since the gate tracks sit at the narrow pitch
     for net, trunks in taps_by_net.items():
-        for y, taps in trunks:
+        for y, taps, width2 in trunks:
             xs = [x for x, _ in taps]
             x0, x1 = min(xs), max(xs)
             if ring and net == bulk:
@@ -324,14 +338,19 @@ def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), l
                     taps.append((x - x % 5, "y"))
                 xs = [x for x, _ in taps]
                 x0, x1 = min(xs), max(xs)
+            end = pad_half
             if net in column_x:
                 x0, x1 = min(x0, column_x[net]), max(x1, column_x[net])
-            router.trunk(net, "Metal2", y, x0 - pad_half, x1 + pad_half, taps=taps)
+                if net in router.wide:
+                    end = max(pad_half, router.width_of("Metal3", net) // 2)
+            router.trunk(net, "Metal2", y, x0 - end, x1 + end, taps=taps, width=width2)
 
     top = edge.top
     bottom = edge.bottom
     for net, x in column_x.items():
-        ys = [y for y, _ in taps_by_net.get(net, [])]
+        ys = [y for y, _, _ in taps_by_net.get(net, [])]
+        if net in router.wide:
+            ys = [(y, width2) for y, _, width2 in taps_by_net[net]]
         strap = router.strap(net, "Metal3", x, bottom, top, taps=ys)
         block.terminals.setdefault(net, []).append(("Metal3", strap))
     if ring:
@@ -469,10 +488,10 @@ def passive_block(layout, name, parts):
 class Assembly:
     """A top cell that holds blocks as instances and joins their columns on Metal3 or Metal4."""
 
-    def __init__(self, layout, name):
+    def __init__(self, layout, name, wide=None):
         self.layout = layout
         self.cell = layout.create_cell(name)
-        self.router = Router(self.cell)
+        self.router = Router(self.cell, wide=wide)
         self.placed = []    # (block, trans)
         self.renamed = {}   # id(block) -> {net inside: net here}
 
@@ -569,6 +588,10 @@ class Assembly:
         rules = kit.via["Via3"]
         reach = (kit.dbu_of(rules.size) + 2 * kit.dbu_of(rules.lower_end)) // 2
         reach += reach % 5
+        width = self.router.width_of("Metal4", net)
+        wide = net in self.router.wide
+        if wide:
+            reach = max(reach, width // 2)
         low = max(box.bottom for box in columns) + reach
         high = min(box.top for box in columns) - reach
         low += (-low) % 5
@@ -582,7 +605,12 @@ class Assembly:
         xs = sorted({box.center().x for box in columns})
         taps = [(x, "y") for x in xs]
         left, right = xs[0] - reach, xs[-1] + reach
-        least = -(-round(kit.metal["Metal4"].min_area / kit.dbu ** 2) // self.router.width["Metal4"])
+        if wide:
+            widths = {box.center().x: box.width() for box in columns}
+            taps = [(x, "y", widths[x]) for x in xs]
+            left = min(left, xs[0] - widths[xs[0]] // 2)
+            right = max(right, xs[-1] + widths[xs[-1]] - widths[xs[-1]] // 2)
+        least = -(-round(kit.metal["Metal4"].min_area / kit.dbu ** 2) // width)
         if right - left < least:
             grow = (least - (right - left) + 1) // 2
             grow += (-grow) % 5
@@ -603,7 +631,9 @@ class Assembly:
         accepts, each trunk lengthened to that x if needed. Nothing is drawn if no x works."""
         if len(trunks) < 2:
             raise RouteError(f"net {net}: a link needs at least two trunks")
-        half = self.router.width["Metal3"] // 2
+        width = self.router.width_of("Metal3", net)
+        half = width // 2
+        wide = net in self.router.wide
         refusal = None
         for x in xs:
             x -= x % 5
@@ -615,7 +645,11 @@ class Assembly:
                                                     max(x, trunk.right), trunk.top)))
                 y = trunk.center().y
                 y -= y % 5
-                shapes.extend(self.router.via_shapes("Metal3", "Metal4", x, y, "y"))
+                if wide:
+                    overlap = db.Box(x - half, trunk.bottom, x - half + width, trunk.top)
+                    shapes.extend(self.router.cut_array("Metal3", "Metal4", overlap))
+                else:
+                    shapes.extend(self.router.via_shapes("Metal3", "Metal4", x, y, "y"))
                 ys.append(y)
             shapes.append(("Metal3", db.Box(x - half, min(ys), x - half + 2 * half, max(ys))))
             try:

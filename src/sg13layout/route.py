@@ -28,7 +28,7 @@ class Router:
     drawn; a route that cannot be made legally raises RouteError naming its net.
     """
 
-    def __init__(self, cell, width=None):
+    def __init__(self, cell, width=None, wide=None):
         self.cell = cell
         self.tech = tech()
         self.layout = cell.layout()
@@ -38,6 +38,11 @@ class Router:
             rules = self.tech.metal[name]
             default = 0.26 if name != "Metal1" else rules.width
             self.width[name] = self.tech.dbu_of((width or {}).get(name, default))
+        # nets that carry the large currents, wider on Metal2 and up
+        self.wide = {}
+        for net, microns in (wide or {}).items():
+            self.tech.check_grid(f"width of net {net}", microns / 2)
+            self.wide[net] = self.tech.dbu_of(microns)
 
     # ------------------------------------------------------------------------
     # Layers and tracks
@@ -53,6 +58,19 @@ class Router:
     def pitch(self, layer):
         rules = self._metal(layer)
         return self.width[layer] + self.tech.dbu_of(rules.space)
+
+    def width_of(self, layer, net):
+        """Wire width of net on a layer, dbu: the layer's width, or the net's own where wider."""
+        self._metal(layer, net)
+        if layer == "Metal1":
+            return self.width[layer]
+        return max(self.width[layer], self.wide.get(net, 0))
+
+    def space_between(self, layer, first, second):
+        """Space between two parallel wires of these widths, dbu, wide space beside a wide one."""
+        rules = self._metal(layer)
+        wide = max(first, second) > self.tech.dbu_of(rules.wide_width)
+        return self.tech.dbu_of(rules.wide_space if wide else rules.space)
 
     def track(self, layer, index, origin=0):
         """Centre of track index on a layer, counted from origin, dbu."""
@@ -213,6 +231,38 @@ class Router:
             shapes.append((metal, db.Box(x - w // 2, y - h // 2, x - w // 2 + w, y - h // 2 + h)))
         return shapes
 
+    def cut_array(self, lower, upper, box):
+        """Cuts between two adjacent metals filling box, where both metals already cover box
+        (a wide trunk over a wide column). Arrays keep the larger space of big arrays, which
+        also holds for small ones. A box too small for an array gets one via with its pads."""
+        if VIA_BELOW.get(upper) is None or ROUTING_LAYERS.index(upper) != ROUTING_LAYERS.index(lower) + 1:
+            raise RouteError(f"no via joins {lower} and {upper}")
+        cut_layer = VIA_BELOW[upper]
+        rules = self.tech.via[cut_layer]
+        cut = self.tech.dbu_of(rules.size)
+        pitch = cut + self.tech.dbu_of(max(rules.space, self.tech.rule("Vn_b1")))
+        margin = self.tech.dbu_of(max(rules.lower_end, rules.upper_end))
+        inner = box.enlarged(-margin, -margin)
+        grid = self.tech.dbu_of(self.tech.grid)
+        counts = []
+        for size in (inner.width(), inner.height()):
+            counts.append(max(0, (size - cut) // pitch + 1) if size >= cut else 0)
+        if min(counts) == 0 or counts[0] * counts[1] == 1:
+            centre = box.center()
+            along = "y" if box.height() >= box.width() else "x"
+            return self.via_shapes(lower, upper, centre.x - centre.x % grid, centre.y - centre.y % grid,
+                                   along, along)
+        x0 = inner.left + (inner.width() - (counts[0] - 1) * pitch - cut) // 2
+        y0 = inner.bottom + (inner.height() - (counts[1] - 1) * pitch - cut) // 2
+        x0 -= x0 % grid
+        y0 -= y0 % grid
+        shapes = [(lower, db.Box(box)), (upper, db.Box(box))]
+        for i in range(counts[0]):
+            for j in range(counts[1]):
+                x, y = x0 + i * pitch, y0 + j * pitch
+                shapes.append((cut_layer, db.Box(x, y, x + cut, y + cut)))
+        return shapes
+
     def via(self, net, x, y, lower, upper, lower_pad=None, upper_pad=None):
         """A stack of vias from lower to upper metal at (x, y), dbu."""
         self._metal(lower, net)
@@ -237,9 +287,10 @@ class Router:
     def trunk(self, net, layer, y, x0, x1, taps=(), tap_layer="Metal1", width=None):
         """A horizontal trunk from x0 to x1 at y with a via stack down to tap_layer at each tap.
 
-        A tap is an x, or (x, "x" or "y") to choose the long side of its lowest pad.
+        A tap is an x, or (x, "x" or "y") to choose the long side of its lowest pad, or
+        (x, "y", width) for a column of that width one metal below, joined by a cut array.
         """
-        width = width or self.width[layer]
+        width = width or self.width_of(layer, net)
         shapes = []
         half = width // 2
         trunk = db.Box(min(x0, x1), y - half, max(x0, x1), y - half + width)
@@ -247,9 +298,14 @@ class Router:
         lower = ROUTING_LAYERS.index(tap_layer)
         upper = ROUTING_LAYERS.index(layer)
         for tap in taps:
-            x, pad = tap if isinstance(tap, tuple) else (tap, "y")
+            x, pad = tap[:2] if isinstance(tap, tuple) else (tap, "y")
             if not trunk.left <= x <= trunk.right:
                 raise RouteError(f"net {net}: tap at x = {x / 1000} um lies off the trunk")
+            if isinstance(tap, tuple) and len(tap) == 3 and upper - lower == 1:
+                side = tap[2] // 2
+                overlap = db.Box(x - side, trunk.bottom, x - side + tap[2], trunk.top)
+                shapes.extend(self.cut_array(tap_layer, layer, overlap))
+                continue
             for index in range(lower, upper):
                 shapes.extend(self.via_shapes(ROUTING_LAYERS[index], ROUTING_LAYERS[index + 1], x, y,
                                               pad if index == lower else None))
@@ -258,16 +314,23 @@ class Router:
         return trunk
 
     def strap(self, net, layer, x, y0, y1, taps=(), tap_layer="Metal2", width=None):
-        """A vertical strap at x from y0 to y1 with via stacks down to tap_layer at each tap y."""
-        width = width or self.width[layer]
+        """A vertical strap at x from y0 to y1 with via stacks down to tap_layer at each tap y,
+        or a cut array for a tap (y, width) on a trunk of that width one metal below."""
+        width = width or self.width_of(layer, net)
         half = width // 2
         strap = db.Box(x - half, min(y0, y1), x - half + width, max(y0, y1))
         shapes = [(layer, strap)]
         lower = ROUTING_LAYERS.index(tap_layer)
         upper = ROUTING_LAYERS.index(layer)
-        for y in taps:
+        for tap in taps:
+            y = tap[0] if isinstance(tap, tuple) else tap
             if not strap.bottom <= y <= strap.top:
                 raise RouteError(f"net {net}: tap at y = {y / 1000} um lies off the strap")
+            if isinstance(tap, tuple) and upper - lower == 1:
+                side = tap[1] // 2
+                overlap = db.Box(strap.left, y - side, strap.right, y - side + tap[1])
+                shapes.extend(self.cut_array(tap_layer, layer, overlap))
+                continue
             for index in range(lower, upper):
                 shapes.extend(self.via_shapes(ROUTING_LAYERS[index], ROUTING_LAYERS[index + 1], x, y,
                                               None, "y" if index == upper - 1 else None))

@@ -110,7 +110,7 @@ class MimRules:
 @dataclass(frozen=True)
 class ViaRules:
     size: float          # exact cut size
-    space: float         # cut space; the router never draws arrays of cuts
+    space: float         # cut space; arrays of cuts keep the larger array space
     lower: float         # lower metal enclosure, every side
     lower_end: float     # lower metal enclosure, two opposite sides
     upper: float         # upper metal enclosure, every side
