@@ -39,6 +39,10 @@ RHIGH = dict(w=0.5, l=15.4)
 RPPD_UP = dict(w=1.0, l=6.75)
 RPPD_DOWN = dict(w=1.0, l=8.25)
 
+# The pair and load currents of some 0.3 mA each run on these nets. On the
+# 0.26 um routing their wires dropped up to 36 mV and cost 6 dB of IM3 at ss_hot.
+WIDE = {"VSS": 2.0, "VDD": 2.0, "D1": 1.0, "OUT": 1.0}
+
 BLOCK_GAP = 2.0  # um between neighbouring blocks
 ROW_GAP = 3000   # dbu between the two rows
 
@@ -74,11 +78,11 @@ def draw(layout):
         "M1": {"D": "D1", "G": "GP", "S": "VSS"},
         "M2": {"D": "OUT", "G": "GN", "S": "VSS"},
         "MR": {"D": "VB", "G": "VB", "S": "VSS"},
-    }, bulk="VSS", right=["D1", "OUT", "VB", "VSS"], left=["GP", "GN"])
+    }, bulk="VSS", right=["D1", "OUT", "VB", "VSS"], left=["GP", "GN"], wide=WIDE)
     load = matched_array(layout, "buffer_load", "pmos", **LOAD, pattern=_row(LOAD_UNITS), nets={
         "M3": {"D": "D1", "G": "D1", "S": "VDD"},
         "M4": {"D": "OUT", "G": "D1", "S": "VDD"},
-    }, bulk="VDD", right=["D1", "OUT", "VDD"])
+    }, bulk="VDD", right=["D1", "OUT", "VDD"], wide=WIDE)
     mirror = cascoded_mirror(layout, "buffer_fc", **MIRROR, outputs={"D1": 2, "OUT": 1}, reference="IREF")
     pull = matched_array(layout, "buffer_vc_pull", "nmos", **PULL, pattern=_row({"NC": 1}), nets={
         "NC": {"D": "VC", "G": "IBIAS", "S": "VSS"},
@@ -104,7 +108,7 @@ def draw(layout):
     # The capacitors stand at the left over the full height. The core, the gate
     # bias, the divider and the replica feed form the lower row, and the mirror
     # and the NMOS bias blocks the upper row, each row with its bottoms aligned.
-    top = Assembly(layout, "buffer")
+    top = Assembly(layout, "buffer", wide=WIDE)
     gap = int(BLOCK_GAP * 1000)
     lower = [caps, gate_bias, pair, load, load_divider, pbias]
     upper = [*mirror.blocks(), pull, nbias]
