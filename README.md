@@ -80,4 +80,4 @@ Each cell has a schematic written directly as SPICE (blocks/NAME/NAME.spice, or 
 
 A binary-weighted source array (source_array) draws the cascoded unit sinks of a DAC as two arrays of one pattern, sinks and cascodes, each in a ring of dummies. The one-unit group sits at the centre and every other group on pairs of slots point-symmetric about it, so all groups share one centroid, and each group's cascodes drain into a Metal3 column of their own. In an assembly, `stretch` runs the columns of a short block up to the height of its row, so that its nets can join the taller blocks on Metal4. A whole cell's assembly can itself be placed in a larger one (`as_block`), and given a map of the nets it shares there, so that its other nets keep apart from equal names in the cell beside it. im2buf places buffer and dac5 this way and joins them on Metal5.
 
-A matched array joins its sources and drains with Metal2 trunks, one for each net and row. They run across the active where the finger width holds all of them, and below the row otherwise, where the Metal1 stripes are carried down to them, so fingers down to 0.3 um can be drawn (tried from 0.13 um to 10 um long, with one to four fingers per unit). Narrower fingers are refused, because the PCell widens the active at their contacts and the gate contact row would then meet the stripes.
+A matched array joins its sources and drains with Metal2 trunks, one for each net and row. They run across the active where the finger width holds all of them, and below the row otherwise, where the Metal1 stripes are carried down to them, so fingers down to 0.3 um can be drawn (tried from 0.13 um to 10 um long, with one to four fingers per unit). Narrower fingers are refused, because the PCell widens the active at their contacts and the gate contact row would then meet the stripes. Wires are 0.26 um wide unless a net is named wide (`wide`, a map of net to width in um, for a matched array and for an assembly). A wide net gets trunks and columns of that width, set apart at the wide-line space, and cut arrays where a wide trunk crosses a wide column, while its gate trunks stay narrow. The buffer runs VSS and VDD of its core on 2 um and D1 and OUT on 1 um.
