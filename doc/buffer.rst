@@ -309,7 +309,7 @@ The gain is taken at 21 MHz. gain_db is the lesser of the two DAC settings, whic
 5.1 Extracted netlist
 ---------------------
 
-The figures below were printed by ``signoff sim signoff/im2buf.toml buffer_op buffer_ac`` at all five corners. It extracts the layout of section 6 with capacitances only, matches the extracted netlist to the schematic with netgen and runs the same buffer_op and buffer_ac on it, and it reports every figure against the layout's netlist.
+The figures below were printed by ``signoff sim signoff/im2buf.toml buffer_op buffer_ac buffer_twotone --corner tt,ss_hot,ff_cold,sf,fs`` at commit 21b5d72, on the layout with the wide core nets of section 6. It extracts the layout of section 6 with capacitances only, matches the extracted netlist to the schematic with netgen and runs the same buffer_op and buffer_ac on it, and it reports every figure against the layout's netlist.
 
 .. table:: Supply current, gain and bandwidth on the extracted netlist
 
@@ -317,19 +317,19 @@ The figures below were printed by ``signoff sim signoff/im2buf.toml buffer_op bu
    Corner   IDD (mA)  IDD (mA)  idd_ma    Gain (dB)  Gain (dB)  BW (MHz)  BW (MHz)  bw_mhz
             I_DAC 0   93 µA               I_DAC 0    93 µA      I_DAC 0   93 µA
    =======  ========  ========  ========  =========  =========  ========  ========  ========
-   tt       1.218     1.322     1.322     2.030      2.198      149.0     143.1     143.1
-   ss_hot   1.151     1.256     1.256     1.166      1.336      134.6     129.2     129.2
-   ff_cold  1.296     1.401     1.401     3.027      3.188      167.7     161.6     161.6
-   sf       1.218     1.322     1.322     1.973      2.142      148.9     142.9     142.9
-   fs       1.218     1.322     1.322     2.078      2.244      149.1     143.3     143.3
+   tt       1.218     1.322     1.322     2.011      2.177      146.8     140.8     140.8
+   ss_hot   1.151     1.256     1.256     1.148      1.316      132.6     127.1     127.1
+   ff_cold  1.296     1.401     1.401     3.005      3.165      165.2     159.0     159.0
+   sf       1.218     1.322     1.322     1.954      2.121      146.7     140.7     140.7
+   fs       1.218     1.322     1.322     2.058      2.223      146.9     141.1     141.1
    =======  ========  ========  ========  =========  =========  ========  ========  ========
 
-At tt the extraction lowers bw_mhz from 155.4 to 143.1 MHz (7.9 %) and the gain at 21 MHz by 0.36 dB at both DAC settings, while the supply current agrees with the schematic within 0.01 µA. Because the extraction holds no wiring resistance, these losses come from capacitance alone. Both limits are still met with a wide margin at every corner, the least being 129.2 MHz at ss_hot and the most 1.401 mA at ff_cold.
+At tt the extraction lowers bw_mhz from 155.4 to 140.8 MHz (9.4 %) and the gain at 21 MHz by 0.38 dB at both DAC settings, while the supply current agrees with the schematic within 0.01 µA. Because the extraction holds no wiring resistance, these losses come from capacitance alone. The wide wiring of the core adds some of it, since the layout with 0.26 µm wiring gave 143.1 MHz at tt and 129.2 MHz at ss_hot. Both limits are still met with a wide margin at every corner, the least being 127.1 MHz at ss_hot and the most 1.401 mA at ff_cold.
 
 5.2 Two-tone figures
 --------------------
 
-The two-tone benches of the two-tone study of buffer run in the sign-off run on the extracted netlist, with tones at 21 and 22 MHz of 50 mV peak differential each. The figures below were printed by ``signoff run signoff/im2buf.toml``. V(D1) max is the highest V(D1) over the record at 93 µA, and its row holds it below 0.85 V, which is VDD less the least VTH of XM3 (341.1 mV at sf, section 4) rounded down.
+The two-tone benches of the two-tone study of buffer run in the sign-off run on the extracted netlist, with tones at 21 and 22 MHz of 50 mV peak differential each. The figures below come from the same run as section 5.1. V(D1) max is the highest V(D1) over the record at 93 µA, and its row holds it below 0.85 V, which is VDD less the least VTH of XM3 (341.1 mV at sf, section 4) rounded down.
 
 .. table:: Two-tone figures on the extracted netlist
 
@@ -337,11 +337,11 @@ The two-tone benches of the two-tone study of buffer run in the sign-off run on 
    Corner   IM3 (dBc)   IM3 (dBc)   V(D1) max
             I_DAC 0     93 µA       (V)
    =======  ==========  ==========  ==========
-   tt       −56.6       −55.9       0.678
-   ss_hot   −54.1       −50.4       0.656
-   ff_cold  −57.0       −58.9       0.708
+   tt       −56.7       −56.0       0.678
+   ss_hot   −54.2       −50.4       0.656
+   ff_cold  −57.0       −59.0       0.708
    sf       −56.9       −56.2       0.702
-   fs       −56.4       −55.7       0.655
+   fs       −56.4       −55.7       0.654
    =======  ==========  ==========  ==========
 
 The least IM3 margin is 5.4 dB against the −45 dBc limit, at ss_hot and 93 µA. The IM2 of buffer depends on I_DAC and is given with its null in the two-tone study.
@@ -349,7 +349,7 @@ The least IM3 margin is 5.4 dB against the −45 dBc limit, at ss_hot and 93 µA
 6 Layout
 ========
 
-The layout of buffer is built by blocks/buffer/layout.py. Its bounding box is 10,175 µm², as read from build/gds/buffer.gds by ``python3 -c "import klayout.db as db; l=db.Layout(); l.read('build/gds/buffer.gds'); b=l.top_cell().dbbox(); print(b.width()*b.height())"``. The two cmim capacitors are stacked at the left over the full height of the cell. The lower row to their right holds the rhigh gate resistors, the input pair with its replica in a p+ ring, the load mirror in an n+ ring, the rppd divider and the PMOS bias block. The upper row holds the cascoded floating-current mirror array with its bias diode and sink, the VC pull-down XNC and the NMOS bias block. The nets shared by the two rows (D1, OUT, PB, VDD and VSS) have a Metal4 trunk in each row, and the two trunks are joined by a Metal3 link. ``make rings`` checks that the pair ring and the load ring are closed and contacted, that each is tied to its supply through its own diffusion and metal, and that the load ring shares its NWell with the load devices.
+The layout of buffer is built by blocks/buffer/layout.py. Its bounding box is 10,597 µm², as read from build/gds/buffer.gds by ``python3 -c "import klayout.db as db; l=db.Layout(); l.read('build/gds/buffer.gds'); b=l.top_cell().dbbox(); print(b.width()*b.height())"``. The two cmim capacitors are stacked at the left over the full height of the cell. The lower row to their right holds the rhigh gate resistors, the input pair with its replica in a p+ ring, the load mirror in an n+ ring, the rppd divider and the PMOS bias block. The upper row holds the cascoded floating-current mirror array with its bias diode and sink, the VC pull-down XNC and the NMOS bias block. The nets shared by the two rows (D1, OUT, PB, VDD and VSS) have a Metal4 trunk in each row, and the two trunks are joined by a Metal3 link. The nets that carry the pair and load currents are wide: VSS and VDD on 2 µm and D1 and OUT on 1 µm, in the Metal2 trunks and Metal3 columns of the pair and the load and in the Metal4 trunks and links of the cell, with cut arrays where a wide trunk crosses a wide column. On 0.26 µm wiring they cost the block 6 dB of IM3 at ss_hot (two-tone study, section 8). ``make rings`` checks that the pair ring and the load ring are closed and contacted, that each is tied to its supply through its own diffusion and metal, and that the load ring shares its NWell with the load devices.
 
 7 Testbenches
 =============
