@@ -75,7 +75,7 @@ The plan "IM2-Cancelling Buffer and Layout Library on SG13G2" carries twelve rev
      - Stacked, buffer and dac5 leave an 18 µm strip for the bias branch, its ring and the routing.
      - low
      - The cells are placed side by side, about 378 µm × 65 µm.
-     - The block is drawn side by side (im2buf datasheet, section 7). The row area is met at 24,394 µm² (379.91 µm × 64.21 µm), 5,606 µm² under the limit, in ``signoff run signoff/im2buf.toml``.
+     - The block is drawn side by side (im2buf datasheet, section 7). The row area is met at 24,854 µm² (387.08 µm × 64.21 µm), 5,146 µm² under the limit, in ``signoff run signoff/im2buf.toml`` at commit 21b5d72, since the core of the buffer was given wide wiring. It was 24,394 µm² before.
 
 2 Two-tone probe of the floating-current ratio
 ==============================================

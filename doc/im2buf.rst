@@ -35,7 +35,7 @@ The copy ratio I(IBDAC)/IBIAS of the buffer schematic at tt is 0.9946, 0.9958 an
 
 The supply current is the VDD current with IBIAS fed from VDD, so it includes the 20 µA reference. The bench op (benches/im2buf_op.sp) steps the code from 0 to 31 in one transient and prints the largest current as idd_ma, with its code as idd_code (section 3.1). dac5 draws its full scale at every code, through IREF or through its VDD-side switches, so the supply rises only slowly with the code, and it is largest at code 31 at every corner. The bench ac (benches/im2buf_ac.sp) runs an AC analysis from the differential input to OUT with 1 pF on OUT at codes 0, 16 and 31. It prints bw_mhz, the least of the three upper −3 dB frequencies against the gain at 21 MHz, and gain_db, the least of the three gains at 21 MHz.
 
-The figures after extraction with wire resistance are given below, from the spec table of ``signoff run signoff/im2buf.toml`` in .ci/run on a clean clone of commit 3d6e700, whose code, benches and layouts are those of this datasheet. The limits are 1.5 mA and 60 MHz.
+The figures after extraction with wire resistance are given below, from the spec table of ``signoff run signoff/im2buf.toml`` in .ci/run on a clean clone of commit 21b5d72, whose layouts are those of this datasheet. The limits are 1.5 mA and 60 MHz.
 
 .. table:: Supply and bandwidth after extraction with wire resistance
 
@@ -43,14 +43,14 @@ The figures after extraction with wire resistance are given below, from the spec
    Corner   Supply    Margin      Code of  Bandwidth at codes     Bandwidth  Gain at
             (mA)      (µA)        peak     0 / 16 / 31 (MHz)      (MHz)      21 MHz (dB)
    =======  ========  ==========  =======  =====================  =========  ===========
-   tt       1.3353    164.7       31       142.9 / 140.5 / 137.4  137.4      2.00
-   ss_hot   1.2645    235.5       31       129.9 / 127.9 / 125.4  125.4      0.94
-   ff_cold  1.4159    84.1        31       159.9 / 157.2 / 153.8  153.8      3.06
-   sf       1.3349    165.1       31       142.8 / 140.4 / 137.2  137.2      1.96
-   fs       1.3355    164.5       31       143.0 / 140.7 / 137.6  137.6      2.03
+   tt       1.3417    158.3       31       142.4 / 140.1 / 136.9  136.9      2.13
+   ss_hot   1.2723    227.7       31       129.1 / 127.0 / 124.2  124.2      1.20
+   ff_cold  1.4225    77.5        31       159.6 / 157.2 / 153.7  153.7      3.15
+   sf       1.3414    158.6       31       142.3 / 140.0 / 136.7  136.7      2.07
+   fs       1.3418    158.2       31       142.4 / 140.2 / 137.1  137.1      2.17
    =======  ========  ==========  =======  =====================  =========  ===========
 
-The supply row is the block's thinnest. Its least margin is 84.1 µA (5.6 %) at ff_cold, where the pair and the divider carry the most current. The bandwidth is least at ss_hot and at code 31, where the floating current has taken the most current from XM3 and XM4, and it stays more than twice the limit.
+The supply row is the block's thinnest. Its least margin is 77.5 µA (5.2 %) at ff_cold, where the pair and the divider carry the most current. The layout with 0.26 µm wiring in the core (commit 8b61e49) drew 6.4 to 7.8 µA less, 84.1 µA under the limit at ff_cold, because the drop on its supply wiring held the pair and the divider below the currents that they are drawn for (section 5). The bandwidth is least at ss_hot and at code 31, where the floating current has taken the most current from XM3 and XM4, and it stays more than twice the limit.
 
 3.1 Code stepping and run time
 ------------------------------
@@ -239,7 +239,7 @@ XBC is the cascode of the reference XBN, and XP2 of dac5 feeds the switch rail V
 5 Wire resistance
 =================
 
-The block is signed off on the netlist that Magic extracts with wire resistance (parasitics "rc" in signoff/im2buf.toml), because the tt null study of the buffer moved the IM2 at the nearest code by 3.5 dB with it (two-tone study, section 4.2). In that netlist each cell's own wiring, the 0.26 µm Metal4 trunks, Metal3 columns and single-cut vias between the supply ports and the devices, adds tens of ohms. The bias points of the block with both extractions are given below. They were printed by ``signoff sim analysis/im2buf_study.toml im2buf_bias --corner CORNER --at code=CODE``, with ``-D parasitics=c`` before the configuration for the capacitance-only netlist.
+The block is signed off on the netlist that Magic extracts with wire resistance (parasitics "rc" in signoff/im2buf.toml), because the tt null study of the buffer moved the IM2 at the nearest code by 3.5 dB with it (two-tone study, section 4.2). In that netlist each cell's own wiring between the supply ports and the devices adds resistance. The bias points of the block with both extractions are given below, for the block as now drawn, whose core carries its large currents on wide wiring (buffer datasheet, section 6). They were printed by ``signoff sim analysis/im2buf_study.toml im2buf_bias --corner tt,ss_hot,fs --at code=0,31`` at commit 21b5d72, with ``-D parasitics=c`` before the configuration for the capacitance-only netlist.
 
 .. table:: Bias point with capacitance only (c) and with wire resistance (rc)
 
@@ -247,22 +247,22 @@ The block is signed off on the netlist that Magic extracts with wire resistance 
    Corner   Code  Supply (µA)      V(OUT) (mV)     V(VB) (mV)      V(IREF) (mV)
                   c / rc           c / rc          c / rc          c / rc
    =======  ====  ===============  ==============  ==============  ===============
-   tt       0     1349.5 / 1320.5  648.1 / 623.5   664.4 / 694.4   1187.0 / 1173.2
-   tt       31    1360.7 / 1335.3  571.9 / 550.3   664.4 / 694.5   712.0 / 669.9
-   ss_hot   0     1279.5 / 1248.0  644.8 / 620.0   741.5 / 768.6   1198.4 / 1185.1
-   ss_hot   31    1291.2 / 1264.5  563.6 / 543.4   741.5 / 768.8   694.0 / 653.5
-   fs       0     1349.3 / 1320.1  645.7 / 620.7   640.0 / 670.1   1175.1 / 1161.5
-   fs       31    1360.9 / 1335.5  570.1 / 548.3   640.0 / 670.2   688.5 / 646.5
+   tt       0     1349.5 / 1330.2  648.1 / 637.4   664.4 / 678.9   1187.0 / 1175.2
+   tt       31    1360.7 / 1341.7  571.9 / 559.8   664.4 / 678.9   712.0 / 676.8
+   ss_hot   0     1279.5 / 1260.2  644.8 / 634.4   741.5 / 754.5   1198.4 / 1187.0
+   ss_hot   31    1291.2 / 1272.3  563.6 / 552.3   741.5 / 754.6   694.0 / 660.2
+   fs       0     1349.3 / 1330.0  645.7 / 634.9   640.0 / 654.5   1175.2 / 1163.6
+   fs       31    1360.9 / 1341.8  570.1 / 558.0   640.0 / 654.5   688.5 / 653.4
    =======  ====  ===============  ==============  ==============  ===============
 
-With wire resistance the supply current falls by 25 to 32 µA, OUT by 20 to 25 mV, and the replica gate VB rises by 27 to 30 mV, because the ground under the replica and the pair lies above the VSS port. V(IREF) at code 31 falls by 40 to 42 mV, because the floating-current reference XR sits at the far end of the buffer's VDD wiring. At code 31 IREF is the voltage that IOUT of dac5 takes. At ss_hot it is 653.5 mV in the extracted block against 694.0 mV in the schematic, where condition e of section 4 kept 43.1 mV, so the DAC keeps much less headroom in the extracted block than the schematic study shows. No row measures the DAC current inside the extracted block yet.
+With wire resistance the supply current falls by 19 µA, OUT by 10 to 12 mV, and the replica gate VB rises by 13 to 15 mV, because the ground under the replica and the pair lies above the VSS port. V(IREF) at code 31 falls by 34 to 35 mV, because the floating-current reference XR sits at the far end of the buffer's VDD wiring. At code 31 IREF is the voltage that IOUT of dac5 takes. At ss_hot it is 660.2 mV in the extracted block against 694.0 mV in the schematic, where condition e of section 4 kept 43.1 mV, so the DAC keeps less headroom in the extracted block than the schematic study shows. No row measures the DAC current inside the extracted block yet.
 
-The extra supply taps of section 7 recovered part of the drop. On the layout without them (commit dcfe827), the same command gave V(IREF) at code 31 of 641.2 mV at tt and 617.7 mV at fs, and a supply current of 1310.0 µA at tt and code 0. The remaining drop lies in the wiring inside the cells, and wider supply trunks there are the next step.
+With 0.26 µm wiring in the core (commit 8b61e49) the same command gave a supply 25 to 32 µA below the capacitance-only netlist, OUT 20 to 25 mV lower, VB 27 to 30 mV higher and V(IREF) at code 31 40 to 42 mV lower. The wiring cost 6 dB of IM3 at ss_hot and doubled the step of the signed IM2 there (two-tone study, section 8), and the wide wiring of the core recovered most of both. The extra supply taps of section 7 had recovered a first part of the drop. Without them (commit dcfe827) V(IREF) at code 31 was 641.2 mV at tt and 617.7 mV at fs.
 
 6 Trim and distortion
 =====================
 
-The code of the block is trimmed for the least IM2 by the search of the two-tone datasheet (section 7), which runs the transient of its section 2.1 at four or five codes per corner and sample. The rows im2, im3 and im2_stretch take the figures of the best code in the ten tt samples, and im2_corners, im3_corners and im2_stretch_corners at the five corners. m3_margin (corners) and m3_margin_samples hold the least V_SG of XM3 above that of a PMOS of its size at 20 µA, at code 31 and at the best code. The figures after extraction with wire resistance are given below, from the spec table of ``signoff run signoff/im2buf.toml`` in .ci/run on a clean clone of commit 3ead936 under ``taskset -c 0,1``. The limits are −55 dBc for IM2, −45 dBc for IM3 and 0 V for m3_margin, and the stretch row asks −70 dBc.
+The code of the block is trimmed for the least IM2 by the search of the two-tone datasheet (section 7), which runs the transient of its section 2.1 at four or five codes per corner and sample. The rows im2, im3 and im2_stretch take the figures of the best code in the ten tt samples, and im2_corners, im3_corners and im2_stretch_corners at the five corners. m3_margin (corners) and m3_margin_samples hold the least V_SG of XM3 above that of a PMOS of its size at 20 µA, at code 31 and at the best code. The figures after extraction with wire resistance are given below, from the spec table of ``signoff run signoff/im2buf.toml`` in .ci/run on a clean clone of commit 21b5d72. The limits are −55 dBc for IM2, −45 dBc for IM3 and 0 V for m3_margin, and the stretch row asks −70 dBc.
 
 .. table:: Trimmed IM2 and IM3 after extraction with wire resistance
 
@@ -270,15 +270,15 @@ The code of the block is trimmed for the least IM2 by the search of the two-tone
    Corner          Best      IM2 (dBc)         IM3 (dBc)         m3_margin
                    code                                          (V)
    ==============  ========  ================  ================  ============
-   tt              14        −72.77            −51.95            0.128
-   ss_hot          9         −68.16            −48.00            0.144
-   ff_cold         24        −73.81            −54.77            0.108
-   sf              13        −71.33            −52.48            0.128
-   fs              15        −72.55            −51.40            0.129
-   tt, 10 samples  12 to 15  −71.21 to −72.81  −51.13 to −52.42  0.126 to 0.132
+   tt              14        −75.95            −55.34            0.129
+   ss_hot          8         −72.17            −51.86            0.145
+   ff_cold         22        −76.70            −57.28            0.109
+   sf              14        −75.51            −55.65            0.129
+   fs              14        −75.00            −55.04            0.130
+   tt, 10 samples  11 to 17  −73.79 to −76.15  −54.67 to −56.34  0.124 to 0.134
    ==============  ========  ================  ================  ============
 
-IM2 keeps at least 13.2 dB of margin and IM3 3.0 dB, both at ss_hot. The stretch row is met everywhere but ss_hot, whose null falls halfway between two codes, so its best code leaves −68.2 dBc. M3 keeps at least 108 mV above the V_SG of its 20 µA floor (ff_cold, code 31), read at its fingers.
+IM2 keeps at least 17.2 dB of margin and IM3 6.9 dB, both at ss_hot, and the stretch row is met at every corner and in every sample, by at least 2.2 dB (ss_hot). M3 keeps at least 109 mV above the V_SG of its 20 µA floor (ff_cold, code 31), read at its fingers. With the 0.26 µm wiring of commit 8b61e49 the block left IM3 3.0 dB of margin and missed the stretch row at ss_hot by 1.8 dB. The two-tone study (section 8) gives the cause and the design attempts.
 
 7 Layout
 ========
@@ -293,6 +293,6 @@ The floorplan is shown below, rendered from build/gds/im2buf.gds by ``python3 an
 
 .. figure:: im2buf_floorplan.png
 
-   Floorplan of im2buf, 379.91 µm × 64.21 µm.
+   Floorplan of im2buf, 387.08 µm × 64.21 µm.
 
-The bounding box is 379.91 µm × 64.21 µm, or 24,394 µm² (im2buf.area_um2 of ``signoff run signoff/im2buf.toml``), 5,606 µm² under the 30,000 µm² limit. In ``signoff run signoff/im2buf.toml`` the block passes DRC, LVS and extraction. LVS compares the flattened layout with the schematic device by device, with no cell of the block treated as a black box, and netgen matches 89 devices on 50 nets after merging parallel devices. ``make rings`` checks the thirteen guard rings of the block (the pair and load rings of the buffer and the eleven rings of dac5) in the flattened block as in the cells.
+The bounding box is 387.08 µm × 64.21 µm, or 24,854 µm² (im2buf.area_um2 of ``signoff run signoff/im2buf.toml``), 5,146 µm² under the 30,000 µm² limit. In ``signoff run signoff/im2buf.toml`` the block passes DRC, LVS and extraction. LVS compares the flattened layout with the schematic device by device, with no cell of the block treated as a black box, and netgen matches 89 devices on 50 nets after merging parallel devices. ``make rings`` checks the thirteen guard rings of the block (the pair and load rings of the buffer and the eleven rings of dac5) in the flattened block as in the cells.
