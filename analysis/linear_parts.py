@@ -42,6 +42,7 @@ PARTS       = {
     "divider": ("XRU", "XRD"),
 }
 PROBED      = ("M1", "M2", "M3", "M4")
+GATES       = ("v(xdut.xbuf_gp)", "v(xdut.xbuf_gn)")
 COUPLING    = {"xbuf_gp": "INP", "xbuf_gn": "INN"}
 
 
@@ -312,16 +313,17 @@ def rppd_standin(words, op, tag):
             f"Ilin_{tag} {first} {second} {offset:.12g}"]
 
 
-def gate_drive(members, op):
+def gate_drive(members, op, scale=1.0):
     """Ideal sources in place of the coupling network: each gate node at its op voltage
-    plus the tone of its input, with the cap and the bias resistor removed."""
+    plus the tone of its input times scale, with the cap and the bias resistor removed."""
     removed, lines = [], []
     for gate, port in COUPLING.items():
         chosen = members[f"coupling_{gate}"]
         removed += [name for name, _ in chosen]
         node = chosen[0][1]
         middle = op[node_vector(port)]
-        lines.append(f"Bdrive_{gate} {node} 0 V = {op[node_vector(node)]:.10g} + v({port}) - {middle:.10g}")
+        lines.append(f"Bdrive_{gate} {node} 0 V = {op[node_vector(node)]:.10g} + "
+                     f"{scale:g} * (v({port}) - {middle:.10g})")
     return removed, lines
 
 
@@ -406,7 +408,7 @@ def tran_control(template, currents):
     control = found.group(0)
     sums = [f"let {name} = " + " + ".join(f"i(v.xdut.vprobe_{member.lower()})" for member in members)
             for name, members in currents.items()]
-    saved = " ".join(currents)
+    saved = " ".join(list(currents) + list(GATES))
     control = re.sub(r"^(tran .*)$", lambda match: match.group(1) + "\n" + "\n".join(sums), control, flags=re.M)
     control = re.sub(r"^(linearize .*)$", lambda match: f"{match.group(1)} {saved}", control, flags=re.M)
     control = re.sub(r"^(wrdata .*)$", lambda match: f"{match.group(1)} {saved}", control, flags=re.M)
@@ -450,12 +452,12 @@ def current_phasors(columns, names):
 # Cases
 # ----------------------------------------------------------------------------
 
-def run_case(case, template, header, cells, code, folder, op, members, spiceinit, extra=()):
+def run_case(case, template, header, cells, code, folder, op, members, spiceinit, extra=(), scale=1.0):
     folder.mkdir(parents=True, exist_ok=True)
     linear, wires, gates = expand_parts(case)
     names = [name for group in sorted(linear) for name, _ in members[group]]
     probes = [(name, drain) for group in PROBED for name, drain in members[group]]
-    removed, drive = gate_drive(members, op) if gates else ((), [])
+    removed, drive = gate_drive(members, op, scale) if gates else ((), [])
     text = study_netlist(cells, names, op, wires, probes, extra=list(extra) + drive, removed=removed)
     (folder / "cells.spice").write_text(text)
     currents = {f"i_{group.lower()}": [name for name, _ in members[group]] for group in PROBED}
@@ -472,6 +474,10 @@ def run_case(case, template, header, cells, code, folder, op, members, spiceinit
     phasors, tone = current_phasors(columns, list(currents))
     result["tone"] = tone
     result.update(phasors)
+
+    # gate tones, INN side against the inverted INP side
+    positive, negative = (np.fft.rfft(columns[name])[21] for name in GATES)
+    result["gates"] = complex(negative / -positive)
     return result
 
 
@@ -506,8 +512,10 @@ def line(result):
     angle = math.degrees(cmath.phase(mirrored / -direct))
     currents = "  ".join(f"{name} {abs(value) * 1e6:6.3f} {math.degrees(cmath.phase(value)):7.2f}"
                          for name, value in (("i_m2", direct), ("i_m4", mirrored)))
+    gates = result["gates"]
     return (f"{result['case']:18s} {figures}  tone {2 * abs(tone) * 1e3:6.2f} mV  {currents}  "
-            f"sum {rest.real * 1e6:7.3f} {rest.imag * 1e6:7.3f}  off {angle:6.2f} deg")
+            f"sum {rest.real * 1e6:7.3f} {rest.imag * 1e6:7.3f}  off {angle:6.2f} deg  "
+            f"gn/gp {abs(gates):.4f} {math.degrees(cmath.phase(gates)):6.2f} deg")
 
 
 # ----------------------------------------------------------------------------
@@ -523,6 +531,8 @@ def main(argv=None):
     parser.add_argument("--bench", type=Path, default=ROOT / "benches" / "im2buf_twotone.sp")
     parser.add_argument("--extra", action="append", default=[], help="a line added to the cell")
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--drive-scale", type=float, default=1.0,
+                        help="gate tone against the input tone when the gates are driven straight")
     parser.add_argument("--spiceinit", default=os.environ.get("SPICE_USERINIT_DIR", ""))
     args = parser.parse_args(argv)
 
@@ -564,7 +574,7 @@ def main(argv=None):
     cases = [case.strip() for case in args.cases.split(",") if case.strip()]
     work = lambda case: run_case(case, template, header, cells, args.code,  # noqa: E731
                                  args.out / (case.replace("+", "_") or "none"), op, members,
-                                 args.spiceinit, args.extra)
+                                 args.spiceinit, args.extra, args.drive_scale)
     with ThreadPoolExecutor(max(1, args.jobs)) as pool:
         results = list(pool.map(work, cases))
     for result in results:

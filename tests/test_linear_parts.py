@@ -122,7 +122,7 @@ def test_gate_drive_removes_coupling():
     op = {"v(xdut.xbuf_gp)": 0.77, "v(xdut.xbuf_gn)": 0.77, "v(inp)": 0.6, "v(inn)": 0.6}
     removed, drive = linear_parts.gate_drive(members, op)
     assert sorted(removed) == ["X12", "X13", "X14", "X15"]
-    assert drive[0] == "Bdrive_xbuf_gp xbuf_gp 0 V = 0.77 + v(INP) - 0.6"
+    assert drive[0] == "Bdrive_xbuf_gp xbuf_gp 0 V = 0.77 + 1 * (v(INP) - 0.6)"
 
 
 def test_read_op():
