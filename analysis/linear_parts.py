@@ -471,7 +471,7 @@ def run_case(case, template, header, cells, code, folder, op, members, spiceinit
         result.update(twotone.analyse(columns["v(out)"], resolution=resolution["v(out)"]))
     except twotone.TwoToneError as error:
         result["absent"] = str(error)
-    phasors, tone = current_phasors(columns, list(currents))
+    phasors, tone = current_phasors(columns, list(currents) + list(GATES))
     result["tone"] = tone
     result.update(phasors)
 
@@ -513,9 +513,14 @@ def line(result):
     currents = "  ".join(f"{name} {abs(value) * 1e6:6.3f} {math.degrees(cmath.phase(value)):7.2f}"
                          for name, value in (("i_m2", direct), ("i_m4", mirrored)))
     gates = result["gates"]
+    drains = "  ".join(f"{name} {result[f'i_{name}'].real * 1e6:7.3f} {result[f'i_{name}'].imag * 1e6:7.3f}"
+                       for name in ("m1", "m2", "m3", "m4"))
+    nodes = "  ".join(f"{name} {result[column].real * 1e4:7.2f} {result[column].imag * 1e4:7.2f}"
+                      for name, column in zip(("gp", "gn"), GATES))
     return (f"{result['case']:18s} {figures}  tone {2 * abs(tone) * 1e3:6.2f} mV  {currents}  "
             f"sum {rest.real * 1e6:7.3f} {rest.imag * 1e6:7.3f}  off {angle:6.2f} deg  "
-            f"gn/gp {abs(gates):.4f} {math.degrees(cmath.phase(gates)):6.2f} deg")
+            f"gn/gp {abs(gates):.4f} {math.degrees(cmath.phase(gates)):6.2f} deg\n"
+            f"{'':18s} 1 MHz drains (uA/V, re im) {drains}  gates (1e-4, re im) {nodes}")
 
 
 # ----------------------------------------------------------------------------

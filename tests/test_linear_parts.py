@@ -158,3 +158,32 @@ def test_dc_limit(shift, passes):
     else:
         with pytest.raises(StudyError):
             linear_parts.check_dc(reference, study)
+
+
+# ----------------------------------------------------------------------------
+# Referred 1 MHz phasors
+# ----------------------------------------------------------------------------
+
+POINTS = 2048
+
+
+def record(product, shift):
+    import numpy as np
+    time = np.arange(POINTS) / POINTS * 1e-6
+    first, second = 0.3, -1.1
+    out = (0.05 * np.cos(2 * np.pi * 21e6 * time + first) + 0.05 * np.cos(2 * np.pi * 22e6 * time + second))
+    node = product * np.cos(2 * np.pi * 1e6 * time + second - first + shift)
+    return {"v(out)": out, "v(node)": node}
+
+
+@pytest.mark.parametrize("shift, expected", [(0.0, 2e-5), (1.5707963267948966, 2e-5j), (3.141592653589793, -2e-5)])
+def test_phasor_referred_to_the_tones(shift, expected):
+    # 1e-6 V at 1 MHz against 0.05 V tones is 2e-5 of the tone, on the axis or across it
+    found, _ = linear_parts.current_phasors(record(1e-6, shift), ["v(node)"])
+
+    assert found["v(node)"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_phasor_of_a_missing_column_fails():
+    with pytest.raises(StudyError, match="no column v\\(gone\\)"):
+        linear_parts.current_phasors(record(1e-6, 0.0), ["v(gone)"])
