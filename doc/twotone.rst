@@ -346,6 +346,8 @@ The search therefore runs the codes of a round at once, each in an ngspice proce
 7 Trim search of im2buf
 =======================
 
+The figures of sections 7.1 to 7.4 belong to the block as drawn up to commit 8b61e49, before its core was given wide wiring (section 8). The search itself did not change, and section 8.4 gives the same figures for the block as it is now drawn.
+
 The bench twotone of signoff/im2buf.toml is the command ``python3 src/sg13layout/search.py benches/im2buf_twotone.sp --start benches/im2buf_nulls.toml --jobs 2``. signoff runs it once for each corner and each mismatch sample, and it starts ngspice once per code. Each run puts the corner's header, which carries the sample's seed, and the extracted cells in front of the deck. After the deck it repeats the header's .param lines and then sets the supply and the code, because ngspice keeps the last definition of a parameter and the deck sets its own tone amplitude. Every transient of one sample therefore carries the same mismatch draw, and ``--at tone=12.5m`` reaches the deck as it does for the record bench. A header that sets the code is refused, since the search chooses it. A test runs the command on a stand-in of im2buf in two samples and finds the V_SG of the bench's PMOS probe, which follows its own draw, the same at every code of a sample and different between the samples.
 
 The search runs in rounds of one or two codes, and the two codes of a round run at once, each in an ngspice process of one thread. The first round is code 31, which the margin of XM3 needs in every run, and the code nearest the corner's predicted null, which benches/im2buf_nulls.toml gives for each corner (the tt samples take the tt null). The predictions are the zeros of the final brackets at the five corners in the CI run of commit 7183505. A corner that the file does not list starts from codes 0 and 31. The quadrature check of section 1 is applied to the step of the product between the lowest and the highest code of the first round. The code moves the product along the real axis, while the quadrature part of about 2·10⁻⁴ of the tone changes only a few per cent as much, so the step passes with a ratio of about 0.03 wherever the two codes lie. A single code next to the null cannot be checked, because there the quadrature part may exceed the signed IM2 (section 7.4).
@@ -484,3 +486,206 @@ Between codes 0 and 31 the signed IM2 moves by 7.15·10⁻³ and the quadrature 
    ========  ====  ==========  ==========  ==========  =======  ==========
 
 Sample 2 picks code 29 at −73.14 dBc, the least IM2 of the codes run one at a time, after five transients (0, 31, 29, 30 and 28). Every sample crosses zero and ends on neighbouring codes. The same run at the corner itself, without mismatch, gives code 24 at −73.81 dBc, as in section 7.1.
+
+8 Margins at ss_hot
+===================
+
+As drawn up to commit 8b61e49, the block met every binding row at ss_hot with the least margins of any corner. IM3 at the best code was −48.0 dBc at the corner and −47.35 dBc in the worst of ten ss_hot mismatch samples of seed 7919, 3.0 and 2.35 dB inside the −45 dBc row. IM2 was −68.16 dBc, because the null fell halfway between codes 9 and 10, where a code moved the signed IM2 by 7.05·10⁻⁴ of the tone against 3.64·10⁻⁴ at tt, so the −70 dBc stretch row missed at ss_hot. This section finds where the IM3, the step and the quadrature part come from, and records the design attempts made on them and the one adopted.
+
+8.1 Wire resistance
+-------------------
+
+The same block was simulated at ss_hot, codes 9 and 10, on its schematic, on the netlist extracted with capacitance only and on the netlist extracted with wire resistance, which signoff uses. The two extractions were run as ``signoff sim analysis/im2buf_study.toml im2buf_twotone --corner ss_hot --samples 0 --at code=9,10``, with ``-D parasitics=c`` before the configuration for capacitance only. The schematic and the study copies below ran the same deck in ngspice with the corner's header, with the schematic's D1 (xbuf.d1) in place of the extracted name. In each study copy every wire resistor of one net of the extracted netlist (VSS, VDD, D1 or OUT, or all of them) was set to 0.01 Ω. The figures are given below.
+
+.. table:: ss_hot, codes 9 and 10, block of commit 8b61e49
+
+   ==========================  ===============  ==========  ==========  ===========  ===========
+   Netlist                     Signed IM2,      Step        Quadrature  IM3 at       IM3 at
+                               codes 9 / 10     (10⁻⁴ per   at code 9   code 9       code 10
+                               (10⁻⁴)           code)       (10⁻⁴)      (dBc)        (dBc)
+   ==========================  ===============  ==========  ==========  ===========  ===========
+   schematic                   1.82 / 5.45      3.62        1.75        −53.13       −53.07
+   capacitance only            1.82 / 5.27      3.45        1.54        −53.95       −53.89
+   wire resistance             −3.14 / 3.91     7.05        2.33        −48.00       −47.90
+   wires of VSS shorted        −6.19 / −0.46    5.73        1.92        −49.86       −49.79
+   wires of VDD shorted        10.45 / 15.71    5.26        2.33        −50.12       −50.02
+   wires of D1 shorted         10.60 / 17.14    6.54        2.84        −48.40       −48.30
+   wires of OUT shorted        −22.41 / −16.27  6.14        1.40        −49.57       −49.50
+   all wires shorted           1.37 / 4.79      3.42        1.52        −54.02       −53.96
+   ==========================  ===============  ==========  ==========  ===========  ===========
+
+The wire resistance alone costs 6 dB of IM3 and doubles the step, and shorting all of it gives back the capacitance-only figures. No single net holds most of it. The wires of VSS, VDD and OUT each give back 1.6 to 2.1 dB, and those of D1 0.4 dB. Each net also moves the null by several codes, which is why the null study of the buffer found the nearest code 3.5 dB apart with and without wire resistance (section 4.2).
+
+An operating point of the extracted block at ss_hot, code 9, with both inputs at VDD/2, shows where the resistance sits. The node voltages at the terminals of the 20 extracted units of XM1 to XM4 are given below, against the block's ports, for the block of commit 8b61e49 and for the block as now drawn (section 8.3, attempt 1).
+
+.. table:: Wiring drops at the core devices, ss_hot, code 9
+
+   =========================================  ==============  ===========
+   Node                                       8b61e49 (mV)    Now (mV)
+   =========================================  ==============  ===========
+   sources of XM1 and XM2 above VSS           27.0 to 29.2    8.5 to 9.0
+   sources of XM3 and XM4 below VDD           35.0 to 36.5    14.8 to 15.1
+   OUT at XM4 less OUT at XM2                 21.2 to 23.7    7.2 to 7.8
+   D1 at XM3 less D1 at XM1                   19.9 to 23.2    6.5 to 7.4
+   =========================================  ==============  ===========
+
+The pair's sources share about 40 Ω to VSS, and the load's about 50 Ω to VDD. Each of M1 and M2 carries some 0.3 mA, so the shared resistance works as a common source degeneration of the pseudo-differential pair. The even-order currents of both devices flow through it, and the voltage that they raise on the sources mixes with the tones in each device into third-order products. The 0.26 µm Metal2 trunks, Metal3 columns and Metal4 trunks of the cell, with single cuts between them, carry these currents (im2buf datasheet, section 5).
+
+8.2 IM3 split and quadrature part
+---------------------------------
+
+The study script analysis/linear_parts.py replaces parts of the extracted block by linear stand-ins, one at a time, in study copies of the netlist. It finds the parts by their nets: the units of XM1 and XM2 (the pair), of XM3 and XM4 (the load mirror), of XS1, XS1C, XS2 and XS2C (the floating-current sources) and the two rppd of the divider. It runs an operating point of the whole netlist at the code, builds each MOSFET's stand-in from its drain current, gm, gds, gmb and its charge matrix, overlap and junction capacitances there, and each rppd's from its small-signal resistance and its current. Leakage, gate resistance and non-quasi-static effects are left out. With every stand-in in place at once the operating point moves by at most 4.5 µV at ss_hot and 7.5 µV at tt, and no product stands above the floor of the record. A 0 V source in the drain of every unit of XM1 to XM4 gives their 1 MHz currents, which are referred to the output tones as the signed IM2 is. The transients of the study copies run with the default sparse solver, because KLU stopped on a time step too small where a probe fed a stand-in drain alone. On the unchanged netlist the script gives the sign-off figures (−48.00 dBc, −3.14·10⁻⁴ and 2.33·10⁻⁴ at ss_hot, code 9). The tests (tests/test_linear_parts.py) hold the search of the parts by net, the stand-ins' operating-point currents and signs, the gate drive, refused inputs, and the referral of a 1 MHz phasor to tones of known phase against its hand value.
+
+The IM3 with one part linear, and with every part linear but one, is given below for the block of commit 8b61e49 at ss_hot, code 9 (``python3 analysis/linear_parts.py FOLDER --code 9 --cases none,pair,mirror,fcs,divider,wires,gates,all-pair,all-mirror,all-fcs,all-divider``, FOLDER holding the corner's header and cells from section 8.1), and for the block as now drawn at its ss_hot best code 8.
+
+.. table:: IM3 with parts made linear, ss_hot
+
+   ===================================  ===============  ===============
+   Case                                 8b61e49, code 9  Now, code 8
+                                        IM3 (dBc)        IM3 (dBc)
+   ===================================  ===============  ===============
+   netlist as extracted                 −48.00           −51.86
+   pair linear                          −65.36           −66.18
+   load mirror linear                   −49.37           −54.04
+   floating-current sources linear      −48.00           not run
+   divider linear                       −48.34           not run
+   pair the only nonlinear part         −49.68           −54.38
+   load mirror the only nonlinear part  −65.81           −66.65
+   sources or divider the only one      below the floor  not run
+   wires shorted                        −54.02           not run
+   ===================================  ===============  ===============
+
+The input pair makes the IM3. Alone it gives −49.68 dBc, and with the pair linear the block falls to −65.36 dBc. The load mirror alone gives −65.81 dBc and adds about 1.7 dB in phase with the pair. The floating-current sources and the divider, each as the only nonlinear part, leave no product above the floor of the record (about −118 dBc). The divider's stand-in lowers the tone by 2.1 %, because the model's small-signal resistance is not its large-signal one, so its row shows a gain change and not distortion. Shorting the wires gives 6.0 dB at ss_hot and 5.4 dB at tt, and it halves the 1 MHz voltages at D1 and at the gates, so the wire resistance adds no source of its own and makes the pair's third-order product larger. The block as now drawn keeps the same split, with the pair alone 4.7 dB and the mirror alone 0.8 dB better than before.
+
+The 1 MHz drain currents show how the null is reached. The signed IM2 of the pair alone is 54.8·10⁻⁴ of the tone and that of the load mirror alone −58.6·10⁻⁴ (block as now drawn, ss_hot, code 8), so the trimmed null is a balance of two products each near −45 dBc. The floating current moves the balance through the operating points of XM1 to XM4, because the sources add no distortion of their own.
+
+The quadrature part was traced in the same runs. The 1 MHz drain currents of the block of commit 8b61e49 are given below in µA per volt of output tone, referred as the signed IM2 is, and the 1 MHz voltages at the gates of the pair in units of 10⁻⁴ of the output tone.
+
+.. table:: 1 MHz currents and gate voltages, block of commit 8b61e49
+
+   ======================  ===============  ===============  ===============  ===============  ==============  ==============  ====
+   Run                     XM1              XM2              XM4              XM2 + XM4        Gate of XM1     Gate of XM2     q
+                           (µA/V)           (µA/V)           (µA/V)           (µA/V)           (10⁻⁴)          (10⁻⁴)          (10⁻⁴)
+   ======================  ===============  ===============  ===============  ===============  ==============  ==============  ====
+   ss_hot, code 9          3.231 − 0.305j   −3.229 − 0.501j  3.568 + 0.310j   0.339 − 0.191j   −1.36 − 2.80j   −1.97 − 4.20j   2.33
+   ss_hot, wires shorted   7.995 − 0.095j   1.538 − 0.252j   −1.671 + 0.108j  −0.133 − 0.144j  −0.56 − 1.15j   −1.02 − 2.20j   1.52
+   ss_hot, gates driven    3.356 + 0.026j   −2.958 + 0.042j  3.438 − 0.019j   0.480 + 0.023j   0               0               −0.27
+   tt, code 14             9.875 − 0.264j   1.763 − 0.490j   −1.938 + 0.278j  −0.175 − 0.212j  2.72 − 2.27j    2.25 − 3.50j    2.30
+   tt, gates driven        9.473 + 0.074j   1.535 + 0.066j   −1.411 − 0.060j  0.123 + 0.006j   0               0               −0.11
+   ======================  ===============  ===============  ===============  ===============  ==============  ==============  ====
+
+The quadrature part comes from the gates of the pair. Both gates carry a 1 MHz voltage, mostly across the axis, which is 1.5 times larger at the gate of XM2 than at that of XM1. Through the gm of each half (1.42 and 1.46 mS at ss_hot) it gives XM2 a quadrature current 1.6 to 1.9 times that of XM1, and XM4 carries the quadrature current of XM1 across to OUT, so about −0.2 µA/V is left at OUT at both corners, which gives the q of 2.3·10⁻⁴. With the gates driven from ideal sources at their operating voltage and at the tone they carry (``--cases gates --drive-scale 0.8263``, the ratio of the output tones with and without the coupling network) q falls to −0.27·10⁻⁴ at ss_hot and −0.11·10⁻⁴ at tt, while 200 fF more on D1 moves it by 0.05·10⁻⁴, so the pole at D1 is not the cause. Below the corner of the coupling network at about 3 MHz, the rhigh bias resistors set the impedance of the gates at 1 MHz, so any 1 MHz current into a gate appears there across the axis. Which current dominates (the gate charge of the pair or the coupling from drain and source) was not separated. A lower bias resistance or equal 1 MHz loading of the two gates would be expected to reduce q, and neither was simulated. The wire resistance accounts for about a third of q at ss_hot (2.33 to 1.52·10⁻⁴), and the wide wiring of attempt 1 took q from 2.33 to 1.84·10⁻⁴ at ss_hot.
+
+The in-phase step per code comes from the operating points. One code moves OUT by −2.44 mV and D1 by +2.99 mV at ss_hot, and the 1 MHz currents of XM2 and XM4 change with them in a ratio of about 0.8 to 1. Driving the gates straight leaves the step at 6.97·10⁻⁴, and shorting the wires halves it to 3.42·10⁻⁴, the step of the capacitance-only netlist. The step therefore depends on how strongly the IM2 of the pair and of the load mirror moves with V_DS, on the 3 µA step of the floating current and on the resistance at OUT and D1, where the wire resistance doubled the sensitivity. Because the signed IM2 is referred to the output tone, the smaller gain at ss_hot (output tone 56.0 mV against 63.4 mV at tt) accounts for a factor of 1.13 of the ratio between the ss_hot and tt steps. The slope of k2gm against V_DS and the null current of each corner were not extracted here, and the k2gm model of the paper is not written yet (signoff/pending).
+
+8.3 Design attempts
+-------------------
+
+Three attempts were made on the block of commit 8b61e49, each a change of the circuit that was drawn, passed DRC, LVS and extraction in ``signoff run signoff/im2buf.toml --only drc,lvs,pex``, and was simulated on the block extracted with wire resistance by ``signoff sim signoff/im2buf.toml twotone op ac --corner tt,ss_hot,ff_cold --samples 0``. The null is the zero of the signed IM2 between the two neighbouring codes of the final bracket, on a straight line, and the step is the change of the signed IM2 between them. The figures of the attempts are given below, each beside the block of commit 8b61e49 (base) from the same command.
+
+.. table:: Design attempts at tt, ss_hot and ff_cold
+
+   ==================  =======  ====  ======  ======  ==========  ==========  =====  ======  ======  ======  =========
+   Design              Corner   Best  IM2     IM3     Step        Quadrature  Null   Codes   Supply  Band-   m3_margin
+                                code  (dBc)   (dBc)   (10⁻⁴ per   (10⁻⁴)      code   to 31   (mA)    width   (V)
+                                                      code)                                          (MHz)
+   ==================  =======  ====  ======  ======  ==========  ==========  =====  ======  ======  ======  =========
+   base                tt       14    −72.77  −51.95  3.64        2.30        13.97  17.03   1.3353  137.4   0.1282
+   base                ss_hot   9     −68.16  −48.00  7.05        2.33        9.45   21.55   1.2645  125.4   0.1436
+   base                ff_cold  24    −73.81  −54.77  1.97        2.00        24.21  6.79    1.4159  153.8   0.1082
+   1, wide core nets   tt       14    −75.95  −55.34  2.46        1.59        14.00  17.00   1.3417  136.9   0.1294
+   1, wide core nets   ss_hot   8     −72.18  −51.86  4.45        1.84        8.37   22.63   1.2723  124.3   0.1454
+   1, wide core nets   ff_cold  22    −76.71  −57.28  1.49        1.28        22.48  8.52    1.4225  153.7   0.1092
+   2, offset 10 µA     tt       11    −70.73  −51.87  3.64        2.36        10.53  20.47   1.3467  136.4   0.1140
+   2, offset 10 µA     ss_hot   6     −72.17  −47.90  7.06        2.43        5.94   25.06   1.2757  124.5   0.1278
+   2, offset 10 µA     ff_cold  21    −73.81  −54.72  1.98        2.04        20.96  10.04   1.4274  152.7   0.0956
+   3, pair and         tt       17    −73.58  −54.44  2.72        2.06        16.87  14.13   1.2957  139.8   0.1070
+   divider
+   3, pair and         ss_hot   11    −73.58  −50.33  5.54        2.09        11.00  20.00   1.2337  127.3   0.1226
+   divider
+   3, pair and         ff_cold  29    −73.66  −56.73  1.46        2.07        28.89  2.11    1.3724  156.7   0.0887
+   divider
+   ==================  =======  ====  ======  ======  ==========  ==========  =====  ======  ======  ======  =========
+
+Attempt 1 gives the nets of the core that carry the pair and load currents wide wiring, and changes no device. In the buffer cell VSS and VDD run on 2 µm and D1 and OUT on 1 µm, in the Metal2 trunks of the pair and the load, their Metal3 columns and the Metal4 trunks and Metal3 links that join them, with cut arrays wherever a wide trunk crosses a wide column (commits e7b739d and cee46e8). The gate trunk of the load, which is D1, keeps the narrow width. The drops of section 8.1 fall to a third, IM3 improves by 2.5 to 3.9 dB at the three corners, the step falls by 24 to 37 % and the quadrature part by 21 to 36 %. At ss_hot the null moves to 8.37 and the best code 8 gives −72.18 dBc, so the stretch row is met there. The supply rises by 6.4 to 7.8 µA. With the smaller drop on their sources the pair and the divider run closer to the currents they were drawn for, which section 5 of the im2buf datasheet put 25 to 32 µA above those of the block with wire resistance. The wider OUT and D1 add capacitance, and the bandwidth falls by 0.1 to 1.1 MHz. The buffer grows from 10,175 to 10,597 µm² and im2buf from 24,394 to 24,854 µm².
+
+A variant of attempt 1 also brought the divider's ends to wide wires and columns, with cut arrays at the resistor heads (the passive block of the divider with the same wide nets). At ss_hot it gave −74.70 dBc at code 9 (null 9.05, step 4.27·10⁻⁴), IM3 −52.13 dBc, 1.4298 mA at ff_cold and 126.1 MHz. It gains 0.3 dB of IM3 for 7.3 µA more supply at ff_cold, because the divider then sees the whole supply, so it was not adopted.
+
+Attempt 2 adds a fixed sink of 10 µA on IREF, one unit of the IBIAS diode XN0 (2 µm / 2 µm) in the NMOS bias array, so the floating current is 10 µA + I_DAC and every null moves down by about 3.4 codes, towards the middle of the range. The step, the IM3 and the quadrature part do not change. The IM2 figures move only with where the nulls now fall between codes, and the ss_hot figure of −72.17 dBc is such a chance. XM3 gives up twice the offset at every code, so m3_margin falls by 12.6 mV at ff_cold, and headroom condition c of the im2buf datasheet (section 4) is missed at ff_cold, code 31, by 9.3 µA at the 3.5 % sigma bound. That was found on a copy of the headroom bench that takes the current of the reference XR in place of the DAC current, because the bench does not count the sink. The supply rises by 11.5 µA.
+
+Attempt 3 splits the current otherwise: the divider is drawn at 0.95 of its resistance with the same tap (XRU 6.41 µm, XRD 7.84 µm), and the pair at 0.9 of its current (replica feed XP0, XP1 and XP2 of two, nine and two units). A schematic grid of pair currents (0.8 to 1.0) and divider resistances (0.8 to 1.0) showed that both moves lower the step and improve IM3, and that both move every null up, the pair current at less cost. The step falls by 21 to 26 % and IM3 improves by 2.0 to 2.5 dB, and the supply falls by 43.5 µA. The ff_cold null moves up by 4.7 codes, to 2.1 codes from the top, and in ten ff_cold samples of seed 7919 the nulls lay between 26.6 and 31.2, so sample 79190002 has no null in the range and misses the crossing_samples row. Condition c is missed at ff_cold, code 31, by 14.1 µA, and m3_margin falls by 20 mV.
+
+Attempt 1 is adopted. It widens the least IM3 margin from 3.0 to 6.9 dB at the corners and meets the stretch row at ss_hot, and it keeps every headroom condition, since it changes no device. It narrows a few other margins slightly (section 8.4). Attempts 2 and 3 each miss condition c, and attempt 3 leaves an ff_cold sample without a null in the range, so neither was merged.
+
+8.4 The block as now drawn
+--------------------------
+
+The block with attempt 1 was run in .ci/run on a clean clone of commit 21b5d72, which passed with SIGNOFF PASS. The search at the five corners is given below, from that run.
+
+.. table:: Trim search at the corners, block as now drawn
+
+   =======  ====  ========  ========  ===========  ===========  ==========  ========  ========
+   Corner   Best  IM2       IM3       Signed IM2   Quadrature   Transients  V(D1)     m3_margin
+            code  (dBc)     (dBc)     (10⁻⁴)       (10⁻⁴)       (rounds)    max (V)   (V)
+   =======  ====  ========  ========  ===========  ===========  ==========  ========  ========
+   tt       14    −75.95    −55.34    0.003        1.59         3 (2)       0.664     0.129
+   ss_hot   8     −72.17    −51.86    −1.631       1.84         3 (2)       0.641     0.145
+   ff_cold  22    −76.70    −57.28    −0.713       1.28         3 (2)       0.696     0.109
+   sf       14    −75.51    −55.65    0.484        1.61         3 (2)       0.689     0.129
+   fs       14    −75.00    −55.04    −0.873       1.55         3 (2)       0.641     0.130
+   =======  ====  ========  ========  ===========  ===========  ==========  ========  ========
+
+The nulls lie at 14.00 (tt), 8.37 (ss_hot), 22.48 (ff_cold), 13.80 (sf) and 14.35 (fs), which are now the predictions of benches/im2buf_nulls.toml, so each corner needed its first round and one neighbour. In the ten tt samples the best codes were 11 to 17, IM2 −73.79 to −76.15 dBc, IM3 −54.67 to −56.34 dBc and m3_margin 0.124 to 0.134 V. Six samples needed three transients and four needed four, 49 transients with the corners against 47 before, because the sample nulls (11.46 to 17.17) now spread wider around the tt prediction. The stretch row is met at every corner and in every sample, by at least 2.17 dB (ss_hot), so it is no longer on signoff/pending.
+
+The seed of section 7.4 was run again at ss_hot and at ff_cold, ``signoff sim signoff/im2buf.toml twotone --corner ss_hot --samples 10 --seed 7919`` and the same at ff_cold, on the working tree of commit cee46e8, whose layouts are those of 21b5d72. The same ss_hot command was run on a copy of commit 8b61e49, and the ff_cold figures of that layout are those of section 7.4. The results are given below.
+
+.. table:: Ten mismatch samples of seed 7919
+
+   =======  ============  ================  ================  ==============
+   Corner   Layout        IM2 (dBc)         IM3 (dBc)         Null (code)
+   =======  ============  ================  ================  ==============
+   ss_hot   8b61e49       −68.31 to −72.37  −47.35 to −48.43  8.67 to 11.56
+   ss_hot   now           −72.25 to −74.94  −51.50 to −52.55  7.78 to 9.20
+   ff_cold  8b61e49       −72.72 to −74.26  −54.08 to −55.25  best codes 23 to 29
+   ff_cold  now           −76.53 to −77.78  −56.95 to −57.95  21.00 to 24.96
+   =======  ============  ================  ================  ==============
+
+At ss_hot the worst sample now leaves IM3 6.50 dB of margin against 2.35 dB, and every sample meets the stretch row, which four samples missed before. At ff_cold the highest null now lies 6.0 codes below code 31, where sample 79190002 had its null at 28.6 before. With the wire resistance gone, the nulls of the whole draw lie between 7.8 and 25.0, about centred in the range.
+
+The fault mirror_ratio_1to1 still fails the im2 row. In the same CI run each patched sample ran codes 14 and 31 at once and then code 0, found no sign change and ended at code 31, with IM2 −51.21 dBc (sample 1) to −53.51 dBc (sample 6). Every sample misses the −55 dBc limit, by 1.5 to 3.8 dB. This is less than the 3.2 to 6.3 dB of section 7.3, because the wire resistance had made the 1:1 block worse as well.
+
+The least margin of every row of signoff/im2buf.toml is given below, from the spec tables of .ci/run on clean clones of commits 22c0652 (layout of 8b61e49) and 21b5d72. The record rows at ss_hot were then read at code 9 and are now read at code 8, next to the new null, where ``signoff sim signoff/im2buf.toml record --corner ss_hot --at stop=2.8u --at code=8,9`` gave 0.076 dB at code 8 and 0.291 dB at code 9.
+
+.. table:: Least margin of each row before and after
+
+   ====================  ===============  ==================  ==================  =================
+   Row                   Limit            8b61e49             Now                 Change
+   ====================  ===============  ==================  ==================  =================
+   supply_current        1.5 mA           84.1 µA (ff_cold)   77.5 µA (ff_cold)   narrower
+   bandwidth             60 MHz           65.3 MHz (ss_hot)   64.3 MHz (ss_hot)   narrower
+   im2                   −55 dBc          16.21 dB            18.79 dB            wider
+   im3                   −45 dBc          6.13 dB             9.67 dB             wider
+   im2_stretch           −70 dBc          1.21 dB             3.79 dB             wider
+   im2_corners           −55 dBc          13.16 dB (ss_hot)   17.17 dB (ss_hot)   wider
+   im3_corners           −45 dBc          3.00 dB (ss_hot)    6.86 dB (ss_hot)    wider
+   im2_stretch_corners   −70 dBc          missed by 1.84 dB   2.17 dB (ss_hot)    met
+   m3_margin             0 V              0.1083 V (ff_cold)  0.1092 V (ff_cold)  wider
+   m3_margin_samples     0 V              0.1255 V            0.1236 V            narrower
+   area                  30,000 µm²       5,606 µm²           5,146 µm²           narrower
+   dnl, monotonic,       as specified     0.372 LSB, met,     unchanged           dac5 unchanged
+   dac5_compliance                        0.091 %
+   buffer_supply         1.5 mA           99.1 µA             99.1 µA             unchanged
+   buffer_bandwidth      60 MHz           69.2 MHz            67.1 MHz            narrower
+   buffer_d1_max         0.85 V           0.142 V             0.142 V             unchanged
+   buffer_im3            −45 dBc          5.41 dB             5.45 dB             wider
+   buffer_record_im2     0.5 dB           0.463 dB            0.465 dB            wider
+   record_im2            0.5 dB           0.298 dB            0.331 dB            wider
+   record_im2_ss_hot     0.5 dB           0.485 dB (code 9)   0.424 dB (code 8)   narrower
+   record_im3, buffer_   0.5 dB           0.497 to 0.499 dB   0.496 to 0.499 dB   unchanged
+   record_im3, record_
+   im3_ss_hot
+   crossing, bracket,    1, 1 code        met                 met                 unchanged
+   and their samples
+   ====================  ===============  ==================  ==================  =================
+
+Attempt 1 widens the least IM3 margin of the block from 3.0 to 6.9 dB at the corners and from 2.35 to 6.50 dB in the ss_hot samples of seed 7919, and it brings the stretch row in at ss_hot. It narrows six margins: the supply by 6.6 µA, because the pair and the divider now run at the currents they are drawn for, the bandwidth of the block by 1.1 MHz and that of the buffer cell by 2.1 MHz, from the capacitance of the wider wiring, m3_margin in the samples by 1.9 mV, the area margin by 460 µm², and record_im2_ss_hot by 0.06 dB, which is now read at the code next to the null. An attempt was to be adopted only if it narrowed no other margin. None of the three does that, because each one moves a current or a capacitance that another row holds. Attempt 1 is the only one that keeps every row and every headroom condition, and each margin that it narrows loses between 1.5 and 12.6 % of its value before.
