@@ -150,11 +150,13 @@ def groups(text, top=TOP_CELL):
 
 def expand_parts(spec):
     """Groups named by a case: part names joined by '+', or 'all' less parts joined by '-',
-    and whether the wires are shorted and the gates driven straight."""
+    which wires are shorted (True for all, or a set of nets named as wires:NET) and whether
+    the gates are driven straight."""
     if spec in ("", "none"):
         return set(), False, False
-    wires = gates = False
+    wires, gates = set(), False
     if spec.startswith("all"):
+        wires = False
         chosen = set(PARTS)
         less = [word for word in spec[3:].split("-") if word]
         for word in less:
@@ -166,13 +168,15 @@ def expand_parts(spec):
         for word in spec.split("+"):
             if word == "wires":
                 wires = True
+            elif word.startswith("wires:") and word[6:]:
+                wires = wires if wires is True else wires | {word[6:].lower()}
             elif word == "gates":
                 gates = True
             elif word in PARTS:
                 chosen.add(word)
             else:
                 raise StudyError(f"unknown part '{word}' in case '{spec}'")
-    return {group for part in chosen for group in PARTS[part]}, wires, gates
+    return {group for part in chosen for group in PARTS[part]}, wires or False, gates
 
 
 # ----------------------------------------------------------------------------
@@ -215,7 +219,11 @@ def op_vectors(text, names):
 
 def voltage(op, node):
     vector = node_vector(node)
-    return 0.0 if vector is None else op[vector]
+    if vector is None:
+        return 0.0
+    if vector not in op:
+        raise StudyError(f"the op has no value of {vector}")
+    return op[vector]
 
 
 def nodesets(op, text, names):
@@ -329,7 +337,8 @@ def gate_drive(members, op, scale=1.0):
 
 def study_netlist(text, linear=(), op=None, wires=False, probes=(), top=TOP_CELL, extra=(), removed=()):
     """The cells with the named instances replaced by stand-ins, 0 V sources in the drains
-    of the probed instances, and the wire resistors shorted when asked."""
+    of the probed instances, and the wire resistors shorted when asked: all of them, or
+    those of the nets in wires."""
     table = devices(text, top)
     for name in list(linear) + [name for name, _ in probes] + list(removed):
         if name not in table:
@@ -368,7 +377,7 @@ def study_netlist(text, linear=(), op=None, wires=False, probes=(), top=TOP_CELL
             tag = name.lower()
             added += rppd_standin(words, op, tag) if model == RPPD else mos_standin(words, op, tag)
             continue
-        if wires and keyword[0] == "r":
+        if wires and keyword[0] == "r" and (wires is True or {net(words[1]), net(words[2])} & set(wires)):
             words[3] = f"{WIRE_SHORT:g}"
         out.append(" ".join(words))
     if not done:
@@ -481,6 +490,25 @@ def run_case(case, template, header, cells, code, folder, op, members, spiceinit
     return result
 
 
+def core_terminals(op, text, members):
+    """Lowest and highest drain and source voltages of the units of M1 to M4 at the op, the
+    source being the side on VSS (NMOS) or VDD (PMOS)."""
+    table = devices(text)
+    found = {}
+    for group in PROBED:
+        supply = "vss" if group in ("M1", "M2") else "vdd"
+        drains, sources = [], []
+        for name, drain in members[group]:
+            words = table[name][1]
+            source = next(node for node in (words[1], words[3]) if node != drain)
+            if net(source) != supply:
+                raise StudyError(f"{name} of {group} has no side on {supply.upper()}")
+            drains.append(voltage(op, drain))
+            sources.append(voltage(op, source))
+        found[group] = ((min(drains), max(drains)), (min(sources), max(sources)))
+    return found
+
+
 def check_dc(reference, study, limit=DC_LIMIT):
     """Largest shift of a probed node voltage of a study copy against the full netlist."""
     common = [name for name in reference if name in study]
@@ -565,6 +593,9 @@ def main(argv=None):
     reference = read_op(log, nodes)
     for group in GROUPS:
         print(f"{group:5s} {len(members[group]):3d} instances")
+    for group, ((low, high), (source_low, source_high)) in core_terminals(op, cells, members).items():
+        print(f"{group:5s} drains {low * 1e3:8.2f} to {high * 1e3:8.2f} mV  "
+              f"sources {source_low * 1e3:8.2f} to {source_high * 1e3:8.2f} mV")
 
     # op of every stand-in at once
     everything = args.out / "op_linear"

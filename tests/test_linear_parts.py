@@ -187,3 +187,38 @@ def test_phasor_referred_to_the_tones(shift, expected):
 def test_phasor_of_a_missing_column_fails():
     with pytest.raises(StudyError, match="no column v\\(gone\\)"):
         linear_parts.current_phasors(record(1e-6, 0.0), ["v(gone)"])
+
+
+# ----------------------------------------------------------------------------
+# Wires of one net and the core terminals
+# ----------------------------------------------------------------------------
+
+def test_wires_of_one_net():
+    assert linear_parts.expand_parts("wires:VSS+wires:out")[1] == {"vss", "out"}
+    assert linear_parts.expand_parts("wires:vss+wires")[1] is True
+
+    text = linear_parts.study_netlist(CELLS, wires={"vss"})
+    lines = {line.split()[0]: line for line in text.splitlines() if line[:1] == "R"}
+    assert lines["Rw1"].split()[3] != "0.01"
+    assert all(line.split()[3] == "0.01" for name, line in lines.items()
+               if "VSS" in line.split()[1] or "VSS" in line.split()[2])
+
+
+def test_core_terminals_against_hand_values():
+    members = linear_parts.groups(CELLS)
+    voltages = {"xbuf_d1__a1": 0.50, "xbuf_d1": 0.52, "VSS__t1": 0.027, "VSS__t2": 0.029,
+                "OUT__t1": 0.59, "VSS__t3": 0.028, "xbuf_d1__a3": 0.52, "VDD__t1": 1.165,
+                "VDD__t2": 1.164, "OUT": 0.61}
+    op = {linear_parts.node_vector(node): value for node, value in voltages.items()}
+
+    found = linear_parts.core_terminals(op, CELLS, members)
+
+    assert found["M1"] == ((0.50, 0.52), (0.027, 0.029))
+    assert found["M2"] == ((0.59, 0.59), (0.028, 0.028))
+    assert found["M3"][1] == (1.165, 1.165) and found["M4"][1] == (1.164, 1.164)
+
+
+def test_core_terminals_missing_node_fails():
+    members = linear_parts.groups(CELLS)
+    with pytest.raises(StudyError, match="no value of v\\(xdut.xbuf_d1__a1\\)"):
+        linear_parts.core_terminals({}, CELLS, members)
