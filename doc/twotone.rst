@@ -495,7 +495,7 @@ As drawn up to commit 8b61e49, the block met every binding row at ss_hot with th
 8.1 Wire resistance
 -------------------
 
-The same block was simulated at ss_hot, codes 9 and 10, on its schematic, on the netlist extracted with capacitance only and on the netlist extracted with wire resistance, which signoff uses. The two extractions were run as ``signoff sim analysis/im2buf_study.toml im2buf_twotone --corner ss_hot --samples 0 --at code=9,10``, with ``-D parasitics=c`` before the configuration for capacitance only. The schematic and the study copies below ran the same deck in ngspice with the corner's header, with the schematic's D1 (xbuf.d1) in place of the extracted name. In each study copy every wire resistor of one net of the extracted netlist (VSS, VDD, D1 or OUT, or all of them) was set to 0.01 Ω. The figures are given below.
+The same block was simulated at ss_hot, codes 9 and 10, on the netlist extracted with capacitance only and on the netlist extracted with wire resistance, which signoff uses. The extracted netlists and the corner's header come from ``signoff sim analysis/im2buf_study.toml im2buf_twotone --corner ss_hot --samples 0 --at code=9``, with ``-D parasitics=c`` before the configuration for capacitance only. The study script of section 8.2 ran the twotone deck on them (``python3 analysis/linear_parts.py FOLDER --code 9 --cases none,wires,wires:vss,wires:vdd,wires:xbuf_d1,wires:out``, and the same at code 10), where each case sets every wire resistor of one net (VSS, VDD, D1 or OUT), or of all nets, to 0.01 Ω in a study copy. The figures are given below.
 
 .. table:: ss_hot, codes 9 and 10, block of commit 8b61e49
 
@@ -504,8 +504,7 @@ The same block was simulated at ss_hot, codes 9 and 10, on its schematic, on the
                                codes 9 / 10     (10⁻⁴ per   at code 9   code 9       code 10
                                (10⁻⁴)           code)       (10⁻⁴)      (dBc)        (dBc)
    ==========================  ===============  ==========  ==========  ===========  ===========
-   schematic                   1.82 / 5.45      3.62        1.75        −53.13       −53.07
-   capacitance only            1.82 / 5.27      3.45        1.54        −53.95       −53.89
+   capacitance only            1.82 / 5.26      3.44        1.54        −53.95       −53.89
    wire resistance             −3.14 / 3.91     7.05        2.33        −48.00       −47.90
    wires of VSS shorted        −6.19 / −0.46    5.73        1.92        −49.86       −49.79
    wires of VDD shorted        10.45 / 15.71    5.26        2.33        −50.12       −50.02
@@ -514,29 +513,29 @@ The same block was simulated at ss_hot, codes 9 and 10, on its schematic, on the
    all wires shorted           1.37 / 4.79      3.42        1.52        −54.02       −53.96
    ==========================  ===============  ==========  ==========  ===========  ===========
 
-The wire resistance alone costs 6 dB of IM3 and doubles the step, and shorting all of it gives back the capacitance-only figures. No single net holds most of it. The wires of VSS, VDD and OUT each give back 1.6 to 2.1 dB, and those of D1 0.4 dB. Each net also moves the null by several codes, which is why the null study of the buffer found the nearest code 3.5 dB apart with and without wire resistance (section 4.2).
+The wire resistance alone costs 6 dB of IM3 and doubles the step, and shorting all of it gives back the capacitance-only figures. No single net holds most of it. The wires of VSS, VDD and OUT each give back 1.6 to 2.1 dB, and those of D1 0.4 dB. Each net also moves the null by several codes, in line with the null study of the buffer, where wire resistance moved the IM2 at the nearest code by 3.5 dB (section 4.2).
 
-An operating point of the extracted block at ss_hot, code 9, with both inputs at VDD/2, shows where the resistance sits. The node voltages at the terminals of the 20 extracted units of XM1 to XM4 are given below, against the block's ports, for the block of commit 8b61e49 and for the block as now drawn (section 8.3, attempt 1).
+An operating point of the extracted block at ss_hot, code 9, with both inputs at VDD/2, shows where the resistance sits. The study script prints the lowest and highest drain and source voltages of the 20 extracted units of XM1 to XM4 from the operating point that it runs first. They are given below against the block's ports, for the block of commit 8b61e49 and for the block as now drawn (section 8.3, attempt 1), whose ss_hot corner run of commit cee46e8 gave the netlist.
 
 .. table:: Wiring drops at the core devices, ss_hot, code 9
 
    =========================================  ==============  ===========
    Node                                       8b61e49 (mV)    Now (mV)
    =========================================  ==============  ===========
-   sources of XM1 and XM2 above VSS           27.0 to 29.2    8.5 to 9.0
-   sources of XM3 and XM4 below VDD           35.0 to 36.5    14.8 to 15.1
+   sources of XM1 and XM2 above VSS           26.4 to 29.2    8.4 to 9.0
+   sources of XM3 and XM4 below VDD           34.6 to 36.5    14.7 to 15.1
    OUT at XM4 less OUT at XM2                 21.2 to 23.7    7.2 to 7.8
-   D1 at XM3 less D1 at XM1                   19.9 to 23.2    6.5 to 7.4
+   D1 at XM3 less D1 at XM1                   20.0 to 23.2    6.5 to 7.4
    =========================================  ==============  ===========
 
-The pair's sources share about 40 Ω to VSS, and the load's about 50 Ω to VDD. Each of M1 and M2 carries some 0.3 mA, so the shared resistance works as a common source degeneration of the pseudo-differential pair. The even-order currents of both devices flow through it, and the voltage that they raise on the sources mixes with the tones in each device into third-order products. The 0.26 µm Metal2 trunks, Metal3 columns and Metal4 trunks of the cell, with single cuts between them, carry these currents (im2buf datasheet, section 5).
+Both halves of the pair share their wiring to VSS, and both halves of the load share theirs to VDD, so the shared resistance acts as a common source degeneration of the pseudo-differential pair. The even-order currents of both devices flow through it, and the voltage that they raise on the sources can mix with the tones in each device into third-order products. Section 8.2 finds the wire resistance acting through the pair in this way. In the block of commit 8b61e49 these currents ran on the 0.26 µm Metal2 trunks, Metal3 columns and Metal4 trunks of the cell, with single cuts between them (im2buf datasheet, section 5).
 
 8.2 IM3 split and quadrature part
 ---------------------------------
 
 The study script analysis/linear_parts.py replaces parts of the extracted block by linear stand-ins, one at a time, in study copies of the netlist. It finds the parts by their nets: the units of XM1 and XM2 (the pair), of XM3 and XM4 (the load mirror), of XS1, XS1C, XS2 and XS2C (the floating-current sources) and the two rppd of the divider. It runs an operating point of the whole netlist at the code, builds each MOSFET's stand-in from its drain current, gm, gds, gmb and its charge matrix, overlap and junction capacitances there, and each rppd's from its small-signal resistance and its current. Leakage, gate resistance and non-quasi-static effects are left out. With every stand-in in place at once the operating point moves by at most 4.5 µV at ss_hot and 7.5 µV at tt, and no product stands above the floor of the record. A 0 V source in the drain of every unit of XM1 to XM4 gives their 1 MHz currents, which are referred to the output tones as the signed IM2 is. The transients of the study copies run with the default sparse solver, because KLU stopped on a time step too small where a probe fed a stand-in drain alone. On the unchanged netlist the script gives the sign-off figures (−48.00 dBc, −3.14·10⁻⁴ and 2.33·10⁻⁴ at ss_hot, code 9). The tests (tests/test_linear_parts.py) hold the search of the parts by net, the stand-ins' operating-point currents and signs, the gate drive, refused inputs, and the referral of a 1 MHz phasor to tones of known phase against its hand value.
 
-The IM3 with one part linear, and with every part linear but one, is given below for the block of commit 8b61e49 at ss_hot, code 9 (``python3 analysis/linear_parts.py FOLDER --code 9 --cases none,pair,mirror,fcs,divider,wires,gates,all-pair,all-mirror,all-fcs,all-divider``, FOLDER holding the corner's header and cells from section 8.1), and for the block as now drawn at its ss_hot best code 8.
+The IM3 with one part linear, and with every part linear but one, is given below for the block of commit 8b61e49 at ss_hot, code 9 (``python3 analysis/linear_parts.py FOLDER --code 9 --cases none,pair,mirror,fcs,divider,wires,gates,all-pair,all-mirror,all-fcs,all-divider``, FOLDER holding the corner's header and cells from section 8.1), and for the block as now drawn at its ss_hot best code 8, from the same command with ``--code 8`` on the ss_hot run folder of the corner run of section 8.3 (commit cee46e8).
 
 .. table:: IM3 with parts made linear, ss_hot
 
