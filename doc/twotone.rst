@@ -653,7 +653,7 @@ At ss_hot the worst sample now leaves IM3 6.50 dB of margin against 2.35 dB, and
 
 .ci/run on a clean clone of commit beb065b, under ``taskset -c 0,1`` with an empty HOME and nothing else running, took 21 min 53 s and 39.6 CPU minutes, with the rows in 866 s, the faults in 332 s and the unit tests in 61 s. The unit tests, which the redrawn block does not touch, took 102 s in the timed run of section 6.2, so the machine ran faster this time, and the two totals cannot be compared to measure the change.
 
-The fault mirror_ratio_1to1 still fails the im2 row. In the same CI run each patched sample ran codes 14 and 31 at once and then code 0, found no sign change and ended at code 31, with IM2 −51.21 dBc (sample 1) to −53.51 dBc (sample 6). Every sample misses the −55 dBc limit, by 1.5 to 3.8 dB. This is less than the 3.2 to 6.3 dB of section 7.3, because the wire resistance had made the 1:1 block worse as well.
+The fault mirror_ratio_1to1 still fails the im2 row. In the CI run of commit 21b5d72 each patched sample ran codes 14 and 31 at once and then code 0, found no sign change and ended at code 31, with IM2 −51.21 dBc (sample 1) to −53.51 dBc (sample 6). Every sample misses the −55 dBc limit, by 1.5 to 3.8 dB. This is less than the 3.2 to 6.3 dB of section 7.3, and the wiring is the only change between the two, so the narrow wiring had made the 1:1 block worse as well.
 
 The least margin of every row of signoff/im2buf.toml is given below, from the spec tables of .ci/run on clean clones of commits 22c0652 (layout of 8b61e49) and 21b5d72. The record rows at ss_hot were then read at code 9 and are now read at code 8, next to the new null, where ``signoff sim signoff/im2buf.toml record --corner ss_hot --at stop=2.8u --at code=8,9`` gave 0.076 dB at code 8 and 0.291 dB at code 9.
 
