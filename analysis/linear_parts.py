@@ -17,6 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 from sg13layout import twotone  # noqa: E402
+from sg13layout.search import joined_lines  # noqa: E402
 
 TOP_CELL    = "im2buf"
 PORTS       = ("INP", "INN", "OUT", "IBIAS", "D0", "D1", "D2", "D3", "D4", "VDD", "VSS")
@@ -57,16 +58,6 @@ class StudyError(ValueError):
 def net(node):
     """The net of an extracted node: with wire resistance a net's pieces are NET__*."""
     return node.split("__")[0].lower()
-
-
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def devices(text, top=TOP_CELL):

@@ -205,19 +205,23 @@ def _net(node):
     return node.lower().split("__")[0]
 
 
-def m3_fingers(netlist, top=TOP_CELL):
-    """(source, gate) vectors of each finger of XM3 in the top cell: a PMOS with its gate on D1,
-    one side on D1 and the other on VDD. A port of the cell is read on the bench's net of the
-    same name, any other node inside the instance xdut."""
+def joined_lines(text):
+    """The lines of a netlist with each continuation line joined to the line it continues."""
     lines = []
-    for line in netlist.splitlines():
+    for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
 
+
+def m3_fingers(netlist, top=TOP_CELL):
+    """(source, gate) vectors of each finger of XM3 in the top cell: a PMOS with its gate on D1,
+    one side on D1 and the other on VDD. A port of the cell is read on the bench's net of the
+    same name, any other node inside the instance xdut."""
     fingers, inside, ports = [], False, set()
-    for line in lines:
+    for line in joined_lines(netlist):
         words = line.split()
         if not words:
             continue
