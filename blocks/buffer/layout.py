@@ -39,8 +39,8 @@ RHIGH = dict(w=0.5, l=15.4)
 RPPD_UP = dict(w=1.0, l=6.75)
 RPPD_DOWN = dict(w=1.0, l=8.25)
 
-# The pair and load currents of some 0.3 mA each run on these nets. On the
-# 0.26 um routing their wires dropped up to 36 mV and cost 6 dB of IM3 at ss_hot.
+# The pair and load currents run on these nets. On the 0.26 um routing their
+# wires dropped up to 36 mV and cost 6 dB of IM3 at ss_hot.
 WIDE = {"VSS": 2.0, "VDD": 2.0, "D1": 1.0, "OUT": 1.0}
 
 BLOCK_GAP = 2.0  # um between neighbouring blocks

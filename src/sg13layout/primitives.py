@@ -350,7 +350,7 @@ def matched_array(layout, name, kind, w, l, nf, pattern, nets, bulk, right=(), l
     for net, x in column_x.items():
         ys = [y for y, _, _ in taps_by_net.get(net, [])]
         if net in router.wide:
-            ys = [(y, width2) for y, _, width2 in taps_by_net[net]]
+            ys = [(y, width2) for y, _, width2 in taps_by_net.get(net, [])]
         strap = router.strap(net, "Metal3", x, bottom, top, taps=ys)
         block.terminals.setdefault(net, []).append(("Metal3", strap))
     if ring:
