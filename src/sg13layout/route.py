@@ -240,7 +240,8 @@ class Router:
         cut_layer = VIA_BELOW[upper]
         rules = self.tech.via[cut_layer]
         cut = self.tech.dbu_of(rules.size)
-        pitch = cut + self.tech.dbu_of(max(rules.space, self.tech.rule("Vn_b1")))
+        array_space = self.tech.rule("V1_b1" if cut_layer == "Via1" else "Vn_b1")
+        pitch = cut + self.tech.dbu_of(max(rules.space, array_space))
         margin = self.tech.dbu_of(max(rules.lower_end, rules.upper_end))
         inner = box.enlarged(-margin, -margin)
         grid = self.tech.dbu_of(self.tech.grid)
