@@ -26,7 +26,7 @@ The schematic is blocks/im2buf/im2buf.spice. It instantiates the two cells and n
 2 Bias branch
 =============
 
-Both cells take 20 µA sourced into their own IBIAS pin, and the block has one IBIAS port. The block's IBIAS goes straight to the buffer, where XN0 sinks it and XN1 copies it into the PMOS diode XP0. XP1, five units of XP0, feeds the replica of the input pair. XP2, one unit of XP0 in the same interdigitated array, sources the 20 µA of dac5 through the buffer port IBDAC. A current sourced into the block is sunk by an NMOS diode, so any copy sourced into a cell needs a PMOS leg. Taking dac5's bias from the buffer's own PMOS mirror costs only that 20 µA, where a separate branch would carry the block's IBIAS, both feeds and a leg of its own. The I_LSB of the DAC and the pair current are then both fixed multiples of IBIAS, so the code of the IM2 null does not move when IBIAS moves.
+Both cells take 20 µA sourced into their own IBIAS pin, and the block has one IBIAS port. The block's IBIAS goes straight to the buffer, where XN0 sinks it and XN1 copies it into the PMOS diode XP0. XP1, five units of XP0, feeds the replica of the input pair. XP2, one unit of XP0 in the same interdigitated array, sources the 20 µA of dac5 through the buffer port IBDAC. A current sourced into the block is sunk by an NMOS diode, so any copy sourced into a cell needs a PMOS leg. Taking dac5's bias from the buffer's own PMOS mirror costs only that 20 µA, where a separate branch would carry the block's IBIAS, both feeds and a leg of its own. The I_LSB of the DAC and the pair current are then both fixed multiples of IBIAS. The code of the IM2 null still moves when IBIAS moves. The null is a balance of the IM2 of the pair and of the load mirror, which depend on their drain voltages (two-tone study, section 8.2), and OUT, the drain of XM2 and XM4, is held by the output divider XRU and XRD, whose current is set by VDD and not by IBIAS. The code must therefore be trimmed with the IBIAS that the block runs on.
 
 The copy ratio I(IBDAC)/IBIAS of the buffer schematic at tt is 0.9946, 0.9958 and 0.9934 with IBDAC held at 0.46, 0.42 and 0.50 V (``signoff sim tests/cases/bias_copy.toml bias_copy --corner tt --schematic``, run by tests/test_im2buf_benches.py). The hand value from the printed working points is 0.9946. The loss of about 0.5 % comes from channel-length modulation, because XN1 sits 21 mV below XN0 and XP2 10 mV below XP0. In the extracted block, IBDAC sits at 0.458 V at tt (section 5).
 
@@ -279,6 +279,8 @@ The code of the block is trimmed for the least IM2 by the search of the two-tone
    ==============  ========  ================  ================  ============
 
 IM2 keeps at least 17.2 dB of margin and IM3 6.9 dB, both at ss_hot, and the stretch row is met at every corner and in every sample, by at least 2.2 dB (ss_hot). M3 keeps at least 109 mV above the V_SG of its 20 µA floor (ff_cold, code 31), read at its fingers. With the 0.26 µm wiring of commit 8b61e49 the block left IM3 3.0 dB of margin and missed the stretch row at ss_hot by 1.8 dB. The two-tone study (section 8) gives the cause and the design attempts.
+
+The best code moves with temperature, IBIAS (section 2) and the tone amplitude, so a code trimmed at one condition need not meet the im2 limit at another. In the table above it runs from 8 at ss_hot to 22 at ff_cold, corners at which process and temperature move together. The paper "An IM2-free floating current buffer using average power based automatic calibration for IEEE 802.15.6 transmitter" (section 3.3) reports the best floating current moving with the input amplitude. The rows take the best code of each corner and sample, so none of them holds one code from one condition to another. Until the calibration loop is built, the code must be trimmed at the conditions of operation.
 
 7 Layout
 ========
